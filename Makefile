@@ -1,0 +1,51 @@
+PDK_ROOT ?= /opt/pdk
+PYTHON ?= python3
+export PDK_ROOT
+
+HD_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+KIT_CELLS := sky130_fd_sc_hd__buf_1 sky130_fd_sc_hd__buf_2
+CASES := $(wildcard tests/cases/*.seq)
+VECTORS := $(patsubst tests/cases/%.seq,build/vectors/%.vec,$(CASES))
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+all: build/cosim/flip_ctrl build/kit/hd_cells.sp cells/sram16x16_core.sp $(VECTORS)
+
+# python packages the measurements and tests import
+build/setup.stamp:
+	$(PYTHON) -m pip install --no-cache-dir --quiet --disable-pip-version-check numpy pytest
+	mkdir -p $(@D) && touch $@
+
+# controller for d_cosim (simulation="ivlng")
+build/cosim/flip_ctrl: rtl/flip_ctrl_cosim.sv rtl/flip_ctrl.sv
+	mkdir -p $(@D)
+	iverilog -g2012 -s flip_ctrl_cosim -o $@ $^
+
+# kit hd cells that the benches use
+build/kit/hd_cells.sp: scripts/kit_cells.py $(HD_SPICE)
+	mkdir -p $(@D)
+	$(PYTHON) scripts/kit_cells.py $(HD_SPICE) $(KIT_CELLS) -o $@
+
+# structural core, typed out by its script
+cells/sram16x16_core.sp: scripts/gen_core.py
+	$(PYTHON) scripts/gen_core.py $@
+
+# bench stimulus
+build/vectors/%.vec: tests/cases/%.seq sram/sequence.py
+	$(PYTHON) -m sram.sequence $< $@
+
+# sign-off of every configuration; SIGNOFF OPEN passes, SIGNOFF FAIL does not
+signoff: build/setup.stamp all
+	@status=0; \
+	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	echo "== signoff/pending"; cat signoff/pending; \
+	exit $$status
+
+# unit tests, then sign-off
+test: build/setup.stamp all
+	$(PYTHON) -m pytest -q tests
+	$(MAKE) --no-print-directory signoff
+
+clean:
+	rm -rf build
+
+.PHONY: all signoff test clean

@@ -1,0 +1,25 @@
+sram16x16 read: clock to dout, bitline split and stage times
+
+vdd vdd 0 {vdd}
+.param t_ctrl=1n
+
+* stimulus from tests/cases/read.seq
+astimulus [rst_n en we test a3 a2 a1 a0 d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0] stimulus
+.model stimulus d_source(input_file="$ROOT/build/vectors/read.vec")
+
+.include $ROOT/benches/macro.inc
+
+.control
+set num_threads=1
+save clk tick row0 row1 row2 row3 rd wr done xcore.wlen xcore.sae
+save dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15
+save xcore.wl0 xcore.wl1 xcore.wl2 xcore.wl3 xcore.wl4 xcore.wl5 xcore.wl6 xcore.wl7
+save xcore.wl8 xcore.wl9 xcore.wl10 xcore.wl11 xcore.wl12 xcore.wl13 xcore.wl14 xcore.wl15
+foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  save xcore.bl{$bit} xcore.blb{$bit}
+end
+tran 20p 360n
+set filetype=binary
+write read.raw
+.endc
+.end

@@ -1,0 +1,36 @@
+sram16x16 test_sweep: test mode, raw reads, forced sweep, read back
+
+vdd vdd 0 {vdd}
+.param t_ctrl=1n
+
+* stimulus from tests/cases/test_sweep.seq
+astimulus [rst_n en we test a3 a2 a1 a0 d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0] stimulus
+.model stimulus d_source(input_file="$ROOT/build/vectors/test_sweep.vec")
+
+.include $ROOT/benches/macro.inc
+
+.control
+set num_threads=1
+save clk done
+save dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15
+foreach column 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  foreach row 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+    save xcore.xcol{$column}.xb{$row}.q
+  end
+end
+tran 20p 1700n
+
+* stored bit of every cell at the end
+let last = length(time) - 1
+echo > stored.txt
+foreach column 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  foreach row 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+    let cell = v(xcore.xcol{$column}.xb{$row}.q)[last]
+    echo "$column $row $&cell" >> stored.txt
+  end
+end
+
+set filetype=binary
+write test_sweep.raw clk done dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15
+.endc
+.end

@@ -1,0 +1,164 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was designed, and the cases below were
+worked through it. Each row gives the failing case, its severity, the fix that
+the design now carries and the test or run that covers it. "Exists" says
+whether that test is in the project today.
+
+First round
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 24 6
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Exists
+   * - 1
+     - The core timed its wordline from the clock while every control came a
+       fixed delay later, so at tt and ff a read sensed the previous word and
+       a write landed in the previous row.
+     - fatal
+     - The core has no clock. The controller toggles tick from the same flop
+       type and drive as the slowest control, and the core starts on its edges.
+     - read prints ``ctrl_wlen_margin_ns`` at every corner, held positive by a
+       project row; read.seq writes word 3, reads word 6, then word 3.
+     - yes
+   * - 2
+     - The slow-corner access budget left out the controller's clock tree and
+       flop, the set-reset latch and the output stage (4.05 to 5.1 ns once
+       recomputed).
+     - serious
+     - Budget rebuilt from the hd Liberty (3.55 ns at ss_n40C_1v62). Critical
+       controls come straight from flops, the dout path has few stages.
+     - read prints each stage time beside ``t_access_ns``. The flow's
+       clock-to-output figure comes with the flow.
+     - read yes, flow no
+   * - 3
+     - A level-enabled dout latch passed the stale raw value xor the new inv,
+       so dout moved twice in one read.
+     - serious
+     - The dout latch loads on a strobe taken from sae after the sense
+       amplifier resolves, gated by load_dout.
+     - read counts dout crossings in every cycle (``dout_extra_crossings``)
+       and checks the held value at the end of every later cycle.
+     - yes
+   * - 4
+     - With a user access in every other cycle each flip read was cancelled by
+       the next access, so the sweep never advanced.
+     - serious
+     - A flip latch in every column. A pending flip survives user reads and
+       user writes to other words, and only a user write to word end cancels it.
+     - sweep writes with an idle cycle between writes. The logic bench with
+       64 cycles of alternating traffic comes with the model.
+     - sweep yes, logic no
+   * - 5
+     - No transistor bench read or wrote inside a partly flipped range or
+       between a flip read and its write, so a controller with inv = pol, or
+       one that kept a cancelled flip, passed every row.
+     - serious
+     - sweep interleaves reads inside and outside the range and user accesses
+       between a flip read and its write.
+     - The two broken controllers in tests/review are run once at tt outside
+       CI; results below.
+     - yes
+   * - 6
+     - The forced sweep began on entry into test mode, so idle cycles before
+       the tester's writes flipped words that were then written raw.
+     - serious
+     - Entering test mode stops flipping. An idle cycle with we high requests
+       the sweep, and writes keep storing din xor inv(w).
+     - test_sweep leaves an idle pair before its first write. The logic bench
+       with idle pairs and descending writes comes with the model.
+     - test_sweep yes, logic no
+   * - 7
+     - In this kit sf is fast NMOS with slow PMOS and fs the reverse, so the
+       planned read and write corners were the easiest ones.
+     - serious
+     - Read stability at sf_125C_1v62, write at fs_n40C_1v62, cell ratio
+       near 2.5 to 3.
+     - snm with 100 samples at every corner; sweep at fs_n40C_1v62.
+     - yes
+   * - 8
+     - The sign-off run was estimated at 45 to 60 minutes on 8 cores, and
+       further rows or faults aimed at the sweeps pushed CI to 120 minutes.
+     - serious
+     - Offset samples at 30, faults aimed at short benches, sweeps with their
+       own time limit.
+     - The CI run records its wall time and every bench's CPU time in the
+       README.
+     - yes
+   * - 9
+     - The bitline split at sae is set by the sae driver's delay, so a planted
+       fault of one replica cell too many moved no row.
+     - minor
+     - Split budget rewritten as I_cell (t_replica + t_sae) / C_bl. Planted
+       faults must push a gating figure past its limit.
+     - read prints ``bl_split_mv`` at every corner. The faults come later and
+       stand in the pending list.
+     - read yes, faults no
+
+Second round
+------------
+
+These cases were found by reading the plan after the first round.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 24 6
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Exists
+   * - 10
+     - Every controller output gets the same fixed delay in simulation, so
+       skew between tick and a row bit in the routed controller (tick at
+       0.8 ns, row[2] at 1.2 ns at the slow corner) is never seen. wlen would
+       rise before the row settles, and a write could hit the previous word.
+     - serious
+     - The flow will print each output's delay at both corners, and a project
+       row will hold the latest control minus the earliest tick below the
+       control-to-wlen margin that read measures at that corner.
+     - Comes with the flow; listed in signoff/pending.
+     - no
+   * - 11
+     - A periodic workload whose idle cycles per period are a multiple of 64
+       (960 reads then 64 idle cycles) starts every burst with the same pol
+       and end, so each cell spends about 97 % of its life in one state.
+     - serious
+     - The datasheet states that the idle cycles in a repeating access period
+       must not be a multiple of 64, besides the idle share. The logic bench
+       will check the per-word duty over periodic traffic.
+     - README states the rule. The logic bench check is listed in
+       signoff/pending.
+     - rule yes, check no
+   * - 12
+     - A tester that holds the sweep request until done would start a second
+       sweep, and word 0 would read back in its first polarity.
+     - serious
+     - One forced sweep per entry into test mode. Later requests are ignored
+       and done stays high until test falls.
+     - test_sweep holds the request while it waits for done. The logic bench
+       case comes with the model.
+     - test_sweep yes, logic no
+   * - 13
+     - A write sampled at the edge that enters test mode, after a sweep left
+       pol = 1, could take din xor the old polarity.
+     - serious
+     - An access sampled with the rising test already uses the cleared state
+       (pol = 0, empty range).
+     - rtl/flip_ctrl.sv; the logic bench case comes with the model.
+     - rtl yes, logic no
+
+Broken controllers
+------------------
+
+RESULTS_OF_BROKEN_CONTROLLERS

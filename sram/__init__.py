@@ -1,0 +1,1 @@
+"""Measurements and stimulus for the sram16x16 benches."""
