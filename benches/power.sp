@@ -12,7 +12,7 @@ astimulus [rst_n en we test a3 a2 a1 a0 d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d
 .control
 set num_threads=1
 save clk vcore#branch
-tran 20p 480n
+tran 500p 480n
 
 * twenty whole cycles, edges 2 to 22
 meas tran core_current avg i(vcore) from=50.05n to=450.05n

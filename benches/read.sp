@@ -18,7 +18,7 @@ save xcore.wl8 xcore.wl9 xcore.wl10 xcore.wl11 xcore.wl12 xcore.wl13 xcore.wl14 
 foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   save xcore.bl{$bit} xcore.blb{$bit}
 end
-tran 20p 360n
+tran 500p 360n
 set filetype=binary
 write read.raw
 .endc

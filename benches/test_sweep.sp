@@ -18,7 +18,10 @@ foreach column 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     save xcore.xcol{$column}.xb{$row}.q
   end
 end
-tran 20p 1700n
+* Loose tolerances: at tt the bench gives the same bit errors with ngspice's defaults,
+* and the run takes a third of the time.
+option reltol=1e-2
+tran 500p 1700n
 
 * stored bit of every cell at the end
 let last = length(time) - 1

@@ -12,14 +12,15 @@ xbuf_inv inv inv_b vdd vss sram_ctrl_buf
 xbuf_load_dout load_dout load_dout_b vdd vss sram_ctrl_buf
 xbuf_load_flip load_flip load_flip_b vdd vss sram_ctrl_buf
 
-* wires across the columns, 16 x 2.6 um plus 20 um feed at 0.13 fF/um
-Cw_pre_n pre_n vss 8.0f
-Cw_wen wen vss 8.0f
-Cw_sae sae vss 8.0f
-Cw_wb_b wb_b vss 8.0f
-Cw_inv_b inv_b vss 8.0f
-Cw_load_dout_b load_dout_b vss 8.0f
-Cw_load_flip_b load_flip_b vss 8.0f
+* feeds into the columns, 20 um at 0.13 fF/um
+* Each column carries its own crossing of these lines, so only the feed is added here.
+Cw_pre_n pre_n vss 2.6f
+Cw_wen wen vss 2.6f
+Cw_sae sae vss 2.6f
+Cw_wb_b wb_b vss 2.6f
+Cw_inv_b inv_b vss 2.6f
+Cw_load_dout_b load_dout_b vss 2.6f
+Cw_load_flip_b load_flip_b vss 2.6f
 
 * columns
 xcol0 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 bl0 blb0 pre_n wen wb_b wdata0 sae inv_b load_dout_b load_flip_b dout0 vdd vss sram_column

@@ -1,0 +1,81 @@
+* sram16x16 sense amplifier offset, column with its wordlines low
+
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+
+* bitlines from sources through 2 kohm, common mode 50 mV below vdd as at a 100 mV split
+.param diff=0
+Vbl bl_source 0 {vdd - 0.05 + diff/2}
+Vblb blb_source 0 {vdd - 0.05 - diff/2}
+Rbl bl_source bl 2k
+Rblb blb_source blb 2k
+
+* sae through a two-stage driver sized for 16 columns
+* Cother stands for the other 15 columns (7.9 fF of sae each) and 45 um of line
+Vsae sae_source 0 pwl(0 0 1n 0 1.1n {vdd})
+Xsae_p1 sae_mid sae_source vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xsae_n1 sae_mid sae_source vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xsae_p2 sae sae_mid vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xsae_n2 sae sae_mid vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Cother sae vss 125f
+
+* column idle: precharge off, no write, every wordline low
+xcolumn vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss bl blb vdd vss vss vss sae vss vdd vss dout vdd vss sram_column
+Cdout dout vss 12f
+
+.save v(xcolumn.raw) v(xcolumn.raw_n)
+
+.control
+set num_threads=1
+
+* every vector is made before the first run, so that destroy all keeps it
+let low = -0.1
+let high = 0.1
+let middle = 0
+let last = 0
+let at_low = 0
+let at_high = 0
+let decision = 0
+let step = 0
+let offset = 0
+
+* decision at each end of the range
+alterparam diff = $&low
+reset
+tran 10p 2.5n
+let last = length(time) - 1
+let at_low = v(xcolumn.raw)[last] - v(xcolumn.raw_n)[last]
+destroy all
+alterparam diff = $&high
+reset
+tran 10p 2.5n
+let last = length(time) - 1
+let at_high = v(xcolumn.raw)[last] - v(xcolumn.raw_n)[last]
+destroy all
+
+* binary search for the flip
+* raw is 1 once bl exceeds blb by the offset
+if at_low < 0 & at_high > 0
+  while step < 14
+    let middle = (low + high) / 2
+    alterparam diff = $&middle
+    reset
+    tran 10p 2.5n
+    let last = length(time) - 1
+    let decision = v(xcolumn.raw)[last] - v(xcolumn.raw_n)[last]
+    destroy all
+    if decision > 0
+      let high = middle
+    else
+      let low = middle
+    end
+    let step = step + 1
+  end
+  let offset = 500 * (low + high)
+  echo "offset_mv = $&offset"
+else
+  echo "no flip between -100 and +100 mV"
+end
+.endc
+
+.end
