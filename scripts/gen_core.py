@@ -6,7 +6,6 @@ from pathlib import Path
 
 BITS = 16
 WORDS = 16
-COLUMN_PITCH_UM = 2.6
 FEED_UM = 20.0
 WIRE_FF_PER_UM = 0.13
 
@@ -19,7 +18,7 @@ def netlist():
     ports = ["tick", "row0", "row1", "row2", "row3", "rd", "wr"] + BUFFERED
     ports += [f"wdata{bit}" for bit in range(BITS)] + [f"dout{bit}" for bit in range(BITS)]
     ports += ["vdd", "vss"]
-    across_ff = (BITS * COLUMN_PITCH_UM + FEED_UM) * WIRE_FF_PER_UM
+    feed_ff = FEED_UM * WIRE_FF_PER_UM
 
     lines = [
         "* sram16x16_core: typed out by scripts/gen_core.py, do not edit by hand",
@@ -35,9 +34,10 @@ def netlist():
     lines += [f"xbuf_{name} {name} {name}_b vdd vss sram_ctrl_buf" for name in BUFFERED]
     lines += [
         "",
-        f"* wires across the columns, {BITS} x {COLUMN_PITCH_UM} um plus {FEED_UM:.0f} um feed at {WIRE_FF_PER_UM} fF/um",
+        f"* feeds into the columns, {FEED_UM:.0f} um at {WIRE_FF_PER_UM} fF/um",
+        "* Each column carries its own crossing of these lines, so only the feed is added here.",
     ]
-    lines += [f"Cw_{name} {name} vss {across_ff:.1f}f" for name in ACROSS]
+    lines += [f"Cw_{name} {name} vss {feed_ff:.1f}f" for name in ACROSS]
     lines += ["", "* columns"]
     for bit in range(BITS):
         lines.append(f"xcol{bit} {wordlines} bl{bit} blb{bit} pre_n wen wb_b wdata{bit} sae inv_b "
