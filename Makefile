@@ -36,7 +36,7 @@ build/vectors/%.vec: tests/cases/%.seq sram/sequence.py
 # sign-off of every configuration; SIGNOFF OPEN passes, SIGNOFF FAIL does not
 signoff: build/setup.stamp all
 	@status=0; \
-	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	for config in $(CONFIGS); do signoff run $$config -j 6 || status=1; done; \
 	echo "== signoff/pending"; cat signoff/pending; \
 	exit $$status
 

@@ -23,6 +23,11 @@ Cother sae vss 125f
 xcolumn vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss bl blb vdd vss vss vss sae vss vdd vss dout vdd vss sram_column
 Cdout dout vss 12f
 
+* every latch starts in a set state, half the cells at 1, so none settles from metastability during a decision
+.ic v(xcolumn.xb0.q)={vdd*0} v(xcolumn.xb0.qb)={vdd*1} v(xcolumn.xb1.q)={vdd*1} v(xcolumn.xb1.qb)={vdd*0} v(xcolumn.xb2.q)={vdd*0} v(xcolumn.xb2.qb)={vdd*1} v(xcolumn.xb3.q)={vdd*1} v(xcolumn.xb3.qb)={vdd*0} v(xcolumn.xb4.q)={vdd*0} v(xcolumn.xb4.qb)={vdd*1} v(xcolumn.xb5.q)={vdd*1} v(xcolumn.xb5.qb)={vdd*0} v(xcolumn.xb6.q)={vdd*0} v(xcolumn.xb6.qb)={vdd*1} v(xcolumn.xb7.q)={vdd*1} v(xcolumn.xb7.qb)={vdd*0}
+.ic v(xcolumn.xb8.q)={vdd*0} v(xcolumn.xb8.qb)={vdd*1} v(xcolumn.xb9.q)={vdd*1} v(xcolumn.xb9.qb)={vdd*0} v(xcolumn.xb10.q)={vdd*0} v(xcolumn.xb10.qb)={vdd*1} v(xcolumn.xb11.q)={vdd*1} v(xcolumn.xb11.qb)={vdd*0} v(xcolumn.xb12.q)={vdd*0} v(xcolumn.xb12.qb)={vdd*1} v(xcolumn.xb13.q)={vdd*1} v(xcolumn.xb13.qb)={vdd*0} v(xcolumn.xb14.q)={vdd*0} v(xcolumn.xb14.qb)={vdd*1} v(xcolumn.xb15.q)={vdd*1} v(xcolumn.xb15.qb)={vdd*0}
+.ic v(xcolumn.raw)=0 v(xcolumn.raw_n)={vdd} v(xcolumn.xwd.flip)=0 v(xcolumn.xdout.held)=0
+
 .save v(xcolumn.raw) v(xcolumn.raw_n)
 
 .control

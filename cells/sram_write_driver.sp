@@ -22,7 +22,7 @@ Xfb_p2 flip load fb_pstack vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as
 Xfb_n2 flip load_n fb_nstack vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.0315 pd=1.42 ps=0.57
 Xfb_n1 fb_nstack flip_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.0315 as=0.1218 pd=0.57 ps=1.42
 
-* data select, d = wb ? NOT flip : wdata
+* data select, flip_n on a flip write and wdata otherwise
 Xwb_p wb_n wb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xwb_n wb_n wb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xsw_n wdata wb_n dsel vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -30,7 +30,7 @@ Xsw_p wdata wb dsel vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.121
 Xsf_n flip_n wb dsel vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xsf_p flip_n wb_n dsel vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* data buffers for the driver gates
+* buffers, d and d_n each drive a 1.5 um pull-down gate
 Xdn_p d_n dsel vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xdn_n d_n dsel vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xd_p d d_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
