@@ -137,26 +137,33 @@ These cases were found by reading the plan after the first round.
      - The datasheet states that the idle cycles in a repeating access period
        must not be a multiple of 64, besides the idle share. The logic bench
        will check the per-word duty over periodic traffic.
-     - README states the rule. The logic bench check is listed in
-       signoff/pending.
-     - rule yes, check no
+     - README states the rule. The cycle model shows the case in
+       tests/test_flipmodel.py: 64 idle cycles a period leave a word 96.9 %
+       of the cycles in one state, 65 leave it at 50 %. The logic bench check
+       on the controller itself is listed in signoff/pending.
+     - rule yes, model yes, logic no
    * - 12
      - A tester that holds the sweep request until done would start a second
        sweep, and word 0 would read back in its first polarity.
      - serious
      - One forced sweep per entry into test mode. Later requests are ignored
        and done stays high until test falls.
-     - test_sweep holds the request while it waits for done. The logic bench
-       case comes with the model.
-     - test_sweep yes, logic no
+     - test_sweep holds the request while it waits for done. The Icarus case
+       in tests/test_flip_ctrl_rtl.py holds it for 200 cycles and counts 16
+       flip writes; it was also run once against a copy whose request was not
+       blocked by done, and saw 96. The logic bench case comes with the model.
+     - test_sweep yes, Icarus yes, logic no
    * - 13
      - A write sampled at the edge that enters test mode, after a sweep left
        pol = 1, could take din xor the old polarity.
      - serious
      - An access sampled with the rising test already uses the cleared state
        (pol = 0, empty range).
-     - rtl/flip_ctrl.sv; the logic bench case comes with the model.
-     - rtl yes, logic no
+     - The Icarus case in tests/test_flip_ctrl_rtl.py writes 0x5555 at the
+       edge that enters test mode after a sweep; it was also run once against
+       a copy that took the registered pol there, and saw 0xAAAA. The logic
+       bench case comes with the model.
+     - Icarus yes, logic no
 
 Broken controllers
 ------------------

@@ -67,3 +67,34 @@ def test_held_request_sweeps_once_and_done_holds_until_test_falls():
     assert kinds[-1] == "none"
     model.step(0, 0, 0, 0, 0)
     assert not model.done
+
+
+def worst_duty(idle_per_period, periods, busy=960):
+    """Largest share of cycles that any word spends in one stored state under periodic traffic:
+    busy user reads of word 0, then idle_per_period idle cycles, repeated."""
+    model = FlipModel()
+    for word in range(16):
+        model.step(1, 1, word, 0x0000, 0)
+    ones = [0] * 16
+    cycles = 0
+    for _ in range(periods):
+        for cycle in range(busy + idle_per_period):
+            if cycle < busy:
+                model.step(1, 0, 0, 0, 0)
+            else:
+                model.step(0, 0, 0, 0, 0)
+            cycles += 1
+            for word in range(16):
+                ones[word] += model.stored[word] == MASK
+    return max(max(count, cycles - count) / cycles for count in ones)
+
+
+def test_periodic_idle_count_a_multiple_of_64_freezes_the_state():
+    # 960 reads and 64 idle cycles: two sweeps a period bring pol and end back, so every
+    # burst starts in the same state and each cell spends about 97 % in one state
+    assert 0.96 < worst_duty(64, periods=8) < 0.98
+
+
+def test_periodic_idle_count_not_a_multiple_of_64_averages_to_half():
+    # one more idle cycle a period moves the state on by one step each period
+    assert worst_duty(65, periods=128) < 0.53
