@@ -18,9 +18,8 @@ foreach column 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     save xcore.xcol{$column}.xb{$row}.q
   end
 end
-* Loose tolerances: at tt the bench gives the same bit errors with ngspice's defaults,
-* and the run takes a third of the time.
-option reltol=1e-2
+* ngspice's default tolerances: with reltol=1e-2 the solver let written cells flip back as their
+* wordline fell, in some columns and not in others with the same data (see the design notes).
 tran 500p 1460n
 
 * stored bit of every cell at the end

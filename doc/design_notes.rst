@@ -45,3 +45,21 @@ The write window comes from a chain of long-channel inverters sized to give at l
 fs_n40C_1v62. The same chain gives 3.7 ns at tt instead of about 2 ns. It costs no access time,
 because a write never precedes a read in the same cycle, and the whole access still ends within
 7.5 ns of its tick at every corner we ran.
+
+Written cells flipping back in the sweeps
+-----------------------------------------
+
+The first run of every bench at every corner (``signoff run signoff/sram16x16.toml -j 5`` on
+2026-12-24, at the commit that added the project rows of the read bench) gave 14 bit errors in the
+sweep at fs_n40C_1v62 and 264 in test_sweep at ff_125C_1v98; the other eight sweep runs had none.
+In the fs sweep, word 6 took its new data 2 ns after the clock edge, and then, as its wordline fell
+3 ns later, six of its cells flipped back against bitlines that the write drivers still held at
+the rails, while the other columns with the same data and the same history kept theirs. These runs
+have no mismatch, so identical columns that behave differently point at the solver, not the
+circuit: both sweep decks ran with reltol=1e-2 to take a third of the time. The same first 262 ns
+at fs run again with ngspice's default tolerances, and with reltol=3e-3, wrote word 6 and kept it.
+Those 262 ns took 9.4 minutes of CPU with the defaults and 8.8 with reltol=3e-3, against about
+3.3 at reltol=1e-2. Runs with trtol raised to 30 and to 70 at reltol=1e-3, which let the step grow
+without loosening the Newton test, and one with reltol=1e-2 and gear integration, had not finished
+the 262 ns after 8 minutes and were stopped, so none of them won the time back.
+Both sweep decks now keep ngspice's default tolerances, and each may take 90 minutes.

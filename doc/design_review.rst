@@ -168,4 +168,28 @@ These cases were found by reading the plan after the first round.
 Broken controllers
 ------------------
 
-RESULTS_OF_BROKEN_CONTROLLERS
+Review finding 5 names two broken controllers that the sweep must catch. Each is a patch in
+tests/review that says in its first lines that it is a deliberate test bug. Each was applied to
+a copy of the project at the commit that added the project rows of the read bench, built with
+``make all`` and run once outside CI with
+``signoff sim signoff/sram16x16.toml sweep --corner tt_27C_1v80`` on 2026-12-24. test_sweep was
+not run on them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 20 20
+
+   * - Patch
+     - Broken rule
+     - sweep bit_errors at tt_27C_1v80
+     - Caught
+   * - range_ignored.patch
+     - a word's polarity follows pol alone and ignores the range [start, end)
+     - 336 (320 wrong read bits, 16 wrong stored bits); 14.5 min of CPU
+     - yes
+   * - stale_flip.patch
+     - a user write to word end leaves the pending flip in place
+     - 168 (168 wrong read bits, 0 wrong stored bits); 13.9 min of CPU
+     - yes
+
+Neither is a miss, so none stays listed.

@@ -103,7 +103,7 @@ discards the polarity of the stored words, so the table must be written again af
 | rtl/ | `flip_ctrl.sv` and its co-simulation wrapper |
 | benches/ | ngspice decks of the sign-off benches and the harness they share |
 | sram/ | Python measurements, bench sequences and a cycle model of the flipping |
-| tests/ | pytest tests, bench sequences in tests/cases, review patches in tests/review |
+| tests/ | pytest tests, bench sequences in tests/cases, directed controller cases in tests/rtl, review patches in tests/review |
 | signoff/ | the configuration, the project's copy of the locked limits, and the pending list |
 | doc/ | design review and design notes |
 
