@@ -63,3 +63,6 @@ Those 262 ns took 9.4 minutes of CPU with the defaults and 8.8 with reltol=3e-3,
 without loosening the Newton test, and one with reltol=1e-2 and gear integration, had not finished
 the 262 ns after 8 minutes and were stopped, so none of them won the time back.
 Both sweep decks now keep ngspice's default tolerances, and each may take 90 minutes.
+With the defaults, ``signoff sim`` on 2026-12-24 ran the sweep at fs_n40C_1v62, tt_27C_1v80 and
+ss_n40C_1v62 and test_sweep at ff_125C_1v98, tt_27C_1v80 and ss_n40C_1v62 with no bit errors, in
+33 to 39 minutes of CPU each.
