@@ -34,7 +34,51 @@ starts on an edge of `tick`, a controller output, and is self-timed from there.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from one run, called **CI 2026-12-24** here: `.ci/run` on a clean clone of
+commit 9c9af80, with an empty HOME, on 2026-12-24. Its `signoff run signoff/sram16x16.toml -j 6`
+ended SIGNOFF OPEN: every gating row that it measured was met, and the six rows that it could not
+measure stand in `signoff/pending`. Every figure is from the schematics with estimated wire loads;
+nothing is drawn or extracted yet. The worst figure is over the five corners tt_27C_1v80,
+ss_n40C_1v62, ff_125C_1v98, sf_125C_1v62 and fs_n40C_1v62, unless the row names fewer.
+The clone had no lock of the specification beside it, so that run marked the lock check N/A; an
+earlier `signoff run` in the project's own checkout on the same day compared the lock and passed it.
+
+| Row | Limit | Worst figure | Where | Status |
+|---|---|---|---|---|
+| function_typical: sweep bit errors | 0 | 0 | tt_27C_1v80 | met |
+| bit_errors: sweep bit errors | 0 | 0 | every corner | met |
+| bit_errors_test: test_sweep bit errors | 0 | 0 | every corner | met |
+| access_time: clock to dout | at most 5 ns | 3.10 ns (2.37 ns at tt) | ss_n40C_1v62 | met |
+| bitline_split at sae | at least 100 mV | 889 mV | fs_n40C_1v62 | met |
+| sa_offset, sigma of 30 samples | at most 12 mV | 8.33 mV | sf_125C_1v62 | met |
+| read_snm, mean minus 3 sigma of 100 samples | at least 80 mV | 284 mV | sf_125C_1v62 | met |
+| supply_current at 50 MHz | at most 0.5 mA | 0.215 mA | tt_27C_1v80 | met |
+| hold_leakage per bit (stretch) | none | 15.8 nA | ff_125C_1v98 | measured |
+| model_agreement, logic_bench, logic_reset | | not measured | | pending: no model, logic bench or reset test yet |
+| flow_violations, setup_slack, hold_slack | | not measured | | pending: the controller has not been through the flow yet |
+
+Project rows of the read bench (our own, not in the specification's table):
+
+| Row | Limit | Worst figure | Where | Status |
+|---|---|---|---|---|
+| read_errors | 0 | 0 | every corner | met |
+| dout_extra_crossings | 0 | 0 | every corner | met |
+| ctrl_wlen_margin, last control edge to wlen | at least 0 | 0.139 ns | ff_125C_1v98 | met |
+| stage_clk_tick (stretch, slow-corner budget) | 1.2 ns | 1.249 ns | ss_n40C_1v62 | missed, gates nothing |
+| stage_tick_wlen (stretch) | 0.3 ns | 0.311 ns | ss_n40C_1v62 | missed, gates nothing |
+| stage_wlen_wl (stretch) | 0.5 ns | 0.176 ns | ss_n40C_1v62 | met |
+| stage_wl_sae (stretch) | 0.5 ns | 0.383 ns | ss_n40C_1v62 | met |
+| stage_sae_dout (stretch) | 1.05 ns | 1.013 ns | ss_n40C_1v62 | met |
+
+clk to tick includes the benches' fixed controller delay t_ctrl = 1 ns, which stands for the flow's
+figure until the controller is routed. The stage budgets are the plan's slow-corner targets; the
+two missed by about 4 % are within the 1.9 ns of margin that the access time leaves to 5 ns.
+
+![Read at tt_27C_1v80](doc/read_tt.png)
+
+The plot is one user read of the read bench at tt_27C_1v80, from a `signoff sim signoff/sram16x16.toml
+read --corner tt_27C_1v80` run of the same commit on 2026-12-24 (access time 2.37 ns, as in
+CI 2026-12-24), drawn by `scripts/plot_read.py`, which needs matplotlib.
 
 ## Sign-off
 
@@ -109,4 +153,21 @@ discards the polarity of the stored words, so the table must be written again af
 
 ## Run times
 
-RUN_TIMES
+CPU time of each bench at tt_27C_1v80, as user plus system time of `signoff sim
+signoff/sram16x16.toml BENCH --corner tt_27C_1v80` and all that it started, measured with
+`/usr/bin/time` on 2026-12-24, with decks, cells and controller identical to those of commit
+9c9af80:
+
+| Bench | Runs at tt | CPU time |
+|---|---|---|
+| read | 1 | 368 s |
+| sweep | 1 | 1,968 s (33 min) |
+| test_sweep | 1 | 2,177 s (36 min) |
+| snm | 100 samples | 51 s |
+| sa_offset | 30 samples, 16 decisions each | 204 s |
+| power | 1 | 564 s |
+| leakage | 1 (its row is judged at ff_125C_1v98) | 1.7 s |
+
+The whole CI run, CI 2026-12-24, took 4,926 s of wall time (82 minutes) on this 8-core machine:
+over 30 minutes. The ten sweep runs (five corners of sweep and of test_sweep, 33 to 40 minutes
+each) take most of it, two rounds on the six parallel jobs that memory allows.
