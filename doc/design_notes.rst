@@ -59,7 +59,7 @@ have no mismatch, so identical columns that behave differently point at the solv
 circuit: both sweep decks ran with reltol=1e-2 to take a third of the time. The same first 262 ns
 at fs run again with ngspice's default tolerances, and with reltol=3e-3, wrote word 6 and kept it.
 Those 262 ns took 9.4 minutes of CPU with the defaults and 8.8 with reltol=3e-3, against about
-3.3 at reltol=1e-2. Runs with trtol raised to 30 and to 70 at reltol=1e-3, which let the step grow
+3.3 at reltol=1e-2, scaled from a run of 880 ns. Runs with trtol raised to 30 and to 70 at reltol=1e-3, which let the step grow
 without loosening the Newton test, and one with reltol=1e-2 and gear integration, had not finished
 the 262 ns after 8 minutes and were stopped, so none of them won the time back.
 Both sweep decks now keep ngspice's default tolerances, and each may take 90 minutes.
