@@ -59,10 +59,14 @@ have no mismatch, so identical columns that behave differently point at the solv
 circuit: both sweep decks ran with reltol=1e-2 to take a third of the time. The same first 262 ns
 at fs run again with ngspice's default tolerances, and with reltol=3e-3, wrote word 6 and kept it.
 Those 262 ns took 9.4 minutes of CPU with the defaults and 8.8 with reltol=3e-3, against about
-3.3 at reltol=1e-2, scaled from a run of 880 ns. Runs with trtol raised to 30 and to 70 at reltol=1e-3, which let the step grow
-without loosening the Newton test, and one with reltol=1e-2 and gear integration, had not finished
-the 262 ns after 8 minutes and were stopped, so none of them won the time back.
+3.3 at reltol=1e-2, scaled from a run of 880 ns. Runs with trtol raised to 30 and to 70 at
+reltol=1e-3, which let the step grow without loosening the Newton test, and one with reltol=1e-2
+and gear integration, had not finished the 262 ns after 8 minutes and were stopped, so none of
+them won the time back. The test_sweep errors at ff_125C_1v98 were not looked at in the
+waveforms: they wrote wrong data into words 1 to 8 during back-to-back writes, and they are put
+down to the same cause only because the rerun at the default tolerances below has none.
 Both sweep decks now keep ngspice's default tolerances, and each may take 90 minutes.
 With the defaults, ``signoff sim`` on 2026-12-24 ran the sweep at fs_n40C_1v62, tt_27C_1v80 and
 ss_n40C_1v62 and test_sweep at ff_125C_1v98, tt_27C_1v80 and ss_n40C_1v62 with no bit errors, in
-33 to 39 minutes of CPU each.
+33 to 39 minutes of CPU each. In CI 2026-12-24 (the README's results), all ten sweep runs at the
+five corners had no bit errors.

@@ -173,7 +173,9 @@ tests/review that says in its first lines that it is a deliberate test bug. Each
 a copy of the project at the commit that added the project rows of the read bench, built with
 ``make all`` and run once outside CI with
 ``signoff sim signoff/sram16x16.toml sweep --corner tt_27C_1v80`` on 2026-12-24. test_sweep was
-not run on them.
+not run on them. The sweep deck of that commit still ran at reltol=1e-2 (see the design notes on
+cells flipping back); at tt the same deck with the unbroken controller gave 0 bit errors in the
+first full run of that day, so the errors below come from the patches.
 
 .. list-table::
    :header-rows: 1
