@@ -63,7 +63,7 @@ Those 262 ns took 9.4 minutes of CPU with the defaults and 8.8 with reltol=3e-3,
 reltol=1e-3, which let the step grow without loosening the Newton test, and one with reltol=1e-2
 and gear integration, had not finished the 262 ns after 8 minutes and were stopped, so none of
 them won the time back. The test_sweep errors at ff_125C_1v98 were not looked at in the
-waveforms: they wrote wrong data into words 1 to 8 during back-to-back writes, and they are put
+waveforms: words 1 to 8, written back to back in test mode, read back wrong, and they are put
 down to the same cause only because the rerun at the default tolerances below has none.
 Both sweep decks now keep ngspice's default tolerances, and each may take 90 minutes.
 With the defaults, ``signoff sim`` on 2026-12-24 ran the sweep at fs_n40C_1v62, tt_27C_1v80 and

@@ -34,7 +34,7 @@ starts on an edge of `tick`, a controller output, and is self-timed from there.
 
 ## Results
 
-Every figure below comes from one run, called **CI 2026-12-24** here: `.ci/run` on a clean clone of
+Every figure in the two tables below comes from one run, called **CI 2026-12-24** here: `.ci/run` on a clean clone of
 commit 9c9af80, with an empty HOME, on 2026-12-24. Its `signoff run signoff/sram16x16.toml -j 6`
 ended SIGNOFF OPEN: every gating row that it measured was met, and the six rows that it could not
 measure stand in `signoff/pending`. Every figure is from the schematics with estimated wire loads;
