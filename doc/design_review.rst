@@ -194,4 +194,6 @@ first full run of that day, so the errors below come from the patches.
      - 168 (168 wrong read bits, 0 wrong stored bits); 13.9 min of CPU
      - yes
 
-Neither is a miss, so none stays listed.
+Both patches were run once more the same way at commit a2058d6, whose sweep deck keeps ngspice's
+default tolerances: range_ignored again gave 336 bit errors and stale_flip 168, in 32 minutes of
+CPU each. Neither is a miss, so none stays listed.
