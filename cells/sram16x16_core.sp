@@ -14,13 +14,14 @@ xbuf_load_flip load_flip load_flip_b vdd vss sram_ctrl_buf
 
 * feeds into the columns, 20 um at 0.13 fF/um
 * Each column carries its own crossing of these lines, so only the feed is added here.
-Cw_pre_n pre_n vss 2.6f
-Cw_wen wen vss 2.6f
-Cw_sae sae vss 2.6f
-Cw_wb_b wb_b vss 2.6f
-Cw_inv_b inv_b vss 2.6f
-Cw_load_dout_b load_dout_b vss 2.6f
-Cw_load_flip_b load_flip_b vss 2.6f
+* Every estimated wire load scales with wire_scale, which the crossings skew by 20 %.
+Cw_pre_n pre_n vss {2.6f*wire_scale}
+Cw_wen wen vss {2.6f*wire_scale}
+Cw_sae sae vss {2.6f*wire_scale}
+Cw_wb_b wb_b vss {2.6f*wire_scale}
+Cw_inv_b inv_b vss {2.6f*wire_scale}
+Cw_load_dout_b load_dout_b vss {2.6f*wire_scale}
+Cw_load_flip_b load_flip_b vss {2.6f*wire_scale}
 
 * columns
 xcol0 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 bl0 blb0 pre_n wen wb_b wdata0 sae inv_b load_dout_b load_flip_b dout0 vdd vss sram_column

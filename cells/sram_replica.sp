@@ -13,7 +13,7 @@ Xgate_n3 gate_stack2 vdd vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.09 as
 Xline_p replica_wl replica_wl_n vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 Xline_n replica_wl replica_wl_n vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 * 45 um of met1 at 0.13 fF/um, as on a real wordline
-Cw_replica_wl replica_wl vss 5.9f
+Cw_replica_wl replica_wl vss {5.9f*wire_scale}
 
 * replica cells on replica_wl
 * Each cell is two sram_halfcell with the left input tied high, so q stays low and the cell
@@ -87,7 +87,7 @@ xload11_right load_q11 load_qb11 vdd replica_wl vdd vss sram_halfcell
 * a column's own precharge block, so pre_n sees the replica as one more column
 xprecharge rbl rblb pre_n vdd sram_precharge
 * 70 um of met1 at 0.13 fF/um, as on a real bitline
-Cw_rbl rbl vss 9.1f
+Cw_rbl rbl vss {9.1f*wire_scale}
 
 * detector and sae driver
 * each stage is skewed toward the edge that fires sae

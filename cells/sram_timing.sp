@@ -58,7 +58,7 @@ Xactive_n_n3 active_n_stack2 timeout_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.1
 Xsae_n_p sae_n sae vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 Xsae_n_n sae_n sae vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * wlen spine, 16 rows of 3.6 um plus 2 um of feed at 0.13 fF/um
-Cw_wlen wlen vss 7.8f
+Cw_wlen wlen vss {7.8f*wire_scale}
 
 * replica wordline enable
 * A transmission gate passes wlen to rwl on a read, so rwl follows wlen without two more gates.
@@ -72,7 +72,7 @@ Xrwl_pass_p rwl rd_n wlen vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16
 * minimum, only holds rwl low in writes
 Xrwl_clamp rwl rd_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * route to the replica column, 45 um across the array plus 20 um of feed at 0.13 fF/um
-Cw_rwl rwl vss 8.5f
+Cw_rwl rwl vss {8.5f*wire_scale}
 
 * precharge enable
 * pre_n = NAND2(start_n, pre) turns precharge off with the start pulse, alongside wlen, and

@@ -36,8 +36,9 @@ def netlist():
         "",
         f"* feeds into the columns, {FEED_UM:.0f} um at {WIRE_FF_PER_UM} fF/um",
         "* Each column carries its own crossing of these lines, so only the feed is added here.",
+        "* Every estimated wire load scales with wire_scale, which the crossings skew by 20 %.",
     ]
-    lines += [f"Cw_{name} {name} vss {feed_ff:.1f}f" for name in ACROSS]
+    lines += [f"Cw_{name} {name} vss {{{feed_ff:.1f}f*wire_scale}}" for name in ACROSS]
     lines += ["", "* columns"]
     for bit in range(BITS):
         lines.append(f"xcol{bit} {wordlines} bl{bit} blb{bit} pre_n wen wb_b wdata{bit} sae inv_b "
