@@ -8,11 +8,11 @@ CASES := $(wildcard tests/cases/*.seq)
 VECTORS := $(patsubst tests/cases/%.seq,build/vectors/%.vec,$(CASES))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-all: build/cosim/flip_ctrl build/kit/hd_cells.sp cells/sram16x16_core.sp $(VECTORS)
+all: build/cosim/flip_ctrl build/kit/hd_cells.sp cells/sram16x16_core.sp $(VECTORS) build/gds/sram_column.gds
 
 # python packages the measurements and tests import
 build/setup.stamp:
-	$(PYTHON) -m pip install --no-cache-dir --quiet --disable-pip-version-check numpy pytest
+	$(PYTHON) -m pip install --no-cache-dir --quiet --disable-pip-version-check numpy pytest klayout
 	mkdir -p $(@D) && touch $@
 
 # controller for d_cosim (simulation="ivlng")
@@ -24,6 +24,10 @@ build/cosim/flip_ctrl: rtl/flip_ctrl_cosim.sv rtl/flip_ctrl.sv
 build/kit/hd_cells.sp: scripts/kit_cells.py $(HD_SPICE)
 	mkdir -p $(@D)
 	$(PYTHON) scripts/kit_cells.py $(HD_SPICE) $(KIT_CELLS) -o $@
+
+# column layout, array and precharge with the periphery under them
+build/gds/sram_column.gds: scripts/draw_column.py | build/setup.stamp
+	$(PYTHON) scripts/draw_column.py -o $@
 
 # structural core, typed out by its script
 cells/sram16x16_core.sp: scripts/gen_core.py

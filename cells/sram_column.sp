@@ -47,37 +47,4 @@ Xsn_n2 sn_stack sae vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0315 as=0
 Xsb_p strobe strobe_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xsb_n strobe strobe_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* wire loads
-* length times 0.13 fF/um for minimum met1 or met2 with neighbours
-* bitlines run 16 x 3.6 um of array plus about 12 um of periphery
-Cw_bl bl vss 9.1f
-Cw_blb blb vss 9.1f
-* raw, raw_n and strobe cross the periphery, about 10 um each
-Cw_raw raw vss 1.3f
-Cw_raw_n raw_n vss 1.3f
-Cw_strobe strobe vss 1.3f
-* every wordline and horizontal control carries its 2.6 um crossing of this column
-Cw_wl0 wl0 vss 0.34f
-Cw_wl1 wl1 vss 0.34f
-Cw_wl2 wl2 vss 0.34f
-Cw_wl3 wl3 vss 0.34f
-Cw_wl4 wl4 vss 0.34f
-Cw_wl5 wl5 vss 0.34f
-Cw_wl6 wl6 vss 0.34f
-Cw_wl7 wl7 vss 0.34f
-Cw_wl8 wl8 vss 0.34f
-Cw_wl9 wl9 vss 0.34f
-Cw_wl10 wl10 vss 0.34f
-Cw_wl11 wl11 vss 0.34f
-Cw_wl12 wl12 vss 0.34f
-Cw_wl13 wl13 vss 0.34f
-Cw_wl14 wl14 vss 0.34f
-Cw_wl15 wl15 vss 0.34f
-Cw_pre_n pre_n vss 0.34f
-Cw_wen wen vss 0.34f
-Cw_wb wb vss 0.34f
-Cw_sae sae vss 0.34f
-Cw_inv inv vss 0.34f
-Cw_load_dout load_dout vss 0.34f
-Cw_load_flip load_flip vss 0.34f
 .ends

@@ -1,0 +1,1437 @@
+#!/usr/bin/env python3
+"""Layout of sram_column: bitcell array, precharge and the periphery below them."""
+
+import argparse
+import math
+import pathlib
+
+import klayout.db as db
+
+PITCH = 6.0
+BL_X = 1.5
+BLB_X = 4.5
+BITLINE_WIDTH = 0.3
+
+# The precharge's bottom edge is the column's y = 0 and the periphery's top edge meets it.
+# Only these cross that edge: bl and blb (met2), the vss straps (met2, both side edges, so
+# neighbours share them) and the vdd rail (met1, VDD_RAIL_HALF on each side of the edge).
+# Everything else keeps EDGE_CLEARANCE from it, as from the side edges.
+VSS_STRAPS = ((0.0, 0.34), (PITCH - 0.34, PITCH))
+VDD_STRAP = (2.85, 3.15)
+VDD_RAIL_HALF = 0.24
+
+# GDS layer and datatype, sky130A
+LAYERS = {
+    "nwell": (64, 20),
+    "diff": (65, 20),
+    "tap": (65, 44),
+    "poly": (66, 20),
+    "licon": (66, 44),
+    "npc": (95, 20),
+    "nsdm": (93, 44),
+    "psdm": (94, 20),
+    "li1": (67, 20),
+    "mcon": (67, 44),
+    "met1": (68, 20),
+    "via": (68, 44),
+    "met2": (69, 20),
+    "via2": (69, 44),
+    "met3": (70, 20),
+}
+LABELS = {"li1": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5)}
+
+# design rules the primitives are built on (um)
+CUT = 0.17
+CUT_SPACE = 0.17
+DIFF_ENCLOSURE = 0.06
+TAP_ENCLOSURE = 0.12
+CONTACT_TO_GATE = 0.055
+GATE_ENDCAP = 0.13
+POLY_SPACE = 0.21
+DIFF_SPACE = 0.27
+POLY_PAD = (0.27, 0.33)
+NPC_ENCLOSURE = 0.1
+IMPLANT_ENCLOSURE = 0.125
+NWELL_ENCLOSURE = 0.18
+NWELL_WIDTH = 0.84
+LI_WIDTH = 0.17
+LI_EXTENSION = 0.08
+MET1_WIDTH = 0.14
+MET2_WIDTH = 0.14
+MET3_WIDTH = 0.3
+MCON_PAD = (0.26, 0.33)
+VIA = 0.15
+VIA_PAD = (0.26, 0.32)
+VIA2 = 0.2
+VIA2_PAD = (0.28, 0.37)
+MET3_PAD = 0.49
+
+# Half of each same-layer spacing: shapes not meant to join a neighbour keep this
+# far from the cell's edges.
+EDGE_CLEARANCE = {
+    "nwell": 0.635, "diff": 0.135, "tap": 0.135, "poly": 0.105, "npc": 0.135,
+    "nsdm": 0.19, "psdm": 0.19, "li1": 0.085, "met1": 0.07, "met2": 0.07, "met3": 0.15,
+}
+
+# licon pitch, and licon centre to gate edge
+CUT_PITCH = CUT + CUT_SPACE
+CONTACT_OFFSET = CONTACT_TO_GATE + CUT / 2
+GRID = 0.005
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+def layer(layout, name):
+    return layout.layer(*LAYERS[name])
+
+
+def rect(cell, name, x1, y1, x2, y2):
+    """Rectangle on a drawing layer, corners in um in any order."""
+    box = db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
+    cell.shapes(layer(cell.layout(), name)).insert(box)
+    return box
+
+
+def centred(cell, name, x, y, width, height):
+    return rect(cell, name, x - width / 2, y - height / 2, x + width / 2, y + height / 2)
+
+
+def wire(cell, name, points, width):
+    """Manhattan path through points, ends extended by half the width."""
+    path = db.DPath([db.DPoint(*point) for point in points], width, width / 2, width / 2)
+    cell.shapes(layer(cell.layout(), name)).insert(path.polygon())
+
+
+def label(cell, name, text, x, y):
+    """Text on a metal's label purpose; the point must lie on that metal."""
+    cell.shapes(cell.layout().layer(*LABELS[name])).insert(db.DText(text, db.DTrans(db.DVector(x, y))))
+
+
+def licon(cell, kind, x, y, vertical=True):
+    """One licon to li1. kind "diff" or "tap" lands on existing diffusion; "poly" draws its own
+    poly pad and npc. The li1 pad is 0.33 long in y, or in x when vertical is False."""
+    centred(cell, "licon", x, y, CUT, CUT)
+    long_side = CUT + 2 * LI_EXTENSION
+    if vertical:
+        centred(cell, "li1", x, y, LI_WIDTH, long_side)
+    else:
+        centred(cell, "li1", x, y, long_side, LI_WIDTH)
+    if kind == "poly":
+        width, height = POLY_PAD if vertical else POLY_PAD[::-1]
+        centred(cell, "poly", x, y, width, height)
+        npc = CUT + 2 * NPC_ENCLOSURE
+        centred(cell, "npc", x, y, npc, npc)
+
+
+def mcon(cell, x, y, vertical=True):
+    """li1 to met1, with the li1 and met1 pads."""
+    centred(cell, "mcon", x, y, CUT, CUT)
+    long_side = CUT + 2 * LI_EXTENSION
+    width, height = MCON_PAD if vertical else MCON_PAD[::-1]
+    if vertical:
+        centred(cell, "li1", x, y, LI_WIDTH, long_side)
+    else:
+        centred(cell, "li1", x, y, long_side, LI_WIDTH)
+    centred(cell, "met1", x, y, width, height)
+
+
+def via1(cell, x, y, vertical=True):
+    """met1 to met2."""
+    centred(cell, "via", x, y, VIA, VIA)
+    width, height = VIA_PAD if vertical else VIA_PAD[::-1]
+    centred(cell, "met1", x, y, width, height)
+    centred(cell, "met2", x, y, width, height)
+
+
+def via2(cell, x, y, vertical=True):
+    """met2 to met3."""
+    centred(cell, "via2", x, y, VIA2, VIA2)
+    width, height = VIA2_PAD if vertical else VIA2_PAD[::-1]
+    centred(cell, "met2", x, y, width, height)
+    centred(cell, "met3", x, y, MET3_PAD, MET3_PAD)
+
+
+STACK = ["li1", "met1", "met2", "met3"]
+
+
+def via_stack(cell, x, y, bottom="li1", top="met2", vertical=True):
+    """Cuts from bottom up to top at one point. bottom may be "diff", "tap" or "poly" to
+    start with a licon; the met1 pad is made 0.32 square where a via sits on it (met1 area)."""
+    if bottom in ("diff", "tap", "poly"):
+        licon(cell, bottom, x, y, vertical)
+        bottom = "li1"
+    start, stop = STACK.index(bottom), STACK.index(top)
+    for level in range(start, stop):
+        if level == 0:
+            mcon(cell, x, y, vertical)
+        elif level == 1:
+            via1(cell, x, y, vertical)
+        elif level == 2:
+            via2(cell, x, y, vertical)
+    if start <= 1 < stop:
+        centred(cell, "met1", x, y, 0.32, 0.32)
+
+
+class Device:
+    """Where a drawn transistor connects, in the parent's um.
+
+    terminals are the li1 strips over the diffusion columns from left to right in the device's
+    own frame (None where a column is not contacted), so sources are terminals[0::2] and drains
+    terminals[1::2]. gates are the poly stripes including their end caps. diffusion is the
+    active box, well the nwell box of a pfet (or None)."""
+
+    def __init__(self, terminals, gates, diffusion, implant, well):
+        self.terminals = terminals
+        self.gates = gates
+        self.diffusion = diffusion
+        self.implant = implant
+        self.well = well
+
+    @property
+    def source(self):
+        return self.terminals[0::2]
+
+    @property
+    def drain(self):
+        return self.terminals[1::2]
+
+
+def contacts_along(width, enclosure=DIFF_ENCLOSURE):
+    """Centres of the licons that fit across a diffusion of this width, centred on zero."""
+    count = max(1, int(math.floor((width - 2 * enclosure - CUT) / CUT_PITCH + 1e-9)) + 1)
+    return [(index - (count - 1) / 2) * CUT_PITCH for index in range(count)]
+
+
+def transistor(cell, kind, w, l, x, y, fingers=1, rotation=0, mirror=False, contacted=None,
+               endcaps=(GATE_ENDCAP, GATE_ENDCAP), implant=True, well=True):
+    """Draw an nfet or pfet of fingers gates, each w by l, centred on (x, y).
+
+    In the device's own frame the gates are vertical and the diffusion runs along x; rotation
+    (degrees, a multiple of 90) and mirror (about the y axis, before rotation) place it.
+    contacted lists, for each of the fingers + 1 diffusion columns, whether it gets licons; an
+    uncontacted inner column is a series node at poly spacing. endcaps are the poly lengths
+    below and above the diffusion in the own frame. implant draws nsdm or psdm around the
+    diffusion and well draws nwell around a pfet; turn them off where a larger region is drawn."""
+    assert kind in ("nfet", "pfet")
+    if contacted is None:
+        contacted = [True] * (fingers + 1)
+    assert len(contacted) == fingers + 1
+    assert contacted[0] and contacted[-1], "outer diffusion columns must be contacted"
+
+    # columns along x: contacted ones are 2 * CONTACT_OFFSET wide between gates
+    columns = [0.0]
+    gates = []
+    position = CONTACT_OFFSET
+    for index in range(1, fingers + 1):
+        gap = 2 * CONTACT_OFFSET if contacted[index] or index == fingers else POLY_SPACE
+        gates.append(position + l / 2)
+        columns.append(position + l + gap / 2)
+        position += l + gap
+    left = columns[0] - CUT / 2 - DIFF_ENCLOSURE
+    right = columns[-1] + CUT / 2 + DIFF_ENCLOSURE
+    shift = snap((left + right) / 2)
+    left, right = left - shift, right - shift
+    columns = [column - shift for column in columns]
+    gates = [gate - shift for gate in gates]
+
+    # KLayout mirrors about the x axis, so a turn of 180 degrees makes it a mirror about y
+    transform = db.DCplxTrans(1.0, rotation + (180 if mirror else 0), mirror, x, y)
+    layout = cell.layout()
+
+    def put(name, box):
+        box = transform * box
+        cell.shapes(layer(layout, name)).insert(box)
+        return box
+
+    bottom = -snap(w / 2)
+    top = bottom + w
+    diffusion = put("diff", db.DBox(left, bottom, right, top))
+    terminals = []
+    for column, has_contacts in zip(columns, contacted):
+        if not has_contacts:
+            terminals.append(None)
+            continue
+        middle = snap((bottom + top) / 2)
+        for offset in contacts_along(w):
+            put("licon", db.DBox(column - CUT / 2, middle + offset - CUT / 2, column + CUT / 2, middle + offset + CUT / 2))
+        strip = max(w, CUT + 2 * LI_EXTENSION)
+        low = middle - snap(strip / 2)
+        terminals.append(put("li1", db.DBox(column - LI_WIDTH / 2, low, column + LI_WIDTH / 2, low + strip)))
+    gate_boxes = [put("poly", db.DBox(gate - l / 2, bottom - endcaps[0], gate + l / 2, top + endcaps[1]))
+                  for gate in gates]
+
+    implant_box = None
+    if implant:
+        implant_box = put("nsdm" if kind == "nfet" else "psdm",
+                          db.DBox(left, bottom, right, top).enlarged(IMPLANT_ENCLOSURE, IMPLANT_ENCLOSURE))
+    well_box = None
+    if kind == "pfet" and well:
+        along = snap(max(NWELL_ENCLOSURE, (NWELL_WIDTH - (right - left)) / 2 + GRID / 2))
+        across = snap(max(NWELL_ENCLOSURE, (NWELL_WIDTH - w) / 2 + GRID / 2))
+        well_box = put("nwell", db.DBox(left - along, bottom - across, right + along, top + across))
+    return Device(terminals, gate_boxes, diffusion, implant_box, well_box)
+
+
+def tap(cell, kind, x1, y1, x2, y2, implant=True, well=True):
+    """Substrate ("ptap") or well ("ntap") tap over the box, licons along its longer side, li1 over
+    them. Returns the li1 box. The box must be at least 0.41 across for the licons."""
+    box = rect(cell, "tap", x1, y1, x2, y2)
+    horizontal = box.width() >= box.height()
+    length = box.width() if horizontal else box.height()
+    offsets = contacts_along(length, TAP_ENCLOSURE)
+    centre = box.center()
+    for offset in offsets:
+        if horizontal:
+            centred(cell, "licon", centre.x + offset, centre.y, CUT, CUT)
+        else:
+            centred(cell, "licon", centre.x, centre.y + offset, CUT, CUT)
+    span = offsets[-1] - offsets[0] + CUT + 2 * LI_EXTENSION
+    if horizontal:
+        strip = centred(cell, "li1", centre.x, centre.y, span, LI_WIDTH)
+    else:
+        strip = centred(cell, "li1", centre.x, centre.y, LI_WIDTH, span)
+    if implant:
+        grown = box.enlarged(IMPLANT_ENCLOSURE, IMPLANT_ENCLOSURE)
+        rect(cell, "psdm" if kind == "ptap" else "nsdm", grown.left, grown.bottom, grown.right, grown.top)
+    if kind == "ntap" and well:
+        along = snap(max(NWELL_ENCLOSURE, (NWELL_WIDTH - box.width()) / 2 + GRID / 2))
+        across = snap(max(NWELL_ENCLOSURE, (NWELL_WIDTH - box.height()) / 2 + GRID / 2))
+        grown = box.enlarged(along, across)
+        rect(cell, "nwell", grown.left, grown.bottom, grown.right, grown.top)
+    return strip
+
+
+def place_periphery(layout, column, top):
+    """Place the periphery cell under the precharge, its top edge at y = top, and label the
+    ports that start in it."""
+    periphery = draw_periphery(layout)
+    box = periphery.dbbox()
+    assert abs(box.left) < 1e-6 and abs(box.width() - PITCH) < 1e-6, f"periphery box {box}"
+    shift = db.DVector(0, top - box.top)
+    for port, (metal, x, y) in PORT_LABELS.items():
+        label(column, metal, port, x + shift.x, y + shift.y)
+    return column.insert(db.DCellInstArray(periphery.cell_index(), db.DTrans(shift)))
+
+
+# bitcell rows, in a row's own frame: vss boundary at y = 0, vdd boundary at ROW_HEIGHT
+ROW_HEIGHT = 3.2
+ROWS = 16
+PULL_DOWN = (1.2, 0.15)
+PULL_UP = (0.42, 0.15)
+PASS_GATE = (0.42, 0.15)
+WELL_BOTTOM = 2.1
+INVERTER_X = 2.0
+PASS_X = 1.01
+PULL_DOWN_Y = 0.95
+PASS_Y = 0.56
+PULL_UP_Y = 2.74
+WORDLINE_Y = 1.2
+Q_WIRE_Y = 1.85
+QB_WIRE_Y = 2.2
+GATE_CONTACT_X = 2.4
+TAP_HALF = (0.35, 0.205)
+RAIL_HALF = 0.17
+
+
+def mirror_x(x):
+    return PITCH - x
+
+
+def full_width(cell, name, y, half):
+    return rect(cell, name, 0.0, y - half, PITCH, y + half)
+
+
+def implants(cell, well_box, ptaps, ntaps, extent):
+    """nsdm outside the well and psdm inside it, with pockets of the other implant around taps."""
+    dbu = cell.layout().dbu
+    grow = round(IMPLANT_ENCLOSURE / dbu)
+
+    def to_region(boxes):
+        return db.Region([box.to_itype(dbu) for box in boxes])
+
+    ptap_pockets = to_region(ptaps).sized(grow)
+    ntap_pockets = to_region(ntaps).sized(grow)
+    whole = to_region([extent])
+    well = to_region([well_box])
+    psdm = ((well & whole) - ntap_pockets) + ptap_pockets
+    nsdm = ((whole - well) - ptap_pockets) + ntap_pockets
+    cell.shapes(layer(cell.layout(), "psdm")).insert(psdm.merged())
+    cell.shapes(layer(cell.layout(), "nsdm")).insert(nsdm.merged())
+
+
+def draw_half(cell, side):
+    """One inverter and its pass gate. side is +1 for the left (bl) half, -1 for the right."""
+    at = (lambda x: x) if side > 0 else mirror_x
+    flip = side < 0
+    bitline = BL_X if side > 0 else BLB_X
+
+    # one poly stripe gates both inverter devices
+    pull_down_top = PULL_DOWN_Y + PULL_DOWN[0] / 2
+    pull_up_bottom = PULL_UP_Y - PULL_UP[0] / 2
+    pull_down = transistor(cell, "nfet", *PULL_DOWN, at(INVERTER_X), PULL_DOWN_Y, mirror=flip,
+                           endcaps=(GATE_ENDCAP, pull_up_bottom - pull_down_top), implant=False)
+    pull_up = transistor(cell, "pfet", *PULL_UP, at(INVERTER_X), PULL_UP_Y, mirror=flip,
+                         implant=False, well=False)
+    passgate = transistor(cell, "nfet", *PASS_GATE, at(PASS_X), PASS_Y, mirror=flip,
+                          endcaps=(GATE_ENDCAP, WORDLINE_Y - PASS_Y - PASS_GATE[0] / 2), implant=False)
+
+    # storage node: pull-down, pull-up and pass-gate drains
+    out_x = pull_down.terminals[0].center().x
+    rect(cell, "li1", out_x - LI_WIDTH / 2, pull_down.diffusion.bottom, out_x + LI_WIDTH / 2, pull_up.diffusion.top)
+    pass_out = passgate.terminals[1]
+    rect(cell, "li1", pass_out.left, PASS_Y - LI_WIDTH / 2, out_x, PASS_Y + LI_WIDTH / 2)
+
+    # supplies
+    vss_x = pull_down.terminals[1].center().x
+    rect(cell, "li1", vss_x - LI_WIDTH / 2, -0.165, vss_x + LI_WIDTH / 2, PULL_DOWN_Y)
+    mcon(cell, vss_x, 0.0)
+    vdd_x = pull_up.terminals[1].center().x
+    rect(cell, "li1", vdd_x - LI_WIDTH / 2, PULL_UP_Y, vdd_x + LI_WIDTH / 2, ROW_HEIGHT + 0.165)
+    mcon(cell, vdd_x, ROW_HEIGHT)
+
+    # bitline contact, jogged on met1 to the bitline
+    bit_x = passgate.terminals[0].center().x
+    mcon(cell, bit_x, PASS_Y)
+    rect(cell, "met1", min(bit_x, bitline) - 0.13, PASS_Y - 0.165, max(bit_x, bitline) + 0.13, PASS_Y + 0.165)
+    via1(cell, bitline, PASS_Y)
+
+    # wordline gate up to its contact on the wordline rail
+    gate_x = passgate.gates[0].center().x
+    licon(cell, "poly", gate_x, WORDLINE_Y)
+    mcon(cell, gate_x, WORDLINE_Y)
+    return out_x
+
+
+def draw_bitcell(layout):
+    """One row of the array: both half-cells, their cross-coupling, rails, taps and wells."""
+    cell = layout.create_cell("sram_column_bitcell")
+
+    # halves are mirror images about the axis, so bl and blb see the same pass-gate junction and jog
+    q_x = draw_half(cell, +1)
+    qb_x = draw_half(cell, -1)
+
+    # cross-coupling: q on li1 at Q_WIRE_Y to the right gate, qb at QB_WIRE_Y to the left gate
+    for out_x, gate_x, contact_x, y in ((q_x, mirror_x(INVERTER_X), mirror_x(GATE_CONTACT_X), Q_WIRE_Y),
+                                        (qb_x, INVERTER_X, GATE_CONTACT_X, QB_WIRE_Y)):
+        rect(cell, "poly", gate_x, y - POLY_PAD[0] / 2, contact_x, y + POLY_PAD[0] / 2)
+        licon(cell, "poly", contact_x, y, vertical=False)
+        rect(cell, "li1", out_x, y - LI_WIDTH / 2, contact_x, y + LI_WIDTH / 2)
+
+    # rails
+    full_width(cell, "met1", 0.0, RAIL_HALF)
+    full_width(cell, "met1", ROW_HEIGHT, RAIL_HALF)
+    full_width(cell, "met1", WORDLINE_Y, 0.165)
+    for left, right in VSS_STRAPS:
+        via1(cell, (left + right) / 2, 0.0)
+    via_stack(cell, PITCH / 2, ROW_HEIGHT, "li1", "met2")
+
+    # taps in the middle of both boundaries, shared with the mirrored neighbour row
+    half_x, half_y = TAP_HALF
+    tap(cell, "ptap", PITCH / 2 - half_x, -half_y, PITCH / 2 + half_x, half_y, implant=False)
+    tap(cell, "ntap", PITCH / 2 - half_x, ROW_HEIGHT - half_y, PITCH / 2 + half_x, ROW_HEIGHT + half_y,
+               implant=False, well=False)
+    mcon(cell, PITCH / 2, 0.0)
+
+    well = rect(cell, "nwell", 0.0, WELL_BOTTOM, PITCH, ROW_HEIGHT)
+    implants(cell, well, [db.DBox(PITCH / 2 - half_x, -half_y, PITCH / 2 + half_x, half_y)],
+             [db.DBox(PITCH / 2 - half_x, ROW_HEIGHT - half_y, PITCH / 2 + half_x, ROW_HEIGHT + half_y)],
+             db.DBox(0.0, 0.0, PITCH, ROW_HEIGHT))
+    return cell
+
+
+def draw_array(layout):
+    """16 rows, odd rows mirrored so that neighbours share rails, taps and wells."""
+    bitcell = draw_bitcell(layout)
+    cell = layout.create_cell("sram_column_array")
+    for row in range(ROWS):
+        if row % 2 == 0:
+            transform = db.DTrans(db.DVector(0, row * ROW_HEIGHT))
+        else:
+            transform = db.DTrans(db.DTrans.M0, db.DVector(0, (row + 1) * ROW_HEIGHT))
+        cell.insert(db.DCellInstArray(bitcell.cell_index(), transform))
+
+    # bitlines and supply straps over the whole array
+    top = ROWS * ROW_HEIGHT
+    for x in (BL_X, BLB_X):
+        rect(cell, "met2", x - BITLINE_WIDTH / 2, 0.0, x + BITLINE_WIDTH / 2, top)
+    for left, right in VSS_STRAPS:
+        rect(cell, "met2", left, 0.0, right, top + RAIL_HALF)
+    rect(cell, "met2", VDD_STRAP[0], 0.0, VDD_STRAP[1], top - ROW_HEIGHT)
+    return cell
+
+
+def wordline_y(row):
+    """Wordline rail of a row in the array's frame."""
+    if row % 2 == 0:
+        return row * ROW_HEIGHT + WORDLINE_Y
+    return (row + 1) * ROW_HEIGHT - WORDLINE_Y
+
+
+# precharge, column frame: its bottom edge is y = 0 and the array starts at PRECHARGE_HEIGHT
+PRECHARGE_HEIGHT = 2.9
+PULL_UP_GATE_Y = 1.21
+EQUALISER_Y = 1.76
+PRE_N_Y = 2.35
+
+
+def draw_precharge(layout):
+    """Bitline pull-ups either side and the equaliser between them on the axis, all gated by pre_n."""
+    cell = layout.create_cell("sram_column_precharge")
+
+    # pull-ups are mirror images, so bl and blb see the same drain and gate load
+    pull_ups = [transistor(cell, "pfet", 0.84, 0.15, x, PULL_UP_GATE_Y, rotation=90, implant=False, well=False)
+                for x in (BL_X, BLB_X)]
+    equaliser = transistor(cell, "pfet", 0.42, 0.15, PITCH / 2, EQUALISER_Y, implant=False, well=False,
+                           endcaps=(EQUALISER_Y - 0.21 - (PULL_UP_GATE_Y - 0.075), PRE_N_Y - EQUALISER_Y - 0.21))
+    left = pull_ups[0].gates[0].left
+    right = pull_ups[1].gates[0].right
+    rect(cell, "poly", left, PULL_UP_GATE_Y - 0.075, right, PULL_UP_GATE_Y + 0.075)
+    licon(cell, "poly", PITCH / 2, PRE_N_Y)
+    mcon(cell, PITCH / 2, PRE_N_Y)
+    full_width(cell, "met1", PRE_N_Y, 0.165)
+
+    # vdd rail on the bottom edge, pull-up sources and well taps down to it
+    rect(cell, "met1", 0.0, 0.0, PITCH, VDD_RAIL_HALF)
+    for device, bitline, terminal in zip(pull_ups, (BL_X, BLB_X), equaliser.terminals):
+        source = device.terminals[0].center()
+        mcon(cell, bitline, source.y, vertical=False)
+        rect(cell, "met1", bitline - 0.13, 0.0, bitline + 0.13, source.y + 0.13)
+        drain = device.terminals[1].center()
+        mcon(cell, bitline, drain.y, vertical=False)
+        via1(cell, bitline, drain.y, vertical=False)
+        contact = terminal.center()
+        mcon(cell, contact.x, contact.y)
+        rect(cell, "met1", min(bitline, contact.x) - 0.13, drain.y - 0.13,
+             max(bitline, contact.x) + 0.13, contact.y + 0.165)
+    ntaps = []
+    for x in (0.555, mirror_x(0.555)):
+        box = db.DBox(x - 0.205, 0.9, x + 0.205, 1.52)
+        ntaps.append(box)
+        tap(cell, "ntap", box.left, box.bottom, box.right, box.top, implant=False, well=False)
+        mcon(cell, x, box.center().y)
+        rect(cell, "met1", x - 0.13, 0.0, x + 0.13, box.center().y + 0.165)
+    via1(cell, PITCH / 2, 0.13, vertical=False)
+
+    well = rect(cell, "nwell", 0.0, EDGE_CLEARANCE["nwell"], PITCH, PRE_N_Y)
+    pockets = [box.enlarged(IMPLANT_ENCLOSURE, IMPLANT_ENCLOSURE) for box in ntaps]
+    for box in pockets:
+        rect(cell, "nsdm", box.left, box.bottom, box.right, box.top)
+    rect(cell, "psdm", pockets[0].right, pull_ups[0].diffusion.bottom - IMPLANT_ENCLOSURE,
+         pockets[1].left, PRECHARGE_HEIGHT)
+
+    # bitlines and straps through to the bottom edge
+    for x in (BL_X, BLB_X):
+        rect(cell, "met2", x - BITLINE_WIDTH / 2, 0.0, x + BITLINE_WIDTH / 2, PRECHARGE_HEIGHT)
+    for left_edge, right_edge in VSS_STRAPS:
+        rect(cell, "met2", left_edge, 0.0, right_edge, PRECHARGE_HEIGHT)
+    rect(cell, "met2", VDD_STRAP[0], 0.0, VDD_STRAP[1], PRECHARGE_HEIGHT)
+    return cell
+
+
+def label_ports(column):
+    base = PRECHARGE_HEIGHT
+    for row in range(ROWS):
+        label(column, "met1", f"wl{row}", 0.3, base + wordline_y(row))
+    top = base + ROWS * ROW_HEIGHT
+    label(column, "met2", "bl", BL_X, top - 0.5)
+    label(column, "met2", "blb", BLB_X, top - 0.5)
+    label(column, "met1", "pre_n", 0.3, PRE_N_Y)
+    label(column, "met1", "vdd", 0.3, base + ROW_HEIGHT)
+    label(column, "met1", "vss", 0.3, base)
+
+
+# periphery: write driver, sense amplifier, strobe chain and dout stage
+
+CENTRE = PITCH / 2
+
+# row frame: diffusion to rail centre, and the gap between the n and p diffusions
+OUTER = 0.85
+GAP = 1.0
+LEVEL = 0.18
+ROW_RAIL_HALF = 0.24
+ROW_TAP_HALF = 0.205
+TAP_INSET = 0.25
+IMPLANT_HALF = 0.33
+NPC_HALF = 0.355
+PAD_OFFSET = 0.32
+OUTER_PAD = 0.34
+CONTROL_HALF = 0.15
+
+# met2 tracks beside the straps: a track's vias sit a little inside it, clear of the strap
+STRAP_EDGE = VSS_STRAPS[0][1]
+TRACKS = {"dsel": STRAP_EDGE + 0.21, "sae": PITCH - STRAP_EDGE - 0.21}
+TRACK_VIAS = {"dsel": STRAP_EDGE + 0.28, "sae": PITCH - STRAP_EDGE - 0.3}
+RAW_X = 4.55
+SAE_TRUNK = 1.0
+SAE_DROP = PITCH - STRAP_EDGE - 0.3
+RAW_N_X = 1.55
+
+
+def mirror(x):
+    return PITCH - x
+
+
+def hline(cell, name, x1, x2, y, width):
+    return rect(cell, name, x1, y - width / 2, x2, y + width / 2)
+
+
+def vline(cell, name, x, y1, y2, width):
+    return rect(cell, name, x - width / 2, min(y1, y2), x + width / 2, max(y1, y2))
+
+
+def li(cell, points):
+    """li1 path of minimum width through points."""
+    for (x1, y1), (x2, y2) in zip(points, points[1:]):
+        rect(cell, "li1", min(x1, x2) - LI_WIDTH / 2, min(y1, y2) - LI_WIDTH / 2,
+             max(x1, x2) + LI_WIDTH / 2, max(y1, y2) + LI_WIDTH / 2)
+
+
+def metal(cell, name, points, width=0.14):
+    for (x1, y1), (x2, y2) in zip(points, points[1:]):
+        rect(cell, name, min(x1, x2) - width / 2, min(y1, y2) - width / 2,
+             max(x1, x2) + width / 2, max(y1, y2) + width / 2)
+
+
+def poly_contact(cell, x, y):
+    licon(cell, "poly", x, y, vertical=False)
+
+
+def fet(cell, kind, w, l, x, y, fingers=1, **options):
+    """transistor() without its own implant and well, which the rows draw as bands.
+
+    Where the licons reach the diffusion ends (w = 1.68 or 2.0) the li1 strips are lengthened,
+    since transistor() stops them 0.065 past the last licon, short of li.5's 0.08."""
+    device = transistor(cell, kind, w, l, x, y, fingers, implant=False, well=False, **options)
+    short = max(w, CUT + 2 * LI_EXTENSION) / 2 - (contacts_along(w)[-1] + CUT / 2) < LI_EXTENSION
+    for box in device.terminals:
+        if box is not None and short:
+            rect(cell, "li1", box.left, box.bottom - 0.03, box.right, box.top + 0.03)
+    return device
+
+
+def column_x(device, index):
+    return snap(device.terminals[index].center().x)
+
+
+class Row:
+    """A pair of n and p diffusion strips between two rails.
+
+    p_up puts the p strip above the gap. Devices are aligned on the gap side of their strip, so
+    a strip's widest device sets where its rail is."""
+
+    def __init__(self, cell, top, wn, wp, p_up, gap=GAP, outer=OUTER):
+        self.cell = cell
+        self.sign = 1 if p_up else -1
+        self.gap = gap
+        upper = wp if p_up else wn
+        self.centre = snap(top - outer - upper - gap / 2)
+        self.wn, self.wp = wn, wp
+        s = self.sign
+        self.vdd = snap(self.centre + s * (gap / 2 + wp + outer))
+        self.vss = snap(self.centre - s * (gap / 2 + wn + outer))
+        self.p_pad = snap(self.centre + s * (gap / 2 + wp + OUTER_PAD))
+        self.n_pad = snap(self.centre - s * (gap / 2 + wn + OUTER_PAD))
+        self.top = max(self.vdd, self.vss)
+        self.bottom = min(self.vdd, self.vss)
+        self.p_level = snap(self.centre + s * LEVEL)
+        self.n_level = snap(self.centre - s * LEVEL)
+        self.p_edge = snap(self.centre + s * gap / 2)
+        self.n_edge = snap(self.centre - s * gap / 2)
+
+    def p_y(self, w):
+        return snap(self.centre + self.sign * (self.gap / 2 + w / 2))
+
+    def n_y(self, w):
+        return snap(self.centre - self.sign * (self.gap / 2 + w / 2))
+
+    def pfet(self, x, w, l=0.15, fingers=1, flip=False, **options):
+        return fet(self.cell, "pfet", w, l, x, self.p_y(w), fingers, mirror=flip, **options)
+
+    def nfet(self, x, w, l=0.15, fingers=1, flip=False, **options):
+        return fet(self.cell, "nfet", w, l, x, self.n_y(w), fingers, mirror=flip, **options)
+
+    def to_vdd(self, x):
+        """li1 from a p column to the vdd rail."""
+        vline(self.cell, "li1", x, self.p_edge, self.vdd, LI_WIDTH)
+
+    def to_vss(self, x):
+        vline(self.cell, "li1", x, self.n_edge, self.vss, LI_WIDTH)
+
+    def output(self, x):
+        """li1 down a column from the p strip to the n strip across the gap."""
+        li(self.cell, [(x, self.p_y(self.wp)), (x, self.n_y(self.wn))])
+
+    def gate(self, x, pad_x=None, level=None, l=0.15):
+        """Poly across the gap joining an n and a p gate at x, with a pad at pad_x on level."""
+        pad_x = x if pad_x is None else pad_x
+        level = self.centre if level is None else level
+        vline(self.cell, "poly", x, self.n_edge, self.p_edge, l)
+        poly_contact(self.cell, pad_x, level)
+        if pad_x != x:
+            hline(self.cell, "poly", x, pad_x, level, 0.27)
+
+    def frame(self, rails=("vdd", "vss"), npc=True, pads=False):
+        """Rails, taps, wells and implants of the row."""
+        cell = self.cell
+        for net in rails:
+            y = self.vdd if net == "vdd" else self.vss
+            supply_rail(cell, y, net)
+        s = self.sign
+        well_far = self.vdd + s * (ROW_TAP_HALF + 0.18)
+        rect(cell, "nwell", 0.0, self.centre, PITCH, well_far)
+        rect(cell, "psdm", 0.0, self.centre, PITCH, self.vdd - s * IMPLANT_HALF)
+        rect(cell, "nsdm", 0.0, self.vdd - s * IMPLANT_HALF, PITCH, self.vdd + s * IMPLANT_HALF)
+        rect(cell, "nsdm", 0.0, self.centre, PITCH, self.vss + s * IMPLANT_HALF)
+        rect(cell, "psdm", 0.0, self.vss + s * IMPLANT_HALF, PITCH, self.vss - s * IMPLANT_HALF)
+        if npc:
+            full_width(cell, "npc", self.centre, NPC_HALF)
+        if pads:
+            for y in (self.p_pad, self.n_pad):
+                full_width(cell, "npc", y, 0.185)
+
+    def outer_gate(self, x, kind, w, l=0.15, pad_x=None):
+        """Extend a gate beyond the far edge of its strip to a pad there: the pad's y."""
+        if kind == "pfet":
+            edge, pad = self.p_edge + self.sign * w, self.p_pad
+        else:
+            edge, pad = self.n_edge - self.sign * w, self.n_pad
+        vline(self.cell, "poly", x, snap(edge), pad, l)
+        licon(self.cell, "poly", x if pad_x is None else pad_x, pad, vertical=True)
+        return pad
+
+
+def supply_rail(cell, y, net):
+    """met1 rail on a tap strip, tied to the vss straps at the edges or the vdd strap."""
+    tap(cell, "ntap" if net == "vdd" else "ptap", TAP_INSET, y - ROW_TAP_HALF, PITCH - TAP_INSET, y + ROW_TAP_HALF,
+        implant=False, well=False)
+    full_width(cell, "li1", y, LI_WIDTH / 2)
+    full_width(cell, "met1", y, ROW_RAIL_HALF)
+    for index in range(11):
+        x = 0.5 + 0.5 * index
+        centred(cell, "mcon", x, y, 0.17, 0.17)
+    if net == "vss":
+        for left, right in VSS_STRAPS:
+            via1(cell, (left + right) / 2, y, vertical=False)
+    else:
+        via1(cell, CENTRE, y, vertical=False)
+
+
+def control(cell, y):
+    """Horizontal control line on met3 across the column."""
+    full_width(cell, "met3", y, CONTROL_HALF)
+
+
+def inverter(row, x, wn, wp, level, source_left=True, l=0.15, pad_in_gap=True):
+    """Inverter island: (output column x, input pad x). The pad sits on the source side, and
+    without pad_in_gap the gate only crosses the gap."""
+    n = row.nfet(x, wn, l)
+    p = row.pfet(x, wp, l)
+    side = -1 if source_left else 1
+    source = snap(x + side * (column_x(n, 1) - column_x(n, 0)) / 2)
+    drain = snap(2 * x - source)
+    row.to_vdd(source)
+    row.to_vss(source)
+    row.output(drain)
+    if not pad_in_gap:
+        vline(row.cell, "poly", x, row.n_edge, row.p_edge, l)
+        return drain, None
+    pad = snap(x + side * 0.21)
+    row.gate(x, pad, level, l)
+    return drain, pad
+
+
+def pad_stack(cell, x, y):
+    """Gate pad up to met2 with every pad 0.26 wide in x, so that two can sit one gate apart."""
+    licon(cell, "poly", x, y, vertical=True)
+    centred(cell, "mcon", x, y, 0.17, 0.17)
+    centred(cell, "met1", x, y, 0.26, 0.33)
+    centred(cell, "via", x, y, 0.15, 0.15)
+    centred(cell, "met2", x, y, 0.26, 0.32)
+
+
+def cross(row, first, second, bridge=False):
+    """Two split gates at x = first and second whose nets swap between the strips: net A on
+    the p gate at first and the n gate at second, net B on the other two. B crosses the gap on
+    met2 (or on met3 with bridge, where met2 would cut the vdd strap) and A underneath it on
+    met1, so the outer pads of both strips can be reached on met2."""
+    cell, s, c = row.cell, row.sign, row.centre
+    near_p = snap(c + s * 0.3)
+    middle = snap(c - s * (0.2 if bridge else 0.1))
+    near_n = snap(c - s * (0.7 if bridge else 0.5))
+    for x in (first, second):
+        pad_stack(cell, x, row.p_pad)
+        pad_stack(cell, x, row.n_pad)
+    if bridge:
+        metal(cell, "met2", [(second, row.p_pad), (second, middle)])
+        metal(cell, "met2", [(first, middle), (first, row.n_pad)])
+        via2(cell, second, middle)
+        via2(cell, first, middle)
+        metal(cell, "met3", [(second, middle), (first, middle)], 0.3)
+    else:
+        metal(cell, "met2", [(second, row.p_pad), (second, middle), (first, middle), (first, row.n_pad)])
+    metal(cell, "met2", [(first, row.p_pad), (first, near_p)])
+    metal(cell, "met2", [(second, near_n), (second, row.n_pad)])
+    for x, y in ((first, near_p), (second, near_n)):
+        centred(cell, "via", x, y, 0.15, 0.15)
+        centred(cell, "met1", x, y, 0.26, 0.32)
+        centred(cell, "met2", x, y, 0.26, 0.32)
+    metal(cell, "met1", [(first, near_p), (first, near_n), (second, near_n)])
+
+
+def pass_gate(row, x, wn, wp, l=0.15):
+    """Transmission gate: n and p at x, their gates on pads beyond the strips, both sides
+    crossing the gap on li1. Returns the two side columns and the two pad y."""
+    n = row.nfet(x, wn, l)
+    row.pfet(x, wp, l)
+    left, right = column_x(n, 0), column_x(n, 1)
+    row.output(left)
+    row.output(right)
+    return left, right, row.outer_gate(x, "pfet", wp, l), row.outer_gate(x, "nfet", wn, l)
+
+
+def nand(row, x, flip=False, wn=None, wp=None):
+    """NAND2 island, at the row's widths unless given: (pad A x, pad B x).
+
+    p: vdd A y B vdd, n: y A stack B vss. Unflipped, A is on the left."""
+    side = -1 if flip else 1
+    row.pfet(x, wp or row.wp, fingers=2)
+    row.nfet(x, wn or row.wn, fingers=2)
+    pitch = 0.43
+    left, right = snap(x - side * pitch), snap(x + side * pitch)
+    row.to_vdd(left)
+    row.to_vdd(right)
+    row.to_vss(right)
+    li(row.cell, [(x, row.p_y(row.wp)), (x, row.n_level), (left, row.n_level), (left, row.n_y(row.wn))])
+    pad_a = snap(x - side * (pitch / 2 + 0.21))
+    pad_b = snap(x + side * (pitch / 2 + 0.21))
+    row.gate(snap(x - side * pitch / 2), pad_a, row.p_level)
+    row.gate(snap(x + side * pitch / 2), pad_b, row.p_level)
+    return pad_a, pad_b
+
+
+def sense_amplifier(cell, top):
+    """StrongARM latch, output buffers and set-reset latch below the vdd rail at top.
+
+    Returns the bottom rail's y, the y where raw and raw_n reach their met2 tracks at RAW_X and
+    RAW_N_X, and the y of the sae line."""
+    p_top = snap(top - OUTER)
+    p_bottom = snap(p_top - 1.5)
+    n_top = snap(p_bottom - 1.2)
+    n_bottom = snap(n_top - 3.0)
+    in_top = snap(n_bottom - 0.9)
+    in_bottom = snap(in_top - 3.0)
+    tail_top = snap(in_bottom - 0.6)
+    tail_bottom = snap(tail_top - 2.0)
+    rail = snap(tail_bottom - 0.85)
+
+    # reset devices either side, mirror images
+    sae_y = snap(p_top + PAD_OFFSET)
+    resets = [fet(cell, "pfet", 0.42, 0.15, x, p_top - 0.21, 2, mirror=flip, endcaps=(0.13, 0.3))
+              for x, flip in ((1.43, False), (mirror(1.43), True))]
+
+    # The p pair shares its vdd column on the axis, so each half is the other's mirror image.
+    bar_y = snap(n_top + 0.3)
+    latch_p = fet(cell, "pfet", 1.5, 0.3, CENTRE, p_bottom + 0.75, 2,
+                  endcaps=(p_bottom - bar_y, 0.13))
+    for x in (1.43, CENTRE, mirror(1.43)):
+        vline(cell, "li1", x, p_top - 0.42, top, LI_WIDTH)
+    vline(cell, "li1", CENTRE, p_bottom, top, LI_WIDTH)
+
+    # sae to the four reset gates
+    for device, x in zip(resets, (0.75, mirror(0.75))):
+        left = min(device.gates[0].left, device.gates[1].left, x - 0.165)
+        right = max(device.gates[0].right, device.gates[1].right, x + 0.165)
+        rect(cell, "poly", left, sae_y - 0.135, right, sae_y + 0.135)
+        poly_contact(cell, x, sae_y)
+        mcon(cell, x, sae_y, vertical=False)
+    # sae comes down two trunks that are mirror images, so that bl and blb couple to it alike
+    metal(cell, "met1", [(0.75, sae_y), (mirror(0.75), sae_y)], 0.26)
+    for x in (SAE_TRUNK, mirror(SAE_TRUNK)):
+        via1(cell, x, sae_y, vertical=False)
+        via2(cell, x, sae_y)
+    control(cell, sae_y)
+
+    # n pair, two fingers each side, mirror images about the axis
+    latch_n = [fet(cell, "nfet", 3.0, 0.3, x, n_top - 1.5, 2, mirror=flip,
+                   endcaps=(0.13, bar_y + 0.135 - n_top))
+               for x, flip in ((2.14, False), (mirror(2.14), True))]
+
+    # gate bars: each side's n gates with the p gate above them
+    for side in (0, 1):
+        xs = [latch_n[side].gates[0], latch_n[side].gates[1], latch_p.gates[side]]
+        rect(cell, "poly", min(box.left for box in xs), bar_y - 0.135, max(box.right for box in xs), bar_y + 0.135)
+
+    # drains of each side joined on li1
+    join_y = snap(bar_y + 0.4)
+    for side in (0, 1):
+        flip = (lambda x: x) if side == 0 else mirror
+        vline(cell, "li1", flip(1.86), p_top - 0.42, join_y, LI_WIDTH)
+        vline(cell, "li1", flip(2.42), p_bottom, join_y, LI_WIDTH)
+        vline(cell, "li1", flip(2.14), n_top, join_y, LI_WIDTH)
+        li(cell, [(flip(1.86), join_y), (flip(2.42), join_y)])
+
+    # Cross-coupling: out_bl reaches the right bar over the top and out_blb the left bar
+    # underneath, so the two wires never cross.
+    low_y = snap(n_top - 0.4)
+    for x in (2.6, mirror(2.6)):
+        poly_contact(cell, x, bar_y)
+        mcon(cell, x, bar_y, vertical=False)
+    mcon(cell, 2.14, join_y, vertical=False)
+    metal(cell, "met1", [(2.14, join_y), (mirror(2.6), join_y), (mirror(2.6), bar_y)])
+    mcon(cell, mirror(2.14), low_y)
+    metal(cell, "met1", [(2.6, bar_y), (2.6, low_y), (mirror(2.14), low_y)])
+    via1(cell, 2.14, join_y, vertical=False)
+    mcon(cell, mirror(2.14), join_y, vertical=False)
+    via1(cell, mirror(2.14), join_y, vertical=False)
+
+    # mid nodes: reset drain, both n-pair sources and both input-pair drains of each side
+    mid_y = snap(n_top - 0.3)
+    mid_low = snap(n_bottom + 0.4)
+    in_mid = snap(in_top - 0.5)
+    for flip in ((lambda x: x), mirror):
+        li(cell, [(flip(1.0), p_top - 0.42), (flip(1.0), mid_y), (flip(1.56), mid_y)])
+        for x in (1.56, 2.72):
+            mcon(cell, flip(x), mid_low)
+        for x in (1.41, 2.47):
+            mcon(cell, flip(x), in_mid)
+        metal(cell, "met1", [(flip(1.56), mid_low), (flip(2.72), mid_low)])
+        metal(cell, "met1", [(flip(1.41), in_mid), (flip(2.6), in_mid), (flip(2.6), mid_low)])
+
+    # Input pair: bl on the left four fingers, blb on the right four, mirror images with the
+    # shared tail column on the axis. Dummy poly at both ends gives the outer fingers the same
+    # neighbours as the inner ones.
+    in_bar = snap(in_top + 0.3)
+    pair = fet(cell, "nfet", 3.0, 0.25, CENTRE, in_top - 1.5, 8,
+               endcaps=(0.13, in_bar + 0.135 - in_top))
+    for gates, x in ((pair.gates[:4], BL_X), (pair.gates[4:], BLB_X)):
+        rect(cell, "poly", gates[0].left, in_bar - 0.135, gates[-1].right, in_bar + 0.135)
+        via_stack(cell, x, in_bar, "poly", "met2", vertical=False)
+    for x in (0.555, mirror(0.555)):
+        rect(cell, "poly", x - 0.105, in_bottom - 0.13, x + 0.105, in_bar + 0.135)
+
+    # tail: every other input-pair column, down to the tail device
+    tail_y = snap(in_bottom - 0.3)
+    tail_columns = [column_x(pair, index) for index in range(0, 9, 2)]
+    for x in tail_columns:
+        vline(cell, "li1", x, in_bottom, tail_y, LI_WIDTH)
+    li(cell, [(tail_columns[0], tail_y), (tail_columns[-1], tail_y)])
+    gate_y = snap(tail_bottom - 0.3)
+    tail = fet(cell, "nfet", 2.0, 0.15, CENTRE, tail_top - 1.0, 2,
+               endcaps=(tail_bottom - gate_y, 0.13))
+    for index in (0, 2):
+        vline(cell, "li1", column_x(tail, index), tail_top, tail_y, LI_WIDTH)
+    vline(cell, "li1", CENTRE, tail_bottom, rail, LI_WIDTH)
+    rect(cell, "poly", 2.135, gate_y - 0.135, mirror(2.135), gate_y + 0.135)
+    for x in (2.3, mirror(2.3)):
+        poly_contact(cell, x, gate_y)
+        mcon(cell, x, gate_y, vertical=False)
+    metal(cell, "met1", [(SAE_TRUNK, gate_y), (mirror(SAE_TRUNK), gate_y)], 0.26)
+    for x in (SAE_TRUNK, mirror(SAE_TRUNK)):
+        via1(cell, x, gate_y)
+        vline(cell, "met2", x, sae_y, gate_y, 0.14)
+
+    # rails, wells and implants
+    supply_rail(cell, top, "vdd")
+    supply_rail(cell, rail, "vss")
+    well_bottom = snap(p_bottom - 0.3)
+    rect(cell, "nwell", 0.0, well_bottom, PITCH, top + ROW_TAP_HALF + 0.18)
+    rect(cell, "psdm", 0.0, well_bottom, PITCH, top - IMPLANT_HALF)
+    rect(cell, "nsdm", 0.0, top - IMPLANT_HALF, PITCH, top + IMPLANT_HALF)
+    rect(cell, "nsdm", 0.0, well_bottom, PITCH, rail + IMPLANT_HALF)
+    rect(cell, "psdm", 0.0, rail + IMPLANT_HALF, PITCH, rail - IMPLANT_HALF)
+
+    # bitlines end on the input pair, out_bl and out_blb go down to the buffers on met2
+    for x in (BL_X, BLB_X):
+        vline(cell, "met2", x, top, in_bar, BITLINE_WIDTH)
+    for x in (2.14, mirror(2.14)):
+        vline(cell, "met2", x, join_y, rail - 0.5, 0.14)
+
+    # buffers, b1 and b3 outside, b2 and b4 inside
+    buffers = Row(cell, rail, 0.84, 1.68, p_up=False)
+    buffers.frame(rails=("vdd",))
+    jog_y = snap(buffers.n_y(0.84))
+    buffered = []
+    for flip in ((lambda x: x), mirror):
+        left = flip is not mirror
+        first_out, first_pad = inverter(buffers, flip(1.35), 0.42, 0.84, buffers.p_level, left)
+        second_out, second_pad = inverter(buffers, flip(2.35), 0.84, 1.68, buffers.p_level, left)
+        li(cell, [(first_out, buffers.p_level), (second_pad, buffers.p_level)])
+        via_stack(cell, first_pad, buffers.p_level, "li1", "met2", vertical=False)
+        metal(cell, "met2", [(flip(2.14), rail), (flip(2.14), jog_y), (first_pad, jog_y), (first_pad, buffers.p_level)])
+        via_stack(cell, second_out, buffers.centre, "li1", "met2")
+        buffered.append(second_out)
+
+    # Set-reset latch. raw crosses to the right gate over raw_n, both on met1 over the p
+    # diffusion, so neither wire crosses the other.
+    latch = Row(cell, buffers.vdd, 1.68, 1.68, p_up=True)
+    latch.frame(rails=("vss",))
+    set_a, set_b = nand(latch, 1.5, flip=True)
+    reset_a, reset_b = nand(latch, mirror(1.5))
+    for source, pad in zip(buffered, (set_a, reset_a)):
+        via_stack(cell, pad, latch.p_level, "li1", "met2", vertical=False)
+        metal(cell, "met2", [(source, buffers.centre), (source, latch.top - 0.6), (pad, latch.top - 0.6),
+                             (pad, latch.p_level)])
+    raw_y = snap(latch.p_edge + 0.45)
+    raw_n_y = snap(latch.p_edge + 1.2)
+    mcon(cell, 1.5, raw_y)
+    mcon(cell, reset_b, latch.p_level, vertical=False)
+    metal(cell, "met1", [(1.5, raw_y), (reset_b, raw_y), (reset_b, latch.p_level)])
+    via1(cell, RAW_X, raw_y)
+    mcon(cell, mirror(1.5), raw_n_y)
+    mcon(cell, set_b, latch.p_level, vertical=False)
+    metal(cell, "met1", [(mirror(1.5), raw_n_y), (set_b, raw_n_y), (set_b, latch.p_level)])
+    via1(cell, RAW_N_X, raw_n_y)
+
+    # Below the latch sae goes on to the strobe chain on met3 at the right edge. A met3 stub and
+    # a vss wire mirror it and the dsel track, so out_bl and out_blb see the same neighbours.
+    for x in (SAE_DROP, mirror(SAE_DROP)):
+        vline(cell, "met3", x, sae_y, latch.vss - 0.5, 0.3)
+    vline(cell, "met2", mirror(TRACKS["dsel"]), top, latch.vss, 0.14)
+    for y in (rail, latch.vss):
+        rect(cell, "met2", mirror(TRACKS["dsel"]), y - 0.13, VSS_STRAPS[1][0], y + 0.13)
+    return latch.vss, raw_y, raw_n_y, sae_y
+
+
+def strobe_chain(cell, top):
+    """Four-inverter delay and the NAND2 and buffer that make strobe, below the vss rail at top.
+
+    Returns the bottom rail's y and where strobe is reached on met2."""
+    delay = Row(cell, top, 0.42, 0.42, p_up=False)
+    delay.frame(rails=("vdd",))
+    gate = Row(cell, delay.vdd, 0.42, 0.84, p_up=True)
+    gate.frame(rails=("vss",))
+
+    # delay line, from sae on the right to sae_late on the left
+    x, previous = 4.8, None
+    for length, step in ((0.15, 0.0), (0.4, 1.115), (0.4, 1.24), (0.15, 1.115)):
+        x = snap(x - step)
+        output, pad = inverter(delay, x, 0.42, 0.42, delay.p_level, source_left=False, l=length)
+        if previous is None:
+            via_stack(cell, pad, delay.p_level, "li1", "met2", vertical=False)
+            via2(cell, SAE_DROP, delay.top - 0.5)
+            metal(cell, "met2", [(TRACKS["sae"], delay.top - 0.5), (pad, delay.top - 0.5), (pad, delay.p_level)])
+        else:
+            li(cell, [(previous, delay.p_level), (pad, delay.p_level)])
+        previous = output
+
+    # strobe_n = sae nand sae_late, then the buffer
+    late_pad, sae_pad = nand(gate, 1.6, wp=0.42)
+    via_stack(cell, previous, delay.centre, "li1", "met2")
+    via_stack(cell, late_pad, gate.p_level, "li1", "met2", vertical=False)
+    metal(cell, "met2", [(previous, delay.centre), (previous, gate.top - 0.6), (late_pad, gate.top - 0.6),
+                         (late_pad, gate.p_level)])
+    sae_y = snap(gate.p_edge + 0.42)
+    via1(cell, TRACK_VIAS["sae"], sae_y)
+    vline(cell, "met2", TRACKS["sae"], delay.top - 0.5, sae_y, 0.14)
+    mcon(cell, sae_pad, gate.p_level, vertical=False)
+    metal(cell, "met1", [(TRACK_VIAS["sae"], sae_y), (sae_pad, sae_y), (sae_pad, gate.p_level)])
+    strobe, buffer_pad = inverter(gate, 3.5, 0.42, 0.84, gate.n_level)
+    li(cell, [(snap(1.6 + 0.085), gate.n_level), (buffer_pad, gate.n_level)])
+    via_stack(cell, strobe, gate.centre, "li1", "met2")
+    return gate.vss, (strobe, gate.centre)
+
+
+def dout_stage(cell, top, strobe_x):
+    """Polarity gates, dout latch and pin driver below the vss rail at top. raw, raw_n and
+    strobe arrive from above on met2 at RAW_X, RAW_N_X and strobe_x.
+
+    Returns the bottom rail's y, the x of the dout, strobe and raw tracks and the y of the
+    control lines."""
+    raw_x, strobe_track, pol_x, open_n_x, open_x = PITCH - STRAP_EDGE - 0.21, 4.9, 4.35, 2.0, 3.815
+    metal(cell, "met2", [(RAW_X, top + 0.6), (raw_x, top + 0.6)])
+    metal(cell, "met2", [(strobe_x, top + 0.25), (strobe_track, top + 0.25)])
+
+    # polarity: raw through pt and raw_n through pc, with inv and inv_n swapping between strips
+    polarity = Row(cell, top, 1.5, 1.5, p_up=False, outer=0.9)
+    polarity.frame(rails=("vdd",), pads=True)
+    polarity.pfet(2.2, 1.5, fingers=2)
+    polarity.nfet(2.2, 1.5, fingers=2)
+    for x in (1.77, 2.2, 2.63):
+        polarity.output(x)
+    # The two gates are one contacted pitch apart, too close for two poly pads side by side,
+    # so each pad is pushed 0.05 um away from the other.
+    for x, pad in ((1.985, 1.935), (2.415, 2.465)):
+        polarity.outer_gate(x, "pfet", 1.5, pad_x=pad)
+        polarity.outer_gate(x, "nfet", 1.5, pad_x=pad)
+    cross(polarity, 1.935, 2.465)
+    control(cell, polarity.n_pad)
+    via2(cell, 2.465, polarity.n_pad)
+
+    # inv_n from its own inverter
+    inv_n, inv_pad = inverter(polarity, 3.7, 0.42, 0.42, polarity.n_level)
+    via_stack(cell, inv_pad, polarity.n_level, "li1", "met2", vertical=False)
+    vline(cell, "met2", inv_pad, polarity.n_level, polarity.n_pad, 0.14)
+    via2(cell, inv_pad, polarity.n_pad)
+    band = polarity.p_y(1.5)
+    mcon(cell, inv_n, band)
+    metal(cell, "met1", [(inv_n, band), (2.465, band)])
+    via1(cell, 2.465, band)
+
+    # raw, raw_n and pol in and out on met1 across the strips
+    near, far = snap(band + 0.45), snap(band - 0.5)
+    via1(cell, raw_x - 0.06, near)
+    mcon(cell, 1.77, near)
+    metal(cell, "met1", [(1.77, near), (raw_x - 0.06, near)])
+    vline(cell, "met2", raw_x, top + 0.6, polarity.bottom, 0.14)
+    mcon(cell, 2.2, far)
+    metal(cell, "met1", [(2.2, far), (pol_x, far)])
+    via1(cell, pol_x, far)
+    across = polarity.n_y(1.5)
+    vline(cell, "met2", RAW_N_X, top, across, 0.14)
+    via1(cell, RAW_N_X, across)
+    mcon(cell, 2.63, across)
+    metal(cell, "met1", [(RAW_N_X, across), (2.63, across)])
+
+    # open_n = strobe nand load_dout, open after it
+    enable = Row(cell, polarity.vdd, 0.42, 0.42, p_up=True)
+    enable.frame(rails=("vss",))
+    strobe_pad, load_pad = nand(enable, 2.0)
+    via_stack(cell, load_pad, enable.p_level, "li1", "met3", vertical=False)
+    control(cell, enable.p_level)
+    lane = enable.n_y(0.42)
+    via1(cell, strobe_track, lane)
+    metal(cell, "met1", [(strobe_track, lane), (strobe_pad, lane), (strobe_pad, enable.p_level)])
+    mcon(cell, strobe_pad, enable.p_level, vertical=False)
+    opened, open_pad = inverter(enable, 3.6, 0.42, 0.42, enable.n_level)
+    li(cell, [(2.0, enable.n_level), (open_pad, enable.n_level)])
+    via_stack(cell, opened, enable.centre, "li1", "met2")
+    via_stack(cell, 2.0, enable.p_y(0.42), "li1", "met2")
+
+    # dout latch: pass gate from pol, clocked feedback inverter, open and open_n swapping strips
+    latch = Row(cell, enable.vss, 1.5, 1.5, p_up=False, outer=0.9)
+    latch.frame(rails=("vdd",), pads=True)
+    pass_gate(latch, open_x, 1.5, 1.5)
+    latch.pfet(1.71, 0.42, 0.3, fingers=2)
+    latch.nfet(1.71, 0.42, 0.3, fingers=2)
+    latch.to_vdd(1.13)
+    latch.to_vss(1.13)
+    latch.output(2.29)
+    latch.gate(1.42, 1.42, latch.p_level, 0.3)
+    latch.outer_gate(open_n_x, "pfet", 0.42, 0.3)
+    latch.outer_gate(open_n_x, "nfet", 0.42, 0.3)
+    cross(latch, open_x, open_n_x, bridge=True)
+    vline(cell, "met2", open_n_x, enable.p_y(0.42), latch.n_pad, 0.14)
+    vline(cell, "met2", open_x, enable.centre, latch.n_pad, 0.14)
+    li(cell, [(2.29, latch.p_level), (3.6, latch.p_level)])
+    held_y = snap(latch.p_level + latch.sign * 0.17)
+    li(cell, [(2.45, latch.p_level), (2.45, held_y)])
+    via_stack(cell, 2.45, held_y, "li1", "met2", vertical=False)
+    li(cell, [(4.03, latch.n_level), (pol_x, latch.n_level)])
+    via_stack(cell, pol_x, latch.n_level, "li1", "met2", vertical=False)
+    vline(cell, "met2", pol_x, far, latch.n_level, 0.14)
+    li_to_met2(cell, 1.42, latch.p_level)
+
+    # held_n, and the pin driver in two fingers per strip
+    driver = Row(cell, latch.vdd, 0.75, 1.5, p_up=True)
+    driver.frame(rails=("vss",))
+    held_n, held_pad = inverter(driver, 2.35, 0.6, 1.2, driver.n_level, source_left=False)
+    li_to_met2(cell, held_pad, driver.n_level)
+    metal(cell, "met2", [(2.45, held_y), (2.45, driver.top), (held_pad, driver.top), (held_pad, driver.n_level)])
+    driver.pfet(1.135, 1.5, fingers=2)
+    driver.nfet(1.135, 0.75, fingers=2)
+    driver.to_vdd(1.135)
+    driver.to_vss(1.135)
+    for x in (0.705, 1.565):
+        driver.output(x)
+    for x in (0.92, 1.35):
+        vline(cell, "poly", x, driver.n_edge, driver.p_edge, 0.15)
+    rect(cell, "poly", 0.92 - 0.075, driver.p_level - 0.135, 1.35 + 0.075, driver.p_level + 0.135)
+    poly_contact(cell, 1.135, driver.p_level)
+    li(cell, [(0.705, driver.n_level), (1.565, driver.n_level)])
+    lane = driver.p_y(1.5)
+    mcon(cell, held_n, lane)
+    metal(cell, "met1", [(held_n, lane), (1.135, lane), (1.135, driver.p_level)])
+    mcon(cell, 1.135, driver.p_level, vertical=False)
+    via1(cell, 1.5, lane)
+    metal(cell, "met2", [(1.42, latch.p_level), (1.42, driver.top), (1.5, driver.top), (1.5, lane)])
+    dout_x = 1.565
+    via_stack(cell, dout_x, driver.n_y(0.75), "li1", "met2")
+    vline(cell, "met2", dout_x, driver.n_y(0.75), driver.vss, 0.14)
+    for x in (strobe_track, raw_x):
+        vline(cell, "met2", x, top + 0.25, driver.vss, 0.14)
+    return driver.vss, dout_x, strobe_track, raw_x, {"inv": polarity.n_pad, "load_dout": enable.p_level}
+
+
+def flip_latch(cell, top, strobe_x, raw_x, dout_x):
+    """Flip latch and data select of the write driver, below the vss rail at top. strobe and
+    raw arrive on met2 at strobe_x and raw_x, dout passes through at dout_x.
+
+    Returns the bottom rail's y, the dsel via, the wdata track and the control lines' y."""
+
+    # load_n = strobe nand load_flip, load after it
+    load = Row(cell, top, 0.42, 0.42, p_up=False)
+    load.frame(rails=("vdd",))
+    strobe_pad, flip_pad = nand(load, 3.9, flip=True)
+    via_stack(cell, flip_pad, load.p_level, "li1", "met3", vertical=False)
+    control(cell, load.p_level)
+    via1(cell, strobe_x, load.p_level)
+    metal(cell, "met1", [(strobe_x, load.p_level), (strobe_pad, load.p_level)])
+    mcon(cell, strobe_pad, load.p_level, vertical=False)
+    vline(cell, "met2", strobe_x, top, load.p_level, 0.14)
+    loaded, load_pad = inverter(load, 2.3, 0.42, 0.42, load.n_level, source_left=False)
+    li(cell, [(3.9, load.n_level), (load_pad, load.n_level)])
+    via_stack(cell, loaded, load.centre, "li1", "met2")
+    via_stack(cell, 4.33, load.n_y(0.42), "li1", "met2")
+
+    # Flip latch: pass gate from raw and clocked feedback inverter sharing the flip column,
+    # load and load_n swapping strips between their split gates.
+    latch = Row(cell, load.vdd, 0.42, 0.42, p_up=True, outer=0.9)
+    latch.frame(rails=("vss",), pads=True)
+    raw_column = 5.2
+    latch.pfet(raw_column - 0.215, 0.42)
+    latch.nfet(raw_column - 0.215, 0.42)
+    latch.pfet(raw_column - 1.01, 0.42, 0.3, fingers=2)
+    latch.nfet(raw_column - 1.01, 0.42, 0.3, fingers=2)
+    flip_column, rail_column = raw_column - 0.43, raw_column - 1.59
+    for x in (raw_column, flip_column):
+        latch.output(x)
+    latch.to_vdd(rail_column)
+    latch.to_vss(rail_column)
+    pass_x, feedback_x = raw_column - 0.215, raw_column - 0.72
+    latch.outer_gate(pass_x, "pfet", 0.42)
+    latch.outer_gate(pass_x, "nfet", 0.42)
+    latch.outer_gate(feedback_x, "pfet", 0.42, 0.3)
+    latch.outer_gate(feedback_x, "nfet", 0.42, 0.3)
+    cross(latch, pass_x, feedback_x)
+    metal(cell, "met2", [(4.33, load.n_y(0.42)), (4.33, latch.top), (pass_x, latch.top), (pass_x, latch.p_pad)])
+    lane = snap(latch.p_y(0.42))
+    metal(cell, "met2", [(loaded, load.centre), (loaded, lane)])
+    via1(cell, loaded, lane)
+    metal(cell, "met1", [(loaded, lane), (feedback_x, lane)])
+    via1(cell, feedback_x, lane)
+    li(cell, [(raw_column, latch.n_level), (raw_x - 0.06, latch.n_level)])
+    li_to_met2(cell, raw_x - 0.06, latch.n_level)
+    vline(cell, "met2", raw_x, top, latch.n_level, 0.14)
+
+    # flip_n from its inverter to the feedback gate
+    flip_n, flip_pad = inverter(latch, 2.3, 0.42, 0.42, latch.n_level, source_left=False)
+    li(cell, [(flip_column, latch.n_level), (flip_pad, latch.n_level)])
+    latch.gate(raw_column - 1.3, raw_column - 1.3, latch.p_level, 0.3)
+    li(cell, [(flip_n, latch.p_level), (raw_column - 1.3, latch.p_level)])
+    flip_lane = snap(latch.n_y(0.42))
+    via_stack(cell, flip_n, flip_lane, "li1", "met2")
+
+    # data select: flip_n, dsel and wdata columns, wb and wb_n swapping strips
+    select = Row(cell, latch.vss, 0.42, 0.42, p_up=False, outer=0.9)
+    select.frame(rails=("vdd",), pads=True)
+    centre = 4.6
+    select.pfet(centre, 0.42, fingers=2)
+    select.nfet(centre, 0.42, fingers=2)
+    for x in (centre - 0.43, centre, centre + 0.43):
+        select.output(x)
+    for x, pad in ((centre - 0.215, centre - 0.265), (centre + 0.215, centre + 0.265)):
+        select.outer_gate(x, "pfet", 0.42, pad_x=pad)
+        select.outer_gate(x, "nfet", 0.42, pad_x=pad)
+    cross(select, centre + 0.265, centre - 0.265)
+    control(cell, select.p_pad)
+    via2(cell, centre + 0.265, select.p_pad)
+
+    # flip_n in on li1, dsel out on met1 and wdata on li1 to its track
+    metal(cell, "met2", [(flip_n, flip_lane), (flip_n, select.n_level)])
+    li_to_met2(cell, flip_n, select.n_level)
+    li(cell, [(flip_n, select.n_level), (centre - 0.43, select.n_level)])
+    lane = snap(select.p_y(0.42) + select.sign * 0.09)
+    mcon(cell, centre, lane, vertical=False)
+    metal(cell, "met1", [(centre, lane), (TRACK_VIAS["dsel"], lane)])
+    via1(cell, TRACK_VIAS["dsel"], lane)
+    wdata_x = 5.3
+    li(cell, [(centre + 0.43, select.p_level), (wdata_x, select.p_level)])
+    li_to_met2(cell, wdata_x, select.p_level)
+
+    # wb_n from its own inverter in a last row, straight up to its pad
+    last = Row(cell, select.vdd, 0.42, 0.42, p_up=True)
+    last.frame(rails=("vss",))
+    wb_n, wb_pad = inverter(last, 4.11, 0.42, 0.42, last.p_level)
+    li_to_met2(cell, wb_pad, last.p_level)
+    metal(cell, "met2", [(wb_pad, last.p_level), (wb_pad, select.p_pad)])
+    via2(cell, wb_pad, select.p_pad)
+    via_stack(cell, wb_n, last.n_y(0.42), "li1", "met2")
+    metal(cell, "met2", [(wb_n, last.n_y(0.42)), (wb_n, last.top), (centre - 0.265, last.top),
+                         (centre - 0.265, select.p_pad)])
+    vline(cell, "met2", dout_x, top, last.bottom, 0.14)
+    vline(cell, "met2", wdata_x, select.p_level, last.bottom, 0.14)
+    return last.vss, (TRACK_VIAS["dsel"], lane), wdata_x, {"load_flip": load.p_level, "wb": select.p_pad}
+
+
+def li_to_met2(cell, x, y):
+    """Cuts from a horizontal li1 pad up to met2, with the met2 pad only 0.26 wide in x."""
+    mcon(cell, x, y, vertical=False)
+    via1(cell, x, y)
+
+
+def gate_pad(cell, x, y):
+    """Poly contact with a vertical li1 pad and a horizontal met1 pad, for tight gaps."""
+    licon(cell, "poly", x, y, vertical=True)
+    centred(cell, "mcon", x, y, 0.17, 0.17)
+    centred(cell, "met1", x, y, 0.33, 0.26)
+
+
+def bitline_driver(cell, top):
+    """Write driver's bitline devices and the inverters that drive them, under the precharge.
+
+    Returns the y of the vdd rail at the bottom, which the sense amplifier shares, and of the
+    wen line."""
+    p_top = snap(top - 1.1)
+    p_bottom = snap(p_top - 0.84)
+    upper = snap(p_bottom - 0.5)
+    lower = snap(upper - 0.45)
+    n_top = snap(p_bottom - 1.46)
+    n_bottom = snap(n_top - 1.5)
+    drive_y = snap(n_bottom - 0.4)
+    enable_y = snap(n_bottom - 0.96)
+    rail = snap(n_bottom - 1.52)
+
+    # Each stack is the mirror image of the other about the axis, sharing its vdd or vss column
+    # there, so bl and blb carry the same drain and gate loads.
+    pull_up = fet(cell, "pfet", 0.84, 0.15, CENTRE, p_top - 0.42, 4)
+    pull_down = fet(cell, "nfet", 1.5, 0.15, CENTRE, n_top - 0.75, 4)
+    columns = [column_x(pull_up, index) for index in range(5)]
+    gates = [snap(box.center().x) for box in pull_up.gates]
+
+    # vdd and vss columns on the axis
+    vline(cell, "li1", CENTRE, p_top, top - 0.17, LI_WIDTH)
+    mcon(cell, CENTRE, top - 0.17, vertical=False)
+    vline(cell, "li1", CENTRE, n_bottom, rail, LI_WIDTH)
+
+    # wen_n on both middle pull-up gates, from above
+    enable_n_y = snap(p_top + 0.51)
+    rect(cell, "poly", 2.415, enable_n_y - 0.165, pull_up.gates[2].right, enable_n_y + 0.165)
+    for box in pull_up.gates[1:3]:
+        rect(cell, "poly", box.left, p_top, box.right, enable_n_y)
+    via_stack(cell, 2.55, enable_n_y, "poly", "met2")
+
+    # Cross-coupled gates: blb reaches the left pull-up gate on the lower track and bl the right
+    # one on the upper track, each passing over its own bitline column.
+    for x, y, gate in ((2.48, lower, pull_up.gates[0]), (mirror(2.48), upper, pull_up.gates[3])):
+        rect(cell, "poly", gate.left, y, gate.right, p_bottom)
+        rect(cell, "poly", min(gate.left, x - 0.135), y - 0.165, max(gate.right, x + 0.135), y + 0.165)
+        gate_pad(cell, x, y)
+    for x in (columns[0], columns[4]):
+        vline(cell, "li1", x, p_bottom, n_top, LI_WIDTH)
+    for x, y, bitline, pad in ((columns[0], upper, BL_X, mirror(2.48)), (columns[4], lower, BLB_X, 2.48)):
+        centred(cell, "mcon", x, y, 0.17, 0.17)
+        metal(cell, "met1", [(bitline, y), (pad, y)], 0.26)
+        via1(cell, bitline, y, vertical=False)
+
+    # pull-down gates: d_n and d on the outer ones, wen on a bar under the middle pair
+    for box, x in ((pull_down.gates[0], gates[0]), (pull_down.gates[3], gates[3])):
+        rect(cell, "poly", box.left, drive_y, box.right, n_bottom)
+        via_stack(cell, x, drive_y, "poly", "met2")
+    for box in pull_down.gates[1:3]:
+        rect(cell, "poly", box.left, enable_y, box.right, n_bottom)
+    rect(cell, "poly", pull_down.gates[1].left, enable_y - 0.135, 4.205, enable_y + 0.135)
+    via_stack(cell, 4.07, enable_y, "poly", "met2")
+    via2(cell, 4.07, enable_y)
+    # the d and wen pads are closer than npc.2 allows, so one npc covers both
+    rect(cell, "npc", gates[3] - 0.185, enable_y - 0.185, 4.07 + 0.185, drive_y + 0.185)
+    control(cell, enable_y)
+
+    # well, its taps beside the pull-ups, implants and the vss rail
+    well_bottom = snap(p_bottom - 0.3)
+    rect(cell, "nwell", 0.0, well_bottom, PITCH, top - EDGE_CLEARANCE["nwell"])
+    for x in (0.9, mirror(0.9)):
+        strip = tap(cell, "ntap", x - 0.205, p_bottom, x + 0.205, p_top, well=False)
+        rect(cell, "nsdm", x - 0.33, well_bottom, x + 0.33, p_bottom)
+        vline(cell, "li1", x, strip.top, top - 0.17, LI_WIDTH)
+        mcon(cell, x, top - 0.17, vertical=False)
+    rect(cell, "psdm", 1.3, p_bottom - 0.125, mirror(1.3), p_top + 0.125)
+    rect(cell, "nsdm", 0.0, well_bottom, PITCH, rail + IMPLANT_HALF)
+    rect(cell, "psdm", 0.0, rail + IMPLANT_HALF, PITCH, rail - IMPLANT_HALF)
+    supply_rail(cell, rail, "vss")
+
+    # inverters: dsel to d_n, d_n to d, wen to wen_n
+    row = Row(cell, rail, 0.42, 0.84, p_up=False)
+    row.frame(rails=("vdd",))
+    d_n, dsel_pad = inverter(row, 2.14, 0.42, 0.84, row.n_level)
+    d, d_pad = inverter(row, 3.43, 0.42, 0.84, row.p_level)
+    wen_n, wen_pad = inverter(row, 5.0, 0.42, 0.84, row.p_level, source_left=False)
+    li(cell, [(d_n, row.p_level), (d_pad, row.p_level)])
+    for x in (d_n, d):
+        via_stack(cell, x, row.centre, "li1", "met2")
+        vline(cell, "met2", x, row.centre, drive_y, 0.14)
+
+    # dsel comes in on its track at the left
+    li(cell, [(1.0, row.n_level), (dsel_pad, row.n_level)])
+    via_stack(cell, 1.0, row.n_level, "li1", "met2", vertical=False)
+    metal(cell, "met2", [(TRACKS["dsel"], row.bottom), (TRACKS["dsel"], row.n_level), (1.0, row.n_level)])
+
+    # wen down from its line, wen_n up to the pull-up gates on met2 at x = 2.0
+    via_stack(cell, wen_pad, row.p_level, "li1", "met2", vertical=False)
+    via2(cell, wen_pad, enable_y)
+    vline(cell, "met2", wen_pad, enable_y, row.p_level, 0.14)
+    across = snap(row.n_y(0.42))
+    mcon(cell, wen_n, across)
+    metal(cell, "met1", [(wen_n, across), (2.0, across)])
+    via1(cell, 2.0, across)
+    metal(cell, "met2", [(2.0, across), (2.0, enable_n_y), (2.55, enable_n_y)])
+    return row.vdd, enable_y
+
+
+def draw_periphery(layout):
+    # The cell's top edge is its y = 0 and meets the precharge's bottom edge.
+    cell = layout.create_cell("sram_column_periphery")
+    rect(cell, "met1", 0.0, -VDD_RAIL_HALF, PITCH, 0.0)
+
+    sense_top, wen_y = bitline_driver(cell, 0.0)
+    sense_bottom, raw_y, raw_n_y, sae_y = sense_amplifier(cell, sense_top)
+    strobe_bottom, (strobe_x, strobe_y) = strobe_chain(cell, sense_bottom)
+    dout_bottom, dout_x, strobe_track, raw_x, dout_controls = dout_stage(cell, strobe_bottom, strobe_x)
+    bottom, dsel, wdata_x, latch_controls = flip_latch(cell, dout_bottom, strobe_track, raw_x, dout_x)
+    edge = snap(bottom - IMPLANT_HALF)
+
+    # raw, raw_n, strobe and dsel between the blocks
+    vline(cell, "met2", RAW_X, raw_y, strobe_bottom + 0.6, 0.14)
+    vline(cell, "met2", RAW_N_X, raw_n_y, strobe_bottom, 0.14)
+    vline(cell, "met2", strobe_x, strobe_y, strobe_bottom + 0.25, 0.14)
+    vline(cell, "met2", TRACKS["dsel"], dsel[1], sense_top, 0.14)
+    for x in (dout_x, wdata_x):
+        vline(cell, "met2", x, bottom, edge, 0.14)
+
+    # supply straps and bitlines from the top edge down
+    for left, right in VSS_STRAPS:
+        rect(cell, "met2", left, edge, right, 0.0)
+    rect(cell, "met2", VDD_STRAP[0], edge, VDD_STRAP[1], 0.0)
+    for x in (BL_X, BLB_X):
+        vline(cell, "met2", x, 0.0, sense_top, BITLINE_WIDTH)
+
+    PORT_LABELS.clear()
+    PORT_LABELS.update({"sae": ("met3", CENTRE, sae_y), "wdata": ("met2", wdata_x, edge + 0.1),
+                  "dout": ("met2", dout_x, edge + 0.1)})
+    for name, y in {**dout_controls, **latch_controls, "wen": wen_y}.items():
+        PORT_LABELS[name] = ("met3", CENTRE, y)
+    return cell
+
+
+# where the column's ports that start in the periphery can be labelled, as (layer, x, y) in the
+# periphery's own frame, filled by draw_periphery
+PORT_LABELS = {}
+
+
+def new_layout():
+    layout = db.Layout()
+    layout.dbu = 0.001
+    return layout
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("-o", "--output", default="build/gds/sram_column.gds")
+    parser.add_argument("--no-periphery", action="store_true", help="array and precharge alone")
+    arguments = parser.parse_args()
+    layout = new_layout()
+    column = layout.create_cell("sram_column")
+    precharge = draw_precharge(layout)
+    column.insert(db.DCellInstArray(precharge.cell_index(), db.DTrans()))
+    array = draw_array(layout)
+    column.insert(db.DCellInstArray(array.cell_index(), db.DTrans(db.DVector(0, PRECHARGE_HEIGHT))))
+    if not arguments.no_periphery:
+        place_periphery(layout, column, 0.0)
+    label_ports(column)
+    pathlib.Path(arguments.output).parent.mkdir(parents=True, exist_ok=True)
+    layout.write(arguments.output)
+
+
+if __name__ == "__main__":
+    main()
