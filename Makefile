@@ -38,9 +38,22 @@ build/vectors/%.vec: tests/cases/%.seq sram/sequence.py
 	$(PYTHON) -m sram.sequence $< $@
 
 # sign-off of every configuration; SIGNOFF OPEN passes, SIGNOFF FAIL does not
+# The macro's whole-macro runs hold 3.2 GB each, so six of them fill the memory. The column's
+# own runs are small and take the other two cores at the same time.
+MACRO_CONFIG := signoff/sram16x16.toml
+OTHER_CONFIGS := $(filter-out $(MACRO_CONFIG),$(CONFIGS))
+
 signoff: build/setup.stamp all
-	@status=0; \
-	for config in $(CONFIGS); do signoff run $$config -j 6 || status=1; done; \
+	@status=0; pids=""; \
+	for config in $(OTHER_CONFIGS); do \
+		log=build/$$(basename $$config .toml).signoff.log; \
+		signoff run $$config -j 2 > $$log 2>&1 & pids="$$pids $$!:$$log"; \
+	done; \
+	signoff run $(MACRO_CONFIG) -j 6 || status=1; \
+	for entry in $$pids; do \
+		wait $${entry%%:*} || status=1; \
+		echo "== $${entry#*:}"; cat $${entry#*:}; \
+	done; \
 	echo "== signoff/pending"; cat signoff/pending; \
 	exit $$status
 

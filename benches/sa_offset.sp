@@ -10,14 +10,14 @@ Vblb blb_source 0 {vdd - 0.05 - diff/2}
 Rbl bl_source bl 2k
 Rblb blb_source blb 2k
 
-* sae through a two-stage driver sized for 16 columns
-* Cother stands for the other 15 columns (7.9 fF of sae each) and 45 um of line
+* sae through a two-stage driver, its last stage the replica's 12/4
+* Cother stands for the other 15 columns, each 7.9 fF of gates and 16.7 fF of extracted wiring
 Vsae sae_source 0 pwl(0 0 1n 0 1.1n {vdd})
-Xsae_p1 sae_mid sae_source vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xsae_n1 sae_mid sae_source vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xsae_p2 sae sae_mid vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xsae_p1 sae_mid sae_source vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xsae_n1 sae_mid sae_source vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xsae_p2 sae sae_mid vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 Xsae_n2 sae sae_mid vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Cother sae vss 125f
+Cother sae vss 370f
 
 * column idle: precharge off, no write, every wordline low
 xcolumn vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss bl blb vdd vss vss vss sae vss vdd vss dout vdd vss sram_column
@@ -34,8 +34,9 @@ Cdout dout vss 12f
 set num_threads=1
 
 * every vector is made before the first run, so that destroy all keeps it
-let low = -0.1
-let high = 0.1
+* The search spans +-200 mV, so that a badly matched latch still gives a figure.
+let low = -0.2
+let high = 0.2
 let middle = 0
 let last = 0
 let at_low = 0
@@ -61,7 +62,7 @@ destroy all
 * binary search for the flip
 * raw is 1 once bl exceeds blb by the offset
 if at_low < 0 & at_high > 0
-  while step < 14
+  while step < 15
     let middle = (low + high) / 2
     alterparam diff = $&middle
     reset
@@ -79,7 +80,7 @@ if at_low < 0 & at_high > 0
   let offset = 500 * (low + high)
   echo "offset_mv = $&offset"
 else
-  echo "no flip between -100 and +100 mV"
+  echo "no flip between -200 and +200 mV"
 end
 .endc
 

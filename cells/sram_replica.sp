@@ -12,8 +12,8 @@ Xgate_n2 gate_stack1 vdd gate_stack2 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad
 Xgate_n3 gate_stack2 vdd vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.09 as=0.348 pd=1.35 ps=2.98
 Xline_p replica_wl replica_wl_n vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 Xline_n replica_wl replica_wl_n vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-* 45 um of met1 at 0.13 fF/um, as on a real wordline
-Cw_replica_wl replica_wl vss {5.9f*wire_scale}
+* wiring of a real wordline, 16 drawn columns at 1.53 fF each from their extraction
+Cw_replica_wl replica_wl vss {24.5f*wire_scale}
 
 * replica cells on replica_wl
 * Each cell is two sram_halfcell with the left input tied high, so q stays low and the cell
@@ -86,8 +86,8 @@ xload11_right load_q11 load_qb11 vdd replica_wl vdd vss sram_halfcell
 * replica bitline
 * a column's own precharge block, so pre_n sees the replica as one more column
 xprecharge rbl rblb pre_n vdd sram_precharge
-* 70 um of met1 at 0.13 fF/um, as on a real bitline
-Cw_rbl rbl vss {9.1f*wire_scale}
+* wiring of a real bitline, 18.5 fF in the drawn column's extraction
+Cw_rbl rbl vss {18.5f*wire_scale}
 
 * detector and sae driver
 * each stage is skewed toward the edge that fires sae
