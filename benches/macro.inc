@@ -14,7 +14,10 @@ rclk clk_source clk 50
 .include controller.inc
 
 * core on its own supply, so that its current can be read
-vcore vdd_core 0 {vdd}
+* An ammeter in series with the bench supply left the operating point unsolved at ss_n40C_1v62,
+* so the core keeps a source of its own. The startup bench sets core_ramp to 1 and ramps it.
+.param core_ramp=0
+vcore vdd_core 0 pwl(0 {vdd*(1-core_ramp)} 1u {vdd})
 .include ../cells/sram16x16_core.sp
 xcore tick row0 row1 row2 row3 rd wr wb inv load_dout load_flip
 + wdata0 wdata1 wdata2 wdata3 wdata4 wdata5 wdata6 wdata7

@@ -18,6 +18,18 @@ save xcore.wl8 xcore.wl9 xcore.wl10 xcore.wl11 xcore.wl12 xcore.wl13 xcore.wl14 
 foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   save xcore.bl{$bit} xcore.blb{$bit}
 end
+
+* cells of the written words, for the write window ratio
+* The schematic column names a cell node xb3.q and the extracted one xb3_q. Both are asked for,
+* and ngspice saves the one that exists. A word that tests/cases/read.seq starts to write must be
+* added to the rows here, or the measurement stops on the missing node.
+save xcore.wen
+foreach column 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  foreach row 0 1 2 3 6
+    save xcore.xcol{$column}.xb{$row}.q xcore.xcol{$column}.xb{$row}_q
+  end
+end
+
 tran 500p 360n
 set filetype=binary
 write read.raw

@@ -112,20 +112,20 @@ Xwen_p wen wen_n vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=1
 Xwen_n wen wen_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * write window and timeout
-* Five stages with 3 um long pull-downs, each loaded by the next long gate, hold timeout_n high
-* for about 3.6 ns at tt and at fs_n40C_1v62 (3.1 ns at ff_125C_1v98). A long channel keeps the
-* cold fs window close to the tt one, where short devices would make tt much shorter than fs.
+* Five stages with 3.5 um long pull-downs, each loaded by the next long gate, hold timeout_n high.
+* A long channel keeps the cold fs window close to the tt one, where short devices would make tt
+* much shorter than fs. 3 um gave 3.5 ns at fs_n40C_1v62, under four flip times of a drawn cell.
 * The chain rearms within 5 ns of the end of an access, well inside the 20 ns cycle.
 Xwindow1_p window1 wlen_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xwindow1_n window1 wlen_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xwindow2_p window2 window1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xwindow2_n window2 window1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xwindow2_n window2 window1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=3.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xwindow3_p window3 window2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xwindow3_n window3 window2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xwindow3_n window3 window2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=3.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xwindow4_p window4 window3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xwindow4_n window4 window3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xwindow4_n window4 window3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=3.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xwindow5_p window5 window4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xwindow5_n window5 window4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xwindow5_n window5 window4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=3.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xtimeout_n_p timeout_n window5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xtimeout_n_n timeout_n window5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xtimeout_n_n timeout_n window5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=3.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends

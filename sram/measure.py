@@ -36,6 +36,8 @@ class Run:
         self.waves = rawfile.read(raw_path)
         self.time = rawfile.vector(self.waves, "time")
         self.cycles = sequence.load(case_path)
+        if any(cycle.reset for cycle in self.cycles):
+            raise MeasureError("the cycle model does not follow a reset inside a case")
         self.edges = waves.crossings(self.time, self.node("clk"), self.half, "rise")
         if len(self.edges) < len(self.cycles):
             raise MeasureError(f"{len(self.edges)} clock edges simulated, {len(self.cycles)} cycles in the case")
@@ -204,6 +206,98 @@ def stage_times(run):
     return worst, min(margins) * 1e9
 
 
+def spans_above(time, signal, level, start, stop):
+    """(begin, end) pairs inside [start, stop) during which signal is above level."""
+    high = waves.sample(time, signal, start) > level
+    begin = start if high else None
+    spans = []
+    for at in waves.crossings(time, signal, level, "both", start, stop):
+        if high:
+            spans.append((begin, at))
+        else:
+            begin = at
+        high = not high
+    if high:
+        spans.append((begin, stop))
+    return spans
+
+
+def overlap(first, second):
+    total = 0.0
+    for begin, end in first:
+        for other_begin, other_end in second:
+            total += max(0.0, min(end, other_end) - max(begin, other_begin))
+    return total
+
+
+def cell_node(run, column, row):
+    """Name of a cell's q node, as the schematic column (xb3.q) or its extraction (xb3_q) has it."""
+    names = [f"xcore.xcol{column}.xb{row}.q", f"xcore.xcol{column}.xb{row}_q"]
+    for name in names:
+        try:
+            run.node(name)
+            return name
+        except rawfile.RawFileError:
+            pass
+    raise MeasureError(f"neither {names[0]} nor {names[1]} is in the raw file")
+
+
+def write_ratios(run):
+    """Least ratio of write window to flip time, over every write and every cell it flips.
+
+    The window of a write is the time in its cycle during which the selected wordline and
+    wen are both above vdd/2. The flip time of a cell is from the wordline's first rise
+    through vdd/2 to the cell's q crossing vdd/2 towards its new bit for the last time in the
+    cycle. A cell flips when q at the clock edge of the write lies on the other side of its
+    new bit, and a flip write inverts every cell. Every cell of a written word must be on its
+    new side SAMPLE_NS after the edge, with the same margin as a read of dout.
+
+    The operating point at power-up can leave cells near vdd/2. Such a cell has no old state,
+    so its first write is checked for the new bit but gives no flip time. Near vdd/2 before a
+    later write it counts as a failed cell.
+
+    Returns the least ratio (None if no cell flipped), the failed cells as (cycle, row,
+    column) and the worst case as (cycle, row, column, window, flip time).
+    """
+    wen = run.node("xcore.wen")
+    least, worst, failed = None, None, []
+    written = set()
+    for index, access in enumerate(run.accesses):
+        if access.kind not in ("write", "flip_write"):
+            continue
+        start, stop = run.window(index)
+        wordline = run.node(f"xcore.wl{access.row}")
+        window = overlap(spans_above(run.time, wordline, run.half, start, stop),
+                         spans_above(run.time, wen, run.half, start, stop))
+        rises = waves.crossings(run.time, wordline, run.half, "rise", start, stop)
+        for column in range(16):
+            name = cell_node(run, column, access.row)
+            old = run.level_at(name, start)
+            if access.data is not None:
+                new = (access.data >> column) & 1
+            elif old is not None:
+                new = 1 - old
+            else:
+                failed.append((index, access.row, column))
+                continue
+            if run.level_at(name, start + SAMPLE_NS * 1e-9) != new or (old is None and access.row in written):
+                failed.append((index, access.row, column))
+                continue
+            if old is None or old == new:
+                continue
+            edge = "rise" if new else "fall"
+            times = waves.crossings(run.time, run.node(name), run.half, edge, rises[0], stop) if len(rises) else []
+            if not len(times):
+                failed.append((index, access.row, column))
+                continue
+            flip = times[-1] - rises[0]
+            ratio = window / flip
+            if least is None or ratio < least:
+                least, worst = ratio, (index, access.row, column, window, flip)
+        written.add(access.row)
+    return least, failed, worst
+
+
 def stored_errors(run, path):
     """Cells whose stored bit differs from the reference at the end of the run."""
     expected = run.model.stored
@@ -232,6 +326,77 @@ def stored_errors(run, path):
     return errors
 
 
+def write_level(time, wordline, node, swept, vdd):
+    """Level in volts of the swept bitline at which the cell lets its node on that side fall.
+
+    Each pass of the write margin deck has two wordline pulses. The first writes a 1 on the
+    swept side, and in the second the bench holds that bitline and lowers it slowly. The level
+    is the swept bitline at the last fall of the cell's node on the same side (q for bl, qb
+    for blb) through vdd/2 inside the second pulse. At the end of that pulse the node must
+    still be low, and 1 ns into it the node must be high with the bitline above 3/4 of vdd,
+    so that the sweep began above the trip point.
+    """
+    half = vdd / 2
+    pulses = spans_above(time, wordline, half, time[0], time[-1])
+    if len(pulses) != 2:
+        raise MeasureError(f"{len(pulses)} wordline pulses, a write margin pass makes 2")
+    begin, end = pulses[1]
+    early = begin + 1e-9
+    if waves.sample(time, node, early) < 0.75 * vdd:
+        raise MeasureError("the cell does not hold a 1 on the swept side when the sweep begins")
+    if waves.sample(time, swept, early) < 0.75 * vdd:
+        raise MeasureError("the swept bitline starts below 3/4 of vdd")
+    falls = waves.crossings(time, node, half, "fall", begin, end)
+    if not len(falls) or waves.sample(time, node, end) > 0.25 * vdd:
+        raise MeasureError("the cell is not written while the bitline is lowered")
+    return float(waves.sample(time, swept, falls[-1]))
+
+
+def bench_write_margin(folder, vdd):
+    levels = {}
+    for side, node in (("bl", "xcell.q"), ("blb", "xcell.qb")):
+        data = rawfile.read(folder / f"write_margin_{side}.raw")
+        names = ("time", "wl", node, side)
+        levels[side] = write_level(*(rawfile.vector(data, name) for name in names), vdd)
+    return {"wm_bl_mv": levels["bl"] * 1e3, "wm_blb_mv": levels["blb"] * 1e3,
+            "wm_mv": min(levels.values()) * 1e3}
+
+
+def settle_time(time, supply, signals, vdd):
+    """Time in seconds from the supply reaching 98 % of vdd until every signal stays below 10 % of vdd.
+
+    signals maps names to waveforms that must end low (every wordline, wen and pre_n). Returns
+    the time, 0 if all are already low at the 98 % point, or None with the names of those that
+    are still high at the end of the run.
+    """
+    ready = waves.crossings(time, supply, 0.98 * vdd, "rise")
+    if not len(ready):
+        raise MeasureError("the supply never reaches 98 % of its level")
+    start, stop = ready[0], time[-1]
+    if stop < start + 2 * sequence.PERIOD_NS * 1e-9:
+        raise MeasureError("the run ends less than two cycles after the supply ramp")
+    latest, stuck = 0.0, []
+    for name, signal in signals.items():
+        spans = spans_above(time, signal, 0.1 * vdd, start, stop)
+        if spans and spans[-1][1] >= stop:
+            stuck.append(name)
+        elif spans:
+            latest = max(latest, spans[-1][1] - start)
+    return (None, stuck) if stuck else (latest, [])
+
+
+def bench_startup(folder, vdd):
+    data = rawfile.read(folder / "startup.raw")
+    names = [f"xcore.wl{row}" for row in range(WORDS)] + ["xcore.wen", "xcore.pre_n"]
+    signals = {name: rawfile.vector(data, name) for name in names}
+    settle, stuck = settle_time(rawfile.vector(data, "time"), rawfile.vector(data, "vdd"), signals, vdd)
+    if settle is None:
+        print(f"note: {', '.join(stuck)} still above 10 % of vdd at the end, so no settling time is given",
+              file=sys.stderr)
+        return {}
+    return {"settle_ns": settle * 1e9}
+
+
 def environment():
     folder = os.environ.get("SIGNOFF_DIR")
     vdd = os.environ.get("SIGNOFF_VDD")
@@ -248,6 +413,17 @@ def bench_read(folder, vdd):
     figures = {"read_errors": errors, "dout_extra_crossings": extra,
                "bl_split_mv": bitline_split(run) * 1e3, "ctrl_wlen_margin_ns": margin}
     figures.update(stages)
+    ratio, failed, worst = write_ratios(run)
+    if failed:
+        print(f"note: cells that did not take their write (cycle, row, column): {failed}, "
+              "so no write ratio is given", file=sys.stderr)
+    elif ratio is None:
+        print("note: no write in the case flips a cell, so no write ratio is given", file=sys.stderr)
+    else:
+        figures["write_ratio_min"] = ratio
+        index, row, column, window, flip = worst
+        print(f"note: least write ratio in cycle {index}, row {row}, column {column}: "
+              f"window {window * 1e9:.3f} ns, flip {flip * 1e9:.3f} ns", file=sys.stderr)
     if errors == 0:
         if not access:
             raise MeasureError("no dout crossing in any user read")
@@ -272,13 +448,17 @@ def bench_sweep(folder, vdd, name):
 
 def main(argv):
     if len(argv) != 2:
-        sys.exit("usage: python3 -m sram.measure read|sweep|test_sweep|snm")
+        sys.exit("usage: python3 -m sram.measure read|sweep|test_sweep|snm|write_margin|startup")
     folder, vdd = environment()
     bench = argv[1]
     if bench == "read":
         figures = bench_read(folder, vdd)
     elif bench in ("sweep", "test_sweep"):
         figures = bench_sweep(folder, vdd, bench)
+    elif bench == "write_margin":
+        figures = bench_write_margin(folder, vdd)
+    elif bench == "startup":
+        figures = bench_startup(folder, vdd)
     elif bench == "snm":
         figures = snm.figures(folder)
     else:

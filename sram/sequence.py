@@ -7,6 +7,7 @@ A case file holds one clock cycle a line:
     read 3 expect 0xaaaa    user read with an explicit expectation (test mode)
     idle 4                  four idle cycles (en and we low)
     request                 idle cycle with we high (sweep request in test mode)
+    reset 4                 four idle cycles with rst_n held low
     test on | test off      test pin from the next cycle on (no cycle of its own)
     expect done             done must be high at the end of the last cycle
 
@@ -36,6 +37,7 @@ class Cycle:
     expect: int | None = None
     expect_done: bool = False
     line: int = 0
+    reset: bool = False
 
 
 def _number(text, line, limit):
@@ -69,6 +71,9 @@ def parse(text):
         elif op == "idle" and len(args) <= 1:
             count = _number(args[0], number, 10000) if args else 1
             cycles.extend(Cycle(0, 0, 0, 0, test, line=number) for _ in range(count))
+        elif op == "reset" and len(args) <= 1:
+            count = _number(args[0], number, 10000) if args else 1
+            cycles.extend(Cycle(0, 0, 0, 0, test, line=number, reset=True) for _ in range(count))
         elif op == "request" and not args:
             cycles.append(Cycle(0, 1, 0, 0, test, line=number))
         elif op == "test" and args in (["on"], ["off"]):
@@ -99,9 +104,9 @@ def vectors(cycles):
 
     lines = ["* time rst_n en we test a3 a2 a1 a0 d15..d0"]
     lines.append(line(0.0, 0, cycles[0]))
-    lines.append(line(RESET_RELEASE_NS, 1, cycles[0]))
+    lines.append(line(RESET_RELEASE_NS, int(not cycles[0].reset), cycles[0]))
     for index, cycle in enumerate(cycles[1:], 1):
-        lines.append(line(FIRST_EDGE_NS + index * PERIOD_NS - PERIOD_NS / 2, 1, cycle))
+        lines.append(line(FIRST_EDGE_NS + index * PERIOD_NS - PERIOD_NS / 2, int(not cycle.reset), cycle))
     return "\n".join(lines) + "\n"
 
 

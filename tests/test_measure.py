@@ -123,3 +123,217 @@ def test_environment_must_be_set(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     with pytest.raises(measure.MeasureError):
         measure.environment()
+
+
+WRITE_CASE = "write 0 0x0001\nread 0\nwrite 0 0x0000\nread 0\n"
+
+
+def write_run(tmp_path, raw_writer, flips, wen=(0.8e-9, 5.3e-9), column_zero=None):
+    """Two writes to word 0, in cycles 0 and 2, with the wordline high from 1 to 5 ns after the edge.
+
+    flips gives the time after the edge at which column 0 crosses in cycle 0 and in cycle 2.
+    """
+    wordline, enable = [], []
+    for edge in (EDGE[0], EDGE[2]):
+        wordline += [(edge + 1e-9, 1), (edge + 5e-9, 0)]
+        enable += [(edge + wen[0], 1), (edge + wen[1], 0)]
+    extra = {"v(xcore.wl0)": wave(wordline), "v(xcore.wen)": wave(enable)}
+    for column in range(16):
+        extra[f"v(xcore.xcol{column}.xb0.q)"] = wave([])
+    first, second = flips
+    extra["v(xcore.xcol0.xb0.q)"] = (column_zero if column_zero is not None
+                                     else wave([(EDGE[0] + first, 1), (EDGE[2] + second, 0)]))
+    vectors = {"time": TIME, "v(clk)": clock()}
+    vectors.update(extra)
+    raw_writer(tmp_path / "w.raw", vectors)
+    (tmp_path / "w.seq").write_text(WRITE_CASE)
+    return measure.Run(tmp_path / "w.raw", tmp_path / "w.seq", VDD)
+
+
+@pytest.mark.parametrize("flips, cycle", [((1.5e-9, 2e-9), 2), ((2e-9, 1.5e-9), 0)])
+def test_write_ratio_takes_the_slowest_flip(tmp_path, raw_writer, flips, cycle):
+    ratio, failed, worst = measure.write_ratios(write_run(tmp_path, raw_writer, flips))
+    assert failed == []
+    assert ratio == pytest.approx(4e-9 / 1e-9, rel=0.01)
+    assert worst[0] == cycle and worst[2] == 0
+    assert worst[4] == pytest.approx(1e-9, rel=0.01)
+
+
+def test_write_window_needs_both_wordline_and_wen(tmp_path, raw_writer):
+    run = write_run(tmp_path, raw_writer, (1.5e-9, 1.5e-9), wen=(1.2e-9, 4e-9))
+    ratio, failed, _ = measure.write_ratios(run)
+    assert failed == []
+    assert ratio == pytest.approx(2.8e-9 / 0.5e-9, rel=0.01)
+
+
+def test_flip_write_inverts_every_cell(tmp_path, raw_writer):
+    pulses = wave([(EDGE[0] + 1e-9, 1), (EDGE[0] + 5e-9, 0), (EDGE[2] + 1e-9, 1), (EDGE[2] + 5e-9, 0)])
+    extra = {"v(xcore.wl0)": pulses, "v(xcore.wen)": pulses}
+    for column in range(16):
+        extra[f"v(xcore.xcol{column}.xb0.q)"] = wave([(EDGE[0] + 2e-9, 1), (EDGE[2] + 1.2e-9 + column * 0.1e-9, 0)])
+    extra["v(xcore.xcol0.xb0.q)"] = wave([(EDGE[0] + 2e-9, 1)])
+    vectors = {"time": TIME, "v(clk)": clock()}
+    vectors.update(extra)
+    raw_writer(tmp_path / "f.raw", vectors)
+    (tmp_path / "f.seq").write_text("write 0 0xffff\nidle 2\n")
+    ratio, failed, worst = measure.write_ratios(measure.Run(tmp_path / "f.raw", tmp_path / "f.seq", VDD))
+    assert failed == [(2, 0, 0)]
+    assert worst[0] == 2 and worst[2] == 15
+    assert ratio == pytest.approx(4e-9 / 1.7e-9, rel=0.01)
+
+
+def test_cell_that_does_not_flip_is_reported(tmp_path, raw_writer):
+    run = write_run(tmp_path, raw_writer, (0, 0), column_zero=wave([]))
+    ratio, failed, _ = measure.write_ratios(run)
+    assert failed == [(0, 0, 0)]
+    assert ratio is None
+
+
+def test_cell_that_flips_back_is_reported(tmp_path, raw_writer):
+    column_zero = wave([(EDGE[0] + 1.5e-9, 1), (EDGE[0] + 8e-9, 0), (EDGE[2] + 1.5e-9, 0)])
+    ratio, failed, _ = measure.write_ratios(write_run(tmp_path, raw_writer, (0, 0), column_zero=column_zero))
+    assert failed == [(0, 0, 0)]
+
+
+def test_mid_rail_cell_that_stays_there_is_reported(tmp_path, raw_writer):
+    column_zero = np.full_like(TIME, VDD / 2)
+    _, failed, _ = measure.write_ratios(write_run(tmp_path, raw_writer, (0, 0), column_zero=column_zero))
+    assert failed == [(0, 0, 0), (2, 0, 0)]
+
+
+def test_power_up_cell_is_checked_but_not_timed(tmp_path, raw_writer):
+    column_zero = np.full_like(TIME, 0.46 * VDD)
+    column_zero[TIME > EDGE[0] + 1.5e-9] = VDD
+    column_zero[TIME > EDGE[2] + 2e-9] = 0
+    ratio, failed, worst = measure.write_ratios(write_run(tmp_path, raw_writer, (0, 0), column_zero=column_zero))
+    assert failed == []
+    assert worst[0] == 2 and ratio == pytest.approx(4.0, rel=0.01)
+
+
+def test_mid_rail_cell_before_a_later_write_is_reported(tmp_path, raw_writer):
+    column_zero = np.full_like(TIME, VDD)
+    column_zero[TIME > EDGE[1]] = 0.5 * VDD
+    column_zero[TIME > EDGE[2] + 2e-9] = 0
+    _, failed, _ = measure.write_ratios(write_run(tmp_path, raw_writer, (0, 0), column_zero=column_zero))
+    assert failed == [(2, 0, 0)]
+
+
+def test_missing_cell_node_fails(tmp_path, raw_writer):
+    vectors = {"time": TIME, "v(clk)": clock(), "v(xcore.wl0)": wave([]), "v(xcore.wen)": wave([])}
+    raw_writer(tmp_path / "m.raw", vectors)
+    (tmp_path / "m.seq").write_text(WRITE_CASE)
+    with pytest.raises(measure.MeasureError):
+        measure.write_ratios(measure.Run(tmp_path / "m.raw", tmp_path / "m.seq", VDD))
+
+
+def test_extracted_cell_names_are_read(tmp_path, raw_writer):
+    run = write_run(tmp_path, raw_writer, (1.5e-9, 2e-9))
+    for column in range(16):
+        run.waves[f"v(xcore.xcol{column}.xb0_q)"] = run.waves.pop(f"v(xcore.xcol{column}.xb0.q)")
+    ratio, failed, _ = measure.write_ratios(run)
+    assert failed == [] and ratio == pytest.approx(4.0, rel=0.01)
+
+
+def test_case_with_a_reset_is_refused(tmp_path, raw_writer):
+    raw_writer(tmp_path / "r.raw", {"time": TIME, "v(clk)": clock()})
+    (tmp_path / "r.seq").write_text("reset\nwrite 0 0x1\n")
+    with pytest.raises(measure.MeasureError):
+        measure.Run(tmp_path / "r.raw", tmp_path / "r.seq", VDD)
+
+
+MARGIN_TIME = np.arange(0, 240e-9, 50e-12)
+
+
+def margin_pass(trip, node_falls=True, sweep_top=VDD):
+    """One write margin pass: wordline pulses at 6 to 15 and 22 to 235 ns, bitline lowered from 30 to 230 ns."""
+    time = MARGIN_TIME
+    wordline = np.zeros_like(time)
+    wordline[((time > 6e-9) & (time < 15e-9)) | ((time > 22e-9) & (time < 235e-9))] = VDD
+    swept = np.interp(time, [0, 30e-9, 230e-9], [sweep_top, sweep_top, 0.0])
+    node = np.full_like(time, VDD)
+    if node_falls:
+        node[swept < trip] = 0.0
+    return time, wordline, node, swept
+
+
+@pytest.mark.parametrize("trip", [0.3, 0.45])
+def test_write_level_is_the_bitline_at_the_flip(trip):
+    assert measure.write_level(*margin_pass(trip), VDD) == pytest.approx(trip, abs=0.01)
+
+
+def test_write_margin_takes_the_lower_side(tmp_path, raw_writer):
+    for first, second in ((0.3, 0.45), (0.45, 0.3)):
+        for side, node_name, trip in (("bl", "xcell.q", first), ("blb", "xcell.qb", second)):
+            time, wordline, node, swept = margin_pass(trip)
+            raw_writer(tmp_path / f"write_margin_{side}.raw",
+                       {"time": time, "v(wl)": wordline, f"v({node_name})": node, f"v({side})": swept})
+        figures = measure.bench_write_margin(tmp_path, VDD)
+        assert figures["wm_mv"] == pytest.approx(300, abs=10)
+        assert figures["wm_bl_mv"] == pytest.approx(first * 1e3, abs=10)
+
+
+def test_cell_that_is_never_written_gives_no_margin():
+    with pytest.raises(measure.MeasureError):
+        measure.write_level(*margin_pass(0.3, node_falls=False), VDD)
+
+
+def test_sweep_that_starts_low_gives_no_margin():
+    with pytest.raises(measure.MeasureError):
+        measure.write_level(*margin_pass(0.3, sweep_top=0.5), VDD)
+
+
+def test_cell_that_flips_back_gives_no_margin():
+    time, wordline, node, swept = margin_pass(0.3)
+    node[time > 232e-9] = VDD
+    with pytest.raises(measure.MeasureError):
+        measure.write_level(time, wordline, node, swept, VDD)
+
+
+def test_missing_second_pulse_gives_no_margin():
+    time, wordline, node, swept = margin_pass(0.3)
+    wordline[time > 20e-9] = 0.0
+    with pytest.raises(measure.MeasureError):
+        measure.write_level(time, wordline, node, swept, VDD)
+
+
+RAMP_TIME = np.arange(0, 1100e-9, 0.5e-9)
+
+
+def supply_ramp():
+    return np.interp(RAMP_TIME, [0, 1000e-9], [0.0, VDD])
+
+
+def pulse(begin, end):
+    return np.where((RAMP_TIME >= begin) & (RAMP_TIME < end), VDD, 0.0)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_settle_time_is_the_last_signal_to_fall(order):
+    late, early = pulse(900e-9, 992e-9), pulse(900e-9, 985e-9)
+    signals = {"a": late, "b": early} if order else {"a": early, "b": late}
+    settle, stuck = measure.settle_time(RAMP_TIME, supply_ramp(), signals, VDD)
+    assert stuck == []
+    assert settle == pytest.approx(12e-9, abs=0.6e-9)
+
+
+def test_signals_low_before_the_supply_is_ready_settle_at_once():
+    settle, _ = measure.settle_time(RAMP_TIME, supply_ramp(), {"a": pulse(500e-9, 600e-9)}, VDD)
+    assert settle == 0
+
+
+def test_stuck_signal_gives_no_settling_time():
+    signals = {"wl0": pulse(0, 1100e-9), "wen": pulse(0, 0)}
+    assert measure.settle_time(RAMP_TIME, supply_ramp(), signals, VDD) == (None, ["wl0"])
+
+
+def test_late_glitch_counts():
+    signals = {"pre_n": pulse(900e-9, 982e-9) + pulse(1030e-9, 1035e-9)}
+    settle, _ = measure.settle_time(RAMP_TIME, supply_ramp(), signals, VDD)
+    assert settle == pytest.approx(55e-9, abs=0.6e-9)
+
+
+def test_short_run_or_low_supply_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.settle_time(RAMP_TIME[:2030], supply_ramp()[:2030], {}, VDD)
+    with pytest.raises(measure.MeasureError):
+        measure.settle_time(RAMP_TIME, supply_ramp() * 0.9, {}, VDD)
