@@ -205,10 +205,8 @@ not move while rst_n is low, so only the write-window timeout can reset it. The 
 ramps the bench supply from 0 V to vdd in 1 us with rst_n low throughout and prints
 ``settle_ns``, the time from the supply reaching 98 % of vdd until all 16 wordlines, wen and pre_n
 are below 10 % of vdd and stay there to the end of the run, 100 ns later. A signal that is still
-high at the end withholds the figure. The project row allows one cycle (20 ns). The ramp reaches
-the core because benches/macro.inc now feeds it from the bench supply through vcore, a 0 V source
-kept as the ammeter. The power bench reads that current with the opposite sign from before, and
-gave idd_ma = 0.2176 at tt_27C_1v80 on 2026-12-24.
+high at the end withholds the figure. The project row allows one cycle (20 ns). The core's own
+source, vcore, takes the same ramp as the bench supply, because the bench sets core_ramp to 1.
 
 .. list-table::
    :header-rows: 1
@@ -263,3 +261,447 @@ was printed and the row failed. With the timeout left in place, the same pull ga
 A first version pushed the current into wlen instead and took it 0.9 V above vdd.
 That opened the PMOS of the rwl pass gate, the replica fired sae and reset the latch, so that
 version could not tell a stuck latch from a good one.
+
+Column layout: array and precharge
+----------------------------------
+
+The column is drawn by ``scripts/draw_column.py`` with klayout.db, and ``make`` writes it to
+``build/gds/sram_column.gds``. The column is 6.0 um wide, which is its pitch in the array, so the
+16 columns and the replica abut with no gap. Its 16 bitcells sit at the top, the precharge below
+them, and the periphery below the precharge. The precharge's
+bottom edge is the column's y = 0.
+
+Every horizontal line shared by the columns runs across the full width on met1 and reaches both
+edges, so neighbours join by abutment. bl and blb run on met2, 0.3 um wide, at x = 1.5 um and
+x = 4.5 um, from the top of the array down into the sense amplifier. The supplies are tied through
+the column by met2 straps: vss on both side edges (0.34 um each, so two neighbours make one 0.68 um
+strap) and vdd on the axis at x = 3.0 um. Only bl, blb, the vss straps and a shared vdd rail (met1,
+0.24 um on each side) cross the boundary between the precharge and the periphery. Everything else
+keeps half its own spacing rule from every edge of the column.
+
+.. image:: column_layout.png
+
+The picture is drawn by ``scripts/plot_layout.py`` from the GDS: the whole column on the left, and
+on the right the two lowest rows of the array, the precharge and the top of the write driver at
+6.5 times the scale.
+
+Bitcell
+~~~~~~~
+
+One bitcell is one row, 6.0 um by 3.2 um. Its two half-cells are mirror images about the column's
+axis. Each has its pull-down (1.2/0.15) and pull-up (0.42/0.15) on one vertical poly stripe, with
+the pass gate (0.42/0.15) beside them and its bitline contact jogged to the bitline on met1. The
+pull-downs sit near the vss edge of the row and the pull-ups near the vdd edge. The storage nodes
+cross over on li1 to poly contacts of the opposite inverter, q at one height and qb at another, so
+the two wires never meet.
+
+Every second row is drawn upside down, so each row shares its vss rail, ptap and
+pull-down sources with one neighbour and its vdd rail, ntap and nwell with the other. An nwell
+strip therefore runs across the full width at every second row boundary. Taps sit on the axis
+at every row boundary, alternately ptap and ntap, so every device is within 2 um of a tap of its
+own well. Each row carries its wordline on a met1 rail 1.2 um above its vss edge, contacted to both
+pass-gate polys.
+
+Precharge
+~~~~~~~~~
+
+The precharge is 2.9 um high. The two pull-ups (0.84/0.15) sit under bl and blb, and the
+equaliser (0.42/0.15) sits on the axis with its gate along the axis, bl on its left and blb on its
+right. All three share one poly, contacted to the pre_n rail through the equaliser's gate. The
+pull-up sources and two ntaps drop on met1 to the vdd rail on the bottom edge.
+
+Matching
+~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Placement
+     - Effect
+   * - bitcell halves mirrored about the axis
+     - bl and blb see the same pass-gate junction, contact and met1 jog in every row
+   * - bl and blb at mirrored x, 1.5 um from the axis
+     - equal coupling to the vss straps, the vdd strap and every rail they cross
+   * - precharge pull-ups mirrored, equaliser on the axis
+     - equal drain load on bl and blb, one equaliser junction on each side
+
+Magic's extraction gives bl and blb 13.1 fF of wiring each over the array and precharge alone, and
+18.6 fF and 18.4 fF in the whole column, where the periphery adds a little more to bl. The
+schematic had estimated 9.1 fF. Each wordline carries 1.5 fF in every column, against the 0.34 fF
+of the estimate.
+
+Area
+~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Size
+     - Area
+   * - bitcell (one row)
+     - 6.0 um x 3.2 um
+     - 19.2 um2
+   * - array of 16 rows
+     - 6.0 um x 51.2 um
+     - 307 um2
+   * - whole column with precharge and periphery
+     - 6.0 um x 132.27 um
+     - 793.6 um2, 49.6 um2 per bit
+
+The column's area is signoff's ``sram_column.area_um2``.
+
+Bitcell right half mirrored about the wrong axis
+------------------------------------------------
+
+The first draft of the array and precharge alone, checked with the kit's KLayout deck and Magic's
+full rules, had poly spacing errors in every right half-cell. The right half was placed with
+KLayout's mirror flag, which mirrors about the x axis, so the right pass gate's poly ran down from
+its diffusion instead of up to its wordline contact. The transistor function now adds a turn of
+180 degrees to the flag, which makes it a mirror about the y axis.
+
+Poly notch at the cross-coupling contacts
+-----------------------------------------
+
+The same run reported poly.2 at both cross-coupling contacts. The poly stub from each inverter's
+gate to its contact was 0.15 um high and the contact's poly pad 0.27 um, so the pad's overhang
+faced the gate stripe 0.16 um away. The stub is now as high as the pad.
+
+Poly contact too close to the pull-up
+-------------------------------------
+
+Magic's full rules (not the KLayout deck) then found the qb contact 0.215 um from the pull-up's
+diffusion. Inside psdm Magic asks 0.235 um of a poly contact to P diffusion (licon.9 with
+psdm.5a), more than the 0.19 um that we had allowed for. The pull-ups were moved up by 30 nm.
+
+Via spacing across the column edge
+----------------------------------
+
+Three abutted copies of the array and precharge, checked with both decks, failed via.2: the vss
+strap vias sat 0.15 um from each side edge, so those of two neighbours came 0.15 um apart. The
+vss straps were widened from 0.3 um to 0.34 um and the vias centred on them, now 0.19 um apart
+across the edge.
+
+Inner probes of the core benches after extraction
+-------------------------------------------------
+
+The first read at tt_27C_1v80 on the extracted column (``signoff sim signoff/sram16x16.toml read
+--corner tt_27C_1v80``) gave no figures, because its post script found no vector
+xcore.xcol0.xb0.q in the raw file. In the extracted netlist that node is xb0_q inside each column,
+and signoff renames a probe to it only where the deck itself places the extracted cell. The read,
+sweep and test_sweep decks reach the cells through the core and build the names in a foreach
+loop, so nothing renames them. The sweep decks now save and read xcore.xcol{C}.xb{R}_q, so they
+need the extracted column. The read deck asks for both names and ngspice keeps the one that
+exists, and the measurement takes whichever is in the raw file.
+
+Column layout: periphery
+------------------------
+
+The periphery of the column is drawn by ``scripts/draw_column.py`` into one cell,
+``sram_column_periphery``, 6.0 um wide and 77.84 um high. Its top edge is its own y = 0 and meets
+the bottom edge of the precharge. It uses the same transistor, contact and tap functions as the array
+and adds only placement code: a row frame, inverter, NAND2 and pass-gate
+islands, and the wires, drawn net by net. The ports that start in the periphery are listed in
+``PORT_LABELS`` (layer, x and y in the periphery's frame), and the top cell labels them there.
+
+Rows
+~~~~
+
+Most of the logic sits in rows. A row has an n strip and a p strip with a 1.0 um gap between
+them, and each strip is 0.85 um from its rail (0.9 um where gates are contacted beyond the strip).
+Devices are aligned on the gap side of their strip, so a shared gate is one straight poly stripe
+across the gap. Its pad sits in the gap, 0.18 um above or below the centre, and is offset 0.21 um
+towards the source column so that the drain can cross the gap on li1 beside it. Neighbouring rows
+are mirrored to share a rail, its tap and the nwell. The nwell, nsdm and psdm are drawn as
+full-width bands, so the wells join those of the neighbouring columns.
+
+Pass gates and the clocked feedback inverters have split gates, and their two controls swap
+between the strips (load on the p gate of one device and on the n gate of the next, for example).
+These gates are contacted beyond their strips, and the two nets cross in the gap: one on met2, the
+other underneath it on met1. Where the met2 leg would cut the vdd strap on the axis it goes up to
+met3 instead.
+
+Wiring follows one plan throughout. Vertical signals run on met2, horizontal ones inside a row on
+li1 in the gap or on met1 over the strips, and the shared controls (wen, sae, inv, load_dout,
+load_flip, wb) on met3 across the full width. Supplies follow the array: vss on the met2 straps at
+both side edges, vdd on the met2 strap on the axis, with a via from every rail to its strap. The
+periphery draws the lower half of the vdd rail that it shares with the precharge and relies on the
+precharge's via to the vdd strap there.
+
+Floorplan
+~~~~~~~~~
+
+The write driver is split. Its bitline devices and the inverters that drive them sit right under
+the precharge. Its flip latch and data select sit at the bottom, because raw and strobe are made
+below the sense amplifier, and only dsel then has to climb past the latch.
+
+=================================  ===========  ==========================================
+Part (top to bottom)               Height (um)  Contents
+=================================  ===========  ==========================================
+write driver, bitline devices      10.38        pull-ups, pull-downs, wen_n, d and d_n
+StrongARM latch                    13.90        resets, p pair, n pair, input pair, tail
+output buffers                     5.22         b1 to b4
+set-reset latch                    6.06         two NAND2 of 1.68 um devices
+strobe chain                       7.50         delay inverters, NAND2 and buffer
+dout stage                         20.09        polarity gates, latch, held_n, pin driver
+write driver, flip latch           14.36        load, flip latch, data select, wb_n
+=================================  ===========  ==========================================
+
+The last 0.33 um is the implant band under the bottom rail. wdata and dout leave at the bottom
+edge on met2, at x = 5.3 um and x = 1.565 um.
+
+Matching
+~~~~~~~~
+
+Every matched pair is a mirror image about the column's axis (x = 3.0 um), with each device of a
+pair in one orientation, so the two halves see the same diffusion, poly neighbours and wiring.
+
+* The write driver's pull-ups and pull-downs are two four-finger strips centred on the axis,
+  sharing the vdd or vss column there, so bl and blb carry the same drain and gate load. The
+  cross-coupled pull-up gates are reached by equal met1 wires, bl on one track and blb on the
+  other.
+* The input pair is one diffusion of eight fingers of 3.0/0.25, the four on the left for bl and the
+  four on the right for blb, sharing the tail column on the axis. Each gate bar is contacted right
+  under its bitline. Dummy poly stripes at both ends give the outer fingers the same neighbours as
+  the inner ones.
+* The n pair is two fingers of 3.0/0.3 on each side, and the p pair one finger of 1.5/0.3 on each
+  side sharing a vdd column on the axis, with the reset devices outside it.
+* The cross-coupling cannot be symmetric in one layer, so out_bl reaches the right gate bar over
+  the top of the n pair and out_blb reaches the left one underneath it, on met1.
+* sae comes down two trunks that are mirror images, 0.5 um outside the bitlines, and goes on to the
+  strobe chain on met3. A met3 stub on the other side and a vss wire opposite the dsel track keep
+  the neighbours of out_bl and out_blb alike.
+* The output buffers and the two NAND2 of the set-reset latch are mirror images too.
+
+In the extracted column bl carries 18.57 fF and blb 18.40 fF. Most of the difference is wen_n, whose
+met2 runs 0.5 um from bl through the bitline devices and is static during a read.
+
+Checks
+~~~~~~
+
+Each block was checked alone with ``signoff extract`` on a scratch configuration of kind analog,
+and with the kit's KLayout deck (one thread) and Magic's full rules. The strobe chain has no
+subcircuit of its own, so its 14 devices were copied out of ``cells/sram_column.sp`` into a scratch
+subcircuit for that check. The whole column was run with the array and precharge of
+``scripts/draw_column.py``, against ``cells/sram_column.sp`` without its Cw wire capacitors.
+
+==========================================  ==========  ==============================
+Layout                                      DRC         LVS
+==========================================  ==========  ==============================
+sram_write_driver                           clean       matches
+sram_sense_amp                              clean       matches
+strobe chain                                clean       matches its scratch subcircuit
+sram_dout                                   clean       matches
+sram_column_periphery                       clean       (covered by the column)
+sram_column, with the array and precharge   clean       matches
+==========================================  ==========  ==============================
+
+The offset bench was then run on that extracted column with ``signoff sim`` at tt_27C_1v80 with 30
+samples, and on its schematic for comparison:
+
+==================  ==============  ================
+Netlist             Mean offset     Sigma
+==================  ==============  ================
+schematic           -2.0 mV         7.04 mV
+extracted column    +2.3 mV         6.65 mV
+==================  ==============  ================
+
+Problems met while drawing
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first Magic run on the sense amplifier alone flagged li.5 at both ends of every column of the
+2.0 um tail device. For 1.68 um and 2.0 um devices the outer licons land 0.06 um from the diffusion
+ends and the li1 strip from ``transistor()`` stops 0.065 um past them, short of the 0.08 um that
+the rule asks for. Such strips are now lengthened by 0.03 um at both ends.
+
+The same run flagged diff/tap.10 at the side edges, because the rail taps ran to the edge and the
+nwell around them ended there. A column is checked without neighbours to continue the well, so the
+taps now stop 0.25 um inside each edge. It also found that a poly contact must be 0.235 um from p
+diffusion (licon.9 with psdm.5a), not the 0.19 um that holds for n diffusion.
+
+The first ``signoff extract`` of the strobe chain failed with every pull-up at 0.84 um where the
+schematic has 0.42 um. The delay inverters and the NAND2 had been drawn at the buffer's width and
+now have their own.
+
+The first ``signoff extract`` of sram_dout found open shorted to vdd. The met2 leg of the crossing
+between the latch's pass gate and its feedback inverter ran across the axis and cut the vdd strap.
+That leg now goes up to met3 over the strap.
+
+The first offset run on the extracted column gave a mean of -20.5 mV against -2.0 mV on the
+schematic, with the same sigma. sae then came down a single trunk on the right, which coupled
+0.51 fF into blb and 0.15 fF into bl, so every rising edge of sae kicked blb harder. With the two
+mirrored trunks and the met3 drop described above, the mean came to +2.3 mV.
+
+Circuit fault of the drawn column
+---------------------------------
+
+The drawn column has a second planted fault, ``sense_latch_minimum_width``, next to the layout
+fault that LVS catches. It stands for a sizing slip. The StrongARM's cross-coupled NMOS pair
+(``Xn_bl``, ``Xn_blb``) is entered in ``cells/sram_sense_amp.sp`` and drawn in
+``scripts/draw_column.py`` at the kit's minimum finger width, two fingers of 0.42 um a side
+(w=0.84) as in the reset devices, in place of two fingers of 3.0 um (w=6). Schematic and layout
+agree, so the layout stays DRC clean and LVS matches all 196 devices. The offset row is then
+simulated on a consistent extracted column and has to catch the slip on its own.
+
+=====================  =========================  ==========
+Column                 sa_offset_extracted sigma  Limit
+=====================  =========================  ==========
+as drawn               6.68 mV                    12 mV
+with the fault         39.2 mV                    12 mV
+=====================  =========================  ==========
+
+Both figures are at tt_27C_1v80 with 30 samples, from
+``signoff sim signoff/sram_column.toml sa_offset --corner tt_27C_1v80 -j 3`` on 2026-12-24, once in
+the project and once in a patched copy of it (about 230 s of CPU each).
+``signoff run signoff/sram_column.toml --only faults -j 3`` on the same day caught both faults,
+this one at 39.15 mV, in about 455 s of CPU. The faulty samples spread from -93.4 mV to +86.3 mV, close
+to the +/-100 mV that the offset search then covered. A sample outside the range prints no figure,
+and the fault would be caught by a missing figure instead of the limit. The search now spans
++/-200 mV in 15 steps, with the same 12 uV resolution.
+
+Crossings outside the sign-off corners
+--------------------------------------
+
+The five sign-off corners leave out several combinations that the specification's ranges allow.
+Before the corners count as closed, each block's shortest bench was run once at each of them with
+``signoff sim signoff/sram16x16.toml BENCH --corner CORNER --at NAME=VALUE -j 1`` on 2026-12-24, at
+commit c9ecb54, so with the schematic column and its estimated wire loads (the column was not
+drawn yet). ``wire_scale`` multiplies every estimated wire capacitor of the core, so the last two
+rows put the wiring 20 % heavy against fast transistors and 20 % light against slow ones. The SNM
+and offset benches carry no estimated wire, so they were not run at those two. snm ran its 100
+samples and sa_offset its 30, and the figure is the row's statistic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Run as
+     - t_access (ns)
+     - split (mV)
+     - ctrl to wlen (ns)
+     - SNM 3-sigma (mV)
+     - offset sigma (mV)
+   * - ss, 125 C, 1.62 V
+     - ss_n40C_1v62, temp=125
+     - 2.98
+     - 769
+     - 0.251
+     - 365
+     - 7.67
+   * - ff, -40 C, 1.98 V
+     - ff_125C_1v98, temp=-40
+     - 1.98
+     - 1158
+     - 0.129
+     - 434
+     - 6.99
+   * - ff, 125 C, 1.62 V
+     - ff_125C_1v98, vdd=1.62
+     - 2.40
+     - 873
+     - 0.190
+     - 315
+     - 8.06
+   * - sf, -40 C, 1.62 V
+     - sf_125C_1v62, temp=-40
+     - 2.87
+     - 1264
+     - 0.200
+     - 328
+     - 6.82
+   * - fs, 125 C, 1.62 V
+     - fs_n40C_1v62, temp=125
+     - 2.68
+     - 691
+     - 0.211
+     - 380
+     - 7.50
+   * - tt, 27 C, 1.62 V
+     - tt_27C_1v80, vdd=1.62
+     - 2.67
+     - 955
+     - 0.211
+     - 363
+     - 7.25
+   * - tt, 27 C, 1.98 V
+     - tt_27C_1v80, vdd=1.98
+     - 2.17
+     - 1041
+     - 0.155
+     - 430
+     - 7.39
+   * - wires 20 % high, ff
+     - ff_125C_1v98, wire_scale=1.2
+     - 2.08
+     - 1021
+     - 0.139
+     - not run
+     - not run
+   * - wires 20 % low, ss
+     - ss_n40C_1v62, wire_scale=0.8
+     - 3.08
+     - 995
+     - 0.228
+     - not run
+     - not run
+
+Every read run had no read error and no extra dout crossing, so no block stopped working and no
+gating row was missed at a crossing. Of the stretch rows, the slow-corner stage budgets missed by
+as much as at ss_n40C_1v62 itself (clock to tick 1.22 ns at ss and 125 C). The least control-to-wlen margin, 0.129 ns at ff and -40 C, is close
+to the 0.139 ns of ff_125C_1v98 itself, so the fast corner stays the one that guards it.
+
+Write window too short for the drawn cell
+-----------------------------------------
+
+The drawn cell flips about twice as slowly as the schematic one, because its storage nodes carry
+the wiring of the cross-coupling. The read bench on the extracted column gave a flip time of
+1.16 ns and write_ratio_min = 3.04 at fs_n40C_1v62, and 2.85 at ss_n40C_1v62, which missed the
+project row (``signoff sim signoff/sram16x16.toml read --corner CORNER -j 1`` on 2026-12-24).
+The plan's 1 ns flip time at fs is missed too. We did not widen the pass gate, since that costs
+read SNM, and lengthened the write window instead. The five long pull-downs of the window chain
+in sram_timing went from 3 um to 3.5 um, which also lengthens the timeout that ends a read whose
+sae never comes. A write never precedes a read in the same cycle, so the access time does not
+move. The same command then gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - write_ratio_min, 3 um
+     - write_ratio_min, 3.5 um
+     - t_access, 3.5 um
+   * - tt_27C_1v80
+     - 4.31
+     - 5.41
+     - 2.91 ns
+   * - ss_n40C_1v62
+     - 2.85
+     - 3.55
+     - 4.05 ns
+   * - fs_n40C_1v62
+     - 3.04
+     - 3.83
+     - 3.37 ns
+
+Note that ss is now the corner with the least write margin in time, since its window grows least.
+
+Operating point lost with the core's ammeter in series
+------------------------------------------------------
+
+To let the start-up ramp reach the core, the core's source was first replaced by a 0 V ammeter in
+series with the bench supply. With that change the read bench at ss_n40C_1v62 failed every
+operating-point method (gmin and source stepping) and fell back to a transient operating point,
+after which the run took about 49 minutes of CPU and overran its 25-minute limit. The same deck
+with the core on its own source solved the operating point by gmin stepping at once and ran in
+6.6 minutes. The core keeps its own source, a PWL that is flat at vdd, and the startup bench sets
+core_ramp so that the same source ramps with the bench supply.
+
+Replica loads from the extracted column
+---------------------------------------
+
+The replica column is not drawn, so its wire loads stay estimates, but they now follow the drawn
+column. Its wordline carries 24.5 fF, the extracted wiring of 16 columns at 1.53 fF each, in place
+of 5.9 fF, and its bitline 18.5 fF, the extracted bitline wiring, in place of 9.1 fF. Every column
+also hangs 16.7 fF of extracted wiring on sae, mostly the two mirrored trunks through the sense
+amplifier, so the offset bench now loads its sae driver with 370 fF for the other 15 columns and
+drives it with the replica's own 12/4 last stage.
