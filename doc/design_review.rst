@@ -165,6 +165,60 @@ These cases were found by reading the plan after the first round.
        bench case comes with the model.
      - Icarus yes, logic no
 
+Third round
+-----------
+
+These cases were found in a review of the landed schematic macro, with its read bench rerun at
+three corners and its sweep at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 24 6
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Exists
+   * - 14
+     - CI took 82 minutes on 8 cores with the schematic column. A run past 120 minutes does not
+       land, and the extracted column adds to every bench.
+     - serious
+     - The whole-macro benches use KLU, the sweeps start first, and the sign-off runs six jobs,
+       which the 3.1 GB peak of one whole-macro run allows in 24 GB.
+     - test_sweep at tt_27C_1v80 and ff_125C_1v98 and read at tt_27C_1v80, each run with and
+       without KLU (README, Run times). The README records the CI wall time.
+     - yes
+   * - 15
+     - Nothing measured the write. The plan asks for the cell to flip within 1 ns at
+       fs_n40C_1v62 in a window of at least three times that, and a slow write showed only as
+       bit errors in the sweeps.
+     - serious
+     - read prints the least ratio of write window to cell flip time over its writes, and the
+       write_margin bench prints the highest bitline level that still flips the cell. The drawn
+       cell flipped in 1.16 ns at fs, so the write window was lengthened (design notes).
+     - project rows write_window_ratio (at least 3) and write_margin (mean minus 3 sigma of 100
+       samples) at every corner.
+     - yes
+   * - 16
+     - The timing block is a self-timed latch, and no bench showed that it comes out of power-up
+       with every wordline low, precharge on and the write drivers off.
+     - serious
+     - None needed. The write-window timeout clears a latch that comes up set, and a scratch
+       copy with the timeout tied off kept a wordline high and failed the row.
+     - startup ramps the supply from 0 V with the controller in reset, project row
+       startup_settle (at most 20 ns) at every corner.
+     - yes
+   * - 17
+     - .ci/run did not install Icarus and went on without ngspice or signoff, so a fresh machine
+       failed late with a confusing error.
+     - minor
+     - .ci/run installs make and iverilog from Debian when they are missing, and stops at once
+       with a message that names a missing tool that no registry serves.
+     - every CI run
+     - yes
+
 Broken controllers
 ------------------
 
