@@ -34,51 +34,70 @@ starts on an edge of `tick`, a controller output, and is self-timed from there.
 
 ## Results
 
-Every figure in the two tables below comes from one run, called **CI 2026-12-24** here: `.ci/run` on a clean clone of
-commit 9c9af80, with an empty HOME, on 2026-12-24. Its `signoff run signoff/sram16x16.toml -j 6`
-ended SIGNOFF OPEN: every gating row that it measured was met, and the six rows that it could not
-measure stand in `signoff/pending`. Every figure is from the schematics with estimated wire loads;
-nothing is drawn or extracted yet. The worst figure is over the five corners tt_27C_1v80,
-ss_n40C_1v62, ff_125C_1v98, sf_125C_1v62 and fs_n40C_1v62, unless the row names fewer.
-The clone had no lock of the specification beside it, so that run marked the lock check N/A; an
-earlier `signoff run` in the project's own checkout on the same day compared the lock and passed it.
+The extracted figures come from one run, called **CI 2026-12-24b** here: `.ci/run` on a clean
+clone of commit 7736a47, with an empty HOME, on 2026-12-24, which passed in 3,585 s. Its `signoff
+run signoff/sram16x16.toml -j 6` ended SIGNOFF OPEN: every gating row that it measured was met, and
+the six rows that it could not measure stand in `signoff/pending`. Its `signoff run
+signoff/sram_column.toml -j 2` ended SIGNOFF PASS, with DRC clean in the kit's KLayout deck and in
+Magic's full rules, LVS matched and both planted faults caught. In that run sram_column is
+simulated from its drawn layout, extracted by Magic with capacitance only, while the decoder,
+timing block, replica and control buffers are still schematics with estimated wire loads, so
+signoff reports the macro's rows as on the schematic. The schematic figures are from **CI
+2026-12-24**, the same check on commit 9c9af80 before the column was drawn. The worst figure is
+over the five corners tt_27C_1v80, ss_n40C_1v62, ff_125C_1v98, sf_125C_1v62 and fs_n40C_1v62,
+unless the row names fewer.
 
-| Row | Limit | Worst figure | Where | Status |
+| Row | Limit | Schematic column, CI 2026-12-24 | Extracted column, CI 2026-12-24b | Status |
 |---|---|---|---|---|
-| function_typical: sweep bit errors | 0 | 0 | tt_27C_1v80 | met |
-| bit_errors: sweep bit errors | 0 | 0 | every corner | met |
-| bit_errors_test: test_sweep bit errors | 0 | 0 | every corner | met |
-| access_time: clock to dout | at most 5 ns | 3.10 ns (2.37 ns at tt) | ss_n40C_1v62 | met |
-| bitline_split at sae | at least 100 mV | 889 mV | fs_n40C_1v62 | met |
-| sa_offset, sigma of 30 samples | at most 12 mV | 8.33 mV | sf_125C_1v62 | met |
-| read_snm, mean minus 3 sigma of 100 samples | at least 80 mV | 284 mV | sf_125C_1v62 | met |
-| supply_current at 50 MHz | at most 0.5 mA | 0.215 mA | tt_27C_1v80 | met |
-| hold_leakage per bit (stretch) | none | 15.8 nA | ff_125C_1v98 | measured |
-| model_agreement, logic_bench, logic_reset | | not measured | | pending: no model, logic bench or reset test yet |
-| flow_violations, setup_slack, hold_slack | | not measured | | pending: the controller has not been through the flow yet |
+| function_typical: sweep bit errors | 0 | 0 at tt | 0 at tt | met |
+| bit_errors: sweep bit errors | 0 | 0, every corner | 0, every corner | met |
+| bit_errors_test: test_sweep bit errors | 0 | 0, every corner | 0, every corner | met |
+| access_time: clock to dout | at most 5 ns | 3.10 ns, ss | 4.05 ns, ss (2.91 ns at tt) | met |
+| bitline_split at sae | at least 100 mV | 889 mV, fs | 1,024 mV, fs | met |
+| sa_offset, sigma of 30 samples | at most 12 mV | 8.33 mV, sf | 7.91 mV, ff | met |
+| read_snm, mean minus 3 sigma of 100 samples (schematic bitcell) | at least 80 mV | 284 mV, sf | 284 mV, sf | met |
+| supply_current at 50 MHz | at most 0.5 mA | 0.215 mA, tt | 0.280 mA, tt | met |
+| hold_leakage per bit (stretch) | none | 15.8 nA, ff | 15.8 nA, ff | measured |
+| write_margin, mean minus 3 sigma of 100 samples (project row) | at least 162 mV | not built | 170 mV, fs (schematic cell and driver) | met |
+| model_agreement, logic_bench, logic_reset | | not measured | not measured | pending: no model, logic bench or reset test yet |
+| flow_violations, setup_slack, hold_slack | | not measured | not measured | pending: the controller has not been through the flow yet |
 
-Project rows of the read bench (our own, not in the specification's table):
+The extracted offset row of the column's own configuration, sa_offset_extracted at tt with 30
+samples, gave 6.68 mV. The drawn column is 6.0 um wide, its pitch in the array, and 132.27 um
+high, 793.6 um2 in all or 49.6 um2 per bit.
+
+![Layout of sram_column](doc/column_layout.png)
+
+The layout plot is drawn by `scripts/plot_layout.py` from the GDS that `make` writes.
+
+Project rows (our own, not in the specification's table), from CI 2026-12-24b:
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
 | read_errors | 0 | 0 | every corner | met |
 | dout_extra_crossings | 0 | 0 | every corner | met |
-| ctrl_wlen_margin, last control edge to wlen | at least 0 | 0.139 ns | ff_125C_1v98 | met |
+| ctrl_wlen_margin, last control edge to wlen | at least 0 | 0.138 ns | ff_125C_1v98 | met |
+| write_window_ratio, write window over cell flip time | at least 3 | 3.55 | ss_n40C_1v62 | met |
+| write_margin (see above) | at least 162 mV | 170 mV | fs_n40C_1v62 | met |
+| startup_settle, supply at 98 % to every wordline, wen and pre_n low | at most 20 ns | 0 ns | every corner | met |
 | stage_clk_tick (stretch, slow-corner budget) | 1.2 ns | 1.249 ns | ss_n40C_1v62 | missed, gates nothing |
 | stage_tick_wlen (stretch) | 0.3 ns | 0.311 ns | ss_n40C_1v62 | missed, gates nothing |
-| stage_wlen_wl (stretch) | 0.5 ns | 0.176 ns | ss_n40C_1v62 | met |
-| stage_wl_sae (stretch) | 0.5 ns | 0.383 ns | ss_n40C_1v62 | met |
-| stage_sae_dout (stretch) | 1.05 ns | 1.013 ns | ss_n40C_1v62 | met |
+| stage_wlen_wl (stretch) | 0.5 ns | 0.235 ns | ss_n40C_1v62 | met |
+| stage_wl_sae (stretch) | 0.5 ns | 0.649 ns | ss_n40C_1v62 | missed, gates nothing |
+| stage_sae_dout (stretch) | 1.05 ns | 1.651 ns | ss_n40C_1v62 | missed, gates nothing |
 
 clk to tick includes the benches' fixed controller delay t_ctrl = 1 ns, which stands for the flow's
-figure until the controller is routed. The stage budgets are the plan's slow-corner targets; the
-two missed by about 4 % are within the 1.9 ns of margin that the access time leaves to 5 ns.
+figure until the controller is routed. The stage budgets are the plan's slow-corner targets. The
+drawn column misses two more of them at ss, because its sae line carries 16.7 fF of wiring in
+every column and raw carries 10.7 fF of extracted wiring against the 1.3 fF estimated before. The access time still leaves
+0.95 ns to 5 ns there.
 
 ![Read at tt_27C_1v80](doc/read_tt.png)
 
-The plot is one user read of the read bench at tt_27C_1v80, from a `signoff sim signoff/sram16x16.toml
-read --corner tt_27C_1v80` run of the same commit on 2026-12-24 (access time 2.37 ns, as in
-CI 2026-12-24), drawn by `scripts/plot_read.py`, which needs matplotlib.
+The plot is one user read of the read bench at tt_27C_1v80 with the schematic column, from a
+`signoff sim signoff/sram16x16.toml read --corner tt_27C_1v80` run of commit 9c9af80 on 2026-12-24
+(access time 2.37 ns, as in CI 2026-12-24), drawn by `scripts/plot_read.py`, which needs
+matplotlib. It has not been redrawn from the extracted column.
 
 ## Sign-off
 
@@ -144,30 +163,50 @@ discards the polarity of the stored words, so the table must be written again af
 | folder | contents |
 |---|---|
 | cells/ | one hand-written SPICE subcircuit a block; `sram16x16_core.sp` is typed out by `scripts/gen_core.py` |
+| scripts/ | `draw_column.py`, the klayout.db script that draws sram_column into build/gds, the core's generator, the plots |
 | rtl/ | `flip_ctrl.sv` and its co-simulation wrapper |
 | benches/ | ngspice decks of the sign-off benches and the harness they share |
 | sram/ | Python measurements, bench sequences and a cycle model of the flipping |
-| tests/ | pytest tests, bench sequences in tests/cases, directed controller cases in tests/rtl, review patches in tests/review |
-| signoff/ | the configuration, the project's copy of the locked limits, and the pending list |
-| doc/ | design review and design notes |
+| tests/ | pytest tests, bench sequences in tests/cases, directed controller cases in tests/rtl, review patches in tests/review, planted faults in tests/faults |
+| signoff/ | the macro's configuration (kind models), the drawn column's (kind analog), the project's copy of the locked limits, and the pending list |
+| doc/ | design review, design notes and the plots |
 
 ## Run times
 
-CPU time of each bench at tt_27C_1v80, as user plus system time of `signoff sim
-signoff/sram16x16.toml BENCH --corner tt_27C_1v80` and all that it started, measured with
-`/usr/bin/time` on 2026-12-24, with decks, cells and controller identical to those of commit
-9c9af80:
+CPU time of each bench at tt_27C_1v80 with the extracted column, as user plus system time of
+`signoff sim signoff/sram16x16.toml BENCH --corner tt_27C_1v80 -j 1` and all that it started,
+measured with `/usr/bin/time` on 2026-12-24 while other runs shared the machine. read, power,
+startup, snm, sa_offset, write_margin and leakage ran with the decks and cells of commit 7736a47.
+sweep and test_sweep ran earlier that day, with the column drawn as in that commit but the shorter
+write window of commit e29b122 and the core's supply in series with the bench's.
 
 | Bench | Runs at tt | CPU time |
 |---|---|---|
-| read | 1 | 368 s |
-| sweep | 1 | 1,968 s (33 min) |
-| test_sweep | 1 | 2,177 s (36 min) |
+| sweep | 1 | 1,532 s (26 min) |
+| test_sweep | 1 | 1,763 s (29 min) |
+| read | 1 | 353 s |
+| power | 1 | 470 s |
+| startup | 1 | 128 s |
+| sa_offset | 30 samples, 17 decisions each | 261 s |
+| write_margin | 100 samples | 131 s |
 | snm | 100 samples | 51 s |
-| sa_offset | 30 samples, 16 decisions each | 204 s |
-| power | 1 | 564 s |
-| leakage | 1 (its row is judged at ff_125C_1v98) | 1.7 s |
+| leakage | 1 (its row is judged at ff_125C_1v98) | 2 s |
 
-The whole CI run, CI 2026-12-24, took 4,926 s of wall time (82 minutes) on this 8-core machine:
-over 30 minutes. The ten sweep runs (five corners of sweep and of test_sweep, 33 to 40 minutes
-each) take most of it, two rounds on the six parallel jobs that memory allows.
+The whole-macro benches use ngspice's KLU solver. Each pair below ran side by side on
+2026-12-24 with the schematic column, at commit 0637569 with and without `.options klu`:
+
+| Bench | Corner | Sparse | KLU | Figures |
+|---|---|---|---|---|
+| read | tt_27C_1v80 | 584 s | 318 s | t_access 2.3696 against 2.3666 ns, every other figure equal |
+| test_sweep | tt_27C_1v80 | 2,417 s | 1,189 s | 0 and 0 bit errors |
+| test_sweep | ff_125C_1v98 | 2,111 s | 1,215 s | 0 and 0 bit errors |
+
+CI 2026-12-24b took 3,585 s of wall time (60 minutes) on this 8-core machine, against 4,926 s for
+CI 2026-12-24 with the schematic column. One whole-macro run holds 3.2 GB at its peak, so the macro
+runs six jobs in 24 GB and the column's configuration takes the other two cores beside it. The
+sweeps start first. The ten sweep runs (26 to 30 minutes each under load) fill two rounds of the
+six jobs, about 55 minutes, and the rest fills the gaps. What stands between this and 30 minutes
+is the sweeps' CPU time and the memory per run: with every sky130 MOS instance holding its own copy
+of the binned models, no more than six whole-macro runs fit, so 30 minutes needs sweeps of about
+15 minutes each or smaller runs. The drawn column added about 30 % to each sweep. A 2-core machine
+would take over 120 minutes.
