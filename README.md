@@ -208,5 +208,6 @@ sweeps start first. The ten sweep runs (26 to 30 minutes each under load) fill t
 six jobs, about 55 minutes, and the rest fills the gaps. What stands between this and 30 minutes
 is the sweeps' CPU time and the memory per run: with every sky130 MOS instance holding its own copy
 of the binned models, no more than six whole-macro runs fit, so 30 minutes needs sweeps of about
-15 minutes each or smaller runs. The drawn column added about 30 % to each sweep. A 2-core machine
+15 minutes each or smaller runs. The drawn column added about half to a sweep (test_sweep at tt took
+1,763 s against 1,189 s with the schematic column). A 2-core machine
 would take over 120 minutes.
