@@ -705,3 +705,34 @@ of 5.9 fF, and its bitline 18.5 fF, the extracted bitline wiring, in place of 9.
 also hangs 16.7 fF of extracted wiring on sae, mostly the two mirrored trunks through the sense
 amplifier, so the offset bench now loads its sae driver with 370 fF for the other 15 columns and
 drives it with the replica's own 12/4 last stage.
+
+The write-margin and start-up benches were run at the same crossings on 2026-12-24 at commit
+7736a47, with the drawn column, by the same command. startup gave settle_ns = 0 at ss and 125 C,
+ff at 1.62 V, sf at -40 C, fs at 125 C and with the wires 20 % high at ff and 20 % low at ss. Its
+runs at ff and -40 C and at tt with 1.62 V and 1.98 V were stopped to keep the memory within six
+whole-macro runs and were not repeated. write_margin (mean minus 3 sigma of 100 samples, project
+limit 162 mV) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - write_margin
+   * - ss, 125 C, 1.62 V
+     - 220 mV
+   * - ff, -40 C, 1.98 V
+     - 478 mV
+   * - ff, 125 C, 1.62 V
+     - 307 mV
+   * - sf, -40 C, 1.62 V
+     - 432 mV
+   * - fs, 125 C, 1.62 V
+     - 161.6 mV, missed by 0.4 mV
+   * - tt, 27 C, 1.62 V
+     - 280 mV
+   * - tt, 27 C, 1.98 V
+     - 427 mV
+
+The fs crossing at 125 C misses the row. It is not mended yet and stands in the pending list with
+its figure. The weak hold of the unwritten bitline by the driver's cross-coupled pull-up, described
+under Write margin, is the first place to look.
