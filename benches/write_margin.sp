@@ -9,8 +9,9 @@ vsupply vdd 0 {vdd}
 xcell bl blb wl vdd 0 sram_bitcell
 xprecharge bl blb pre_n vdd sram_precharge
 xdriver bl blb wdata 0 wen 0 0 0 0 vdd 0 sram_write_driver
-Cw_bl bl 0 9.1f
-Cw_blb blb 0 9.1f
+* bitline wiring of the drawn column, from its extraction
+Cw_bl bl 0 18.5f
+Cw_blb blb 0 18.5f
 
 * controls through 100 ohm with 100 ps edges
 * The driver first writes the old bit from 6 to 15 ns, and the bitlines are precharged again.

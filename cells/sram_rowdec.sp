@@ -83,10 +83,9 @@ Cw_high3 high3 vss {7.5f*wire_scale}
 * wlen sits at the top of each NAND3 stack because it arrives last. The 1.2 stack pulls the
 * 5 fF driver input down like a 0.4 inverter, and only the wlen pull-up needs width (0.84)
 * because it is the one that closes the row.
-* A single 3/1.5 inverter drives the 21 fF wordline (32 access gates and 45 um of met1 at
-* 0.13 fF/um) at an effort near 4, so a longer chain would not be faster.
-* Each column carries its own 2.6 um of the wordline, so Cw_wl is only the 5 um feed from the
-* driver to the array edge.
+* A single 3/1.5 inverter drives the wordline, 32 access gates and the 24.5 fF of wiring that the
+* 16 drawn columns extract (1.53 fF each), in about 0.24 ns at ss_n40C_1v62. The columns carry
+* their own wiring, so Cw_wl is only the 5 um feed from the driver to the array edge.
 Xrow0_p1 wl0_n wlen vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xrow0_p2 wl0_n low0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xrow0_p3 wl0_n high0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

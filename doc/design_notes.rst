@@ -683,7 +683,7 @@ move. The same command then gave:
      - 3.83
      - 3.37 ns
 
-Note that ss is now the corner with the least write margin in time, since its window grows least.
+Note that ss_n40C_1v62, not fs, now gives the least ratio.
 
 Operating point lost with the core's ammeter in series
 ------------------------------------------------------
@@ -733,6 +733,8 @@ limit 162 mV) gave:
    * - tt, 27 C, 1.98 V
      - 427 mV
 
-The fs crossing at 125 C misses the row. It is not mended yet and stands in the pending list with
-its figure. The weak hold of the unwritten bitline by the driver's cross-coupled pull-up, described
+The fs crossing at 125 C misses the row. These runs still loaded the bench's bitlines with the old
+9.1 fF estimate. With the 18.5 fF of the drawn column's extracted bitline wiring, the same command
+gave 160.6 mV there and 169.4 mV at fs_n40C_1v62 itself (met, against 170.1 mV before). The miss
+is not mended yet and stands in the pending list with its figure. The weak hold of the unwritten bitline by the driver's cross-coupled pull-up, described
 under Write margin, is the first place to look.
