@@ -62,6 +62,10 @@ unless the row names fewer.
 | model_agreement, logic_bench, logic_reset | | not measured | not measured | pending: no model, logic bench or reset test yet |
 | flow_violations, setup_slack, hold_slack | | not measured | not measured | pending: the controller has not been through the flow yet |
 
+After that run the write-margin bench's bitlines were loaded with the drawn column's extracted
+wiring (18.5 fF in place of the 9.1 fF estimate). `signoff sim` of that bench at fs_n40C_1v62 on
+2026-12-24 then gave 169.4 mV, and CI was not run again on it.
+
 The extracted offset row of the column's own configuration, sa_offset_extracted at tt with 30
 samples, gave 6.68 mV. The drawn column is 6.0 um wide, its pitch in the array, and 132.27 um
 high, 793.6 um2 in all or 49.6 um2 per bit.
