@@ -3,6 +3,7 @@
 // and decode, the wordline rising into its load, the replica bitline timing sae while the cell
 // discharges its bitline, and the sense amplifier resolving the split into dout. The stage figures are
 // reals taken from block simulations at one corner and passed in as plusargs (ns, kohm, fF, uA, mV).
+// The controller itself has no delay here, so its clock-to-output is the first stage of the model.
 `timescale 1ps / 1ps
 
 module sram16x16_model (
@@ -20,19 +21,23 @@ module sram16x16_model (
 
   // block figures, typical defaults
   real vdd             = 1.8;
+  real t_ctrl_ns       = 1.0;    // controller flop, as the benches' constant
+  real t_buffer_ns     = 0.13;   // flop edge to tick 50 % through the kit buffer
   real t_tick_wlen_ns  = 0.22;   // timing block, tick 50 % to wlen 50 %
   real t_decode_ns     = 0.10;   // row decoder and wordline driver with no load
   real r_wordline_kohm = 0.6;    // wordline driver's output resistance
   real c_wordline_ff   = 60.0;   // 16 cells, wire and the driver's own drain
   real t_replica_ns    = 0.55;   // wlen to sae through the replica column and sae driver
-  real i_cell_ua       = 40.0;   // cell read current, mean over the bitline's first half swing
-  real c_bitline_ff    = 30.0;
+  real i_cell_ua       = 150.0;  // cell read current, mean of bitline at vdd and at vdd/2
+  real c_bitline_ff    = 35.0;
   real t_sense_ns      = 0.95;   // sae to dout at the reference split
   real tau_sense_ns    = 0.03;   // regeneration time constant of the StrongARM latch
   real v_sense_ref_mv  = 400.0;
 
   initial begin
     void'($value$plusargs("vdd=%f", vdd));
+    void'($value$plusargs("t_ctrl_ns=%f", t_ctrl_ns));
+    void'($value$plusargs("t_buffer_ns=%f", t_buffer_ns));
     void'($value$plusargs("t_tick_wlen_ns=%f", t_tick_wlen_ns));
     void'($value$plusargs("t_decode_ns=%f", t_decode_ns));
     void'($value$plusargs("r_wordline_kohm=%f", r_wordline_kohm));
@@ -46,18 +51,20 @@ module sram16x16_model (
   end
 
   // read path
-  // kohm times fF is ps, hence the 1e-3. The bitline cannot fall below ground, so the split is
-  // capped at vdd, where the latch has long since stopped depending on it.
-  real t_wordline_ns, t_split_ns, split_mv, t_dout_ns;
+  // kohm times fF is ps, and uA times ns over fF is V. Past half swing the cell's pass gate leaves saturation and the bitline
+  // falls like an RC discharge, with the cell as a resistor vdd / i_cell.
+  real t_start_ns, t_wordline_ns, t_split_ns, split_mv, t_dout_ns;
 
-  always_comb begin
-    t_wordline_ns = t_tick_wlen_ns + t_decode_ns + $ln(2.0) * r_wordline_kohm * c_wordline_ff * 1e-3;
-    t_split_ns    = t_tick_wlen_ns + t_replica_ns - t_wordline_ns;
-    split_mv      = i_cell_ua * t_split_ns / c_bitline_ff * 1e3;
-    if (split_mv > vdd * 1e3)
-      split_mv = vdd * 1e3;
-    t_dout_ns     = t_tick_wlen_ns + t_replica_ns + t_sense_ns
-                    + tau_sense_ns * $ln(v_sense_ref_mv / split_mv);
+  always @* begin
+    t_start_ns    = t_ctrl_ns + t_buffer_ns + t_tick_wlen_ns;
+    t_wordline_ns = t_start_ns + t_decode_ns + $ln(2.0) * r_wordline_kohm * c_wordline_ff * 1e-3;
+    t_split_ns    = t_start_ns + t_replica_ns - t_wordline_ns;
+    if (t_split_ns > 0.0)
+      split_mv    = vdd * 1e3 * (1.0 - $exp(-t_split_ns * i_cell_ua / (vdd * c_bitline_ff)));
+    else
+      split_mv    = 0.0;
+    t_dout_ns     = t_start_ns + t_replica_ns + t_sense_ns
+                    + tau_sense_ns * $ln(v_sense_ref_mv / (split_mv > 1.0 ? split_mv : 1.0));
   end
 
   // array and latches
@@ -71,7 +78,7 @@ module sram16x16_model (
   logic [15:0] access_data;
 
   always @(tick) begin
-    #(t_tick_wlen_ns * 1000.0);
+    #(t_start_ns * 1000.0);
     access_row   = row;
     access_read  = rd;
     access_write = wr;
@@ -82,10 +89,10 @@ module sram16x16_model (
     access_data  = wb ? ~flip_latch : wdata;
 
     if (access_write) begin
-      #((t_wordline_ns - t_tick_wlen_ns) * 1000.0);
+      #((t_wordline_ns - t_start_ns) * 1000.0);
       word[access_row] = access_data;
     end else if (access_read) begin
-      #((t_dout_ns - t_tick_wlen_ns) * 1000.0);
+      #((t_dout_ns - t_start_ns) * 1000.0);
       if (access_latch)
         flip_latch = word[access_row];
       if (access_dout)
