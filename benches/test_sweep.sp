@@ -19,8 +19,9 @@ foreach column 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     save xcore.xcol{$column}.xb{$row}_q
   end
 end
-* ngspice's default tolerances: with reltol=1e-2 the solver let written cells flip back as their
-* wordline fell, in some columns and not in others with the same data (see the design notes).
+* reltol=3e-3 takes about two thirds of the default's time with the same stored levels and bit
+* errors. reltol=1e-2 let written cells flip back as their wordline fell (see the design notes).
+option reltol=3e-3
 tran 500p 1700n
 
 * stored bit of every cell at the end

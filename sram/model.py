@@ -106,7 +106,6 @@ def column_figures(loads, vdd):
 def front_loads(column):
     """The loads of the front deck: sixteen columns and the core's feeds."""
     return {
-        "wordline_scale": 1,
         "c_wordline": COLUMNS * column["c_wordline"],
         "c_sae": COLUMNS * column["c_sae"] + CORE_FEED_F,
         "c_pre_n": COLUMNS * column["c_pre_n"] + CORE_FEED_F,
@@ -117,7 +116,7 @@ def front_loads(column):
 def model_parameters(column, front, sense, vdd, t_ctrl):
     """The model's plusargs, in ns, kohm, fF, uA and mV."""
     c_wordline = COLUMNS * column["c_wordline"]
-    slope = front["wlen_wl_double"] - front["wlen_wl_rise"]
+    slope = front["wordline_double"] - front["wordline_single"]
     if slope <= 0:
         raise ModelError("the wordline was not slower into twice its load")
     resistance = slope / (math.log(2) * c_wordline)
@@ -265,7 +264,7 @@ def main():
     column = column_figures(loads, vdd)
     front = run_deck("front", folder, ["buffer_rise", "buffer_fall", "tick_wlen_rise", "tick_wlen_fall",
                                        "wlen_wl_rise", "wlen_wl_fall", "wlen_sae_rise", "wlen_sae_fall",
-                                       "sae_rise_2080", "wlen_wl_double"],
+                                       "sae_rise_2080", "wordline_single", "wordline_double"],
                      front_loads(column))
     sense = run_deck("column_sense", folder,
                      ["sense_small_fall", "sense_small_rise", "sense_large_fall", "sense_large_rise",
@@ -280,14 +279,13 @@ def main():
 
     # the model, then the transistors
     model_ns, split_mv = run_model(folder, parameters, cycles)
+    print(f"t_access_model_ns = {model_ns:.6g}")
+    print(f"bl_split_model_mv = {split_mv:.6g}")
+    sys.stdout.flush()
     run_deck("read", folder, [])
     transistor_ns = transistor_access(folder, vdd)
-
-    print(f"t_access_model_ns = {model_ns:.6g}")
     print(f"t_access_ns = {transistor_ns:.6g}")
     print(f"access_error_pct = {abs(model_ns - transistor_ns) / transistor_ns * 100:.6g}")
-    print(f"bl_split_model_mv = {split_mv:.6g}")
-
 
 if __name__ == "__main__":
     try:

@@ -32,7 +32,8 @@ def test_column_figures_from_charges():
 def front(rise, double, fall=None):
     return {"buffer_rise": 0.1e-9, "buffer_fall": 0.12e-9, "tick_wlen_rise": 0.2e-9,
             "tick_wlen_fall": 0.25e-9, "wlen_wl_rise": rise, "wlen_wl_fall": fall or rise,
-            "wlen_wl_double": double, "wlen_sae_rise": 0.6e-9, "wlen_sae_fall": 0.5e-9}
+            "wordline_single": rise - 0.05e-9, "wordline_double": double - 0.05e-9,
+            "wlen_sae_rise": 0.6e-9, "wlen_sae_fall": 0.5e-9}
 
 
 SENSE = {"sense_small_fall": 1.0e-9, "sense_small_rise": 0.9e-9,
