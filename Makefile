@@ -62,7 +62,11 @@ test: build/setup.stamp all
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) --no-print-directory signoff
 
+# controller through the kit's stock OpenROAD flow, figures on stdout
+flow:
+	$(PYTHON) -m sram.flow build/flow
+
 clean:
 	rm -rf build
 
-.PHONY: all signoff test clean
+.PHONY: all signoff test flow clean

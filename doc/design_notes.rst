@@ -738,3 +738,20 @@ The fs crossing at 125 C misses the row. These runs still loaded the bench's bit
 gave 160.6 mV there and 169.4 mV at fs_n40C_1v62 itself (met, against 170.1 mV before). The miss
 is not mended yet and stands in the pending list with its figure. The weak hold of the unwritten bitline by the driver's cross-coupled pull-up, described
 under Write margin, is the first place to look.
+
+Controller clock-to-output over t_ctrl
+--------------------------------------
+
+The controller's first run through the kit's stock OpenROAD flow (``signoff sim
+signoff/sram16x16.toml flow`` on 2026-12-24, on commit bf502e3 with the flow's files added) routed
+with no violation and met setup and hold at both corners. Its outputs, though, leave it 1.41 to
+1.51 ns after clk at ss_n40C_1v60 with the 5 % derate, against the benches' t_ctrl of 1 ns. The
+flow's clock tree is two clkbuf_16 deep (0.58 ns at that corner), and the dfrtp_1 behind each
+output takes another 0.91 ns into its core load. A larger flop does not help at these loads,
+because dfrtp_2 and dfrtp_4 are slower than dfrtp_1 below about 20 fF, and a tree of one buffer
+would still leave about 1.2 ns. So it is the benches' t_ctrl that has grown instead, to 1.55 ns
+(the slowest output rounded up), in every deck that co-simulates the controller, and the
+t_ctrl_margin row now holds it above the flow's figure. The buf_2 of each bench output still comes
+on top, which is conservative. The read bench gave 1.25 ns from clk to tick at ss with the old
+t_ctrl, so the simulated access time at ss grows by about 0.55 ns, inside the 0.95 ns that was left
+to 5 ns. The plan's 1.2 ns budget for this stage is not met by the stock flow.
