@@ -240,14 +240,17 @@ def deck_parameter(path, name):
 
 
 def transistor_access(folder, vdd):
+    """Wrong bits of the transistor read, and its access time when there are none."""
     run = measure.Run(folder / "model_read.raw", CASE, vdd)
     errors, wrong = measure.read_errors(run)
     if errors:
-        raise ModelError(f"the transistor read was wrong in cycles {wrong}")
+        print(f"note: the transistor read was wrong in cycles {wrong}, so no access time is given",
+              file=sys.stderr)
+        return errors, None
     _, access = measure.dout_crossings(run)
     if not access:
         raise ModelError("no dout crossing in the transistor read")
-    return max(last - run.edges[index] for index, last in access.items()) * 1e9
+    return 0, max(last - run.edges[index] for index, last in access.items()) * 1e9
 
 
 def main():
@@ -283,9 +286,11 @@ def main():
     print(f"bl_split_model_mv = {split_mv:.6g}")
     sys.stdout.flush()
     run_deck("read", folder, [])
-    transistor_ns = transistor_access(folder, vdd)
-    print(f"t_access_ns = {transistor_ns:.6g}")
-    print(f"access_error_pct = {abs(model_ns - transistor_ns) / transistor_ns * 100:.6g}")
+    errors, transistor_ns = transistor_access(folder, vdd)
+    print(f"read_errors = {errors}")
+    if transistor_ns is not None:
+        print(f"t_access_ns = {transistor_ns:.6g}")
+        print(f"access_error_pct = {abs(model_ns - transistor_ns) / transistor_ns * 100:.6g}")
 
 if __name__ == "__main__":
     try:
