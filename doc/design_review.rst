@@ -36,9 +36,10 @@ First round
      - serious
      - Budget rebuilt from the hd Liberty (3.55 ns at ss_n40C_1v62). Critical
        controls come straight from flops, the dout path has few stages.
-     - read prints each stage time beside ``t_access_ns``. The flow's
-       clock-to-output figure comes with the flow.
-     - read yes, flow no
+     - read prints each stage time beside ``t_access_ns``. The flow prints
+       every output's clock-to-output at both corners, and the t_ctrl_margin
+       row holds the benches' t_ctrl above the slowest (finding 18).
+     - yes
    * - 3
      - A level-enabled dout latch passed the stale raw value xor the new inv,
        so dout moved twice in one read.
@@ -54,9 +55,10 @@ First round
      - serious
      - A flip latch in every column. A pending flip survives user reads and
        user writes to other words, and only a user write to word end cancels it.
-     - sweep writes with an idle cycle between writes. The logic bench with
-       64 cycles of alternating traffic comes with the model.
-     - sweep yes, logic no
+     - sweep writes with an idle cycle between writes. The logic bench runs
+       reads and writes alternating with and without idle cycles, and random
+       traffic of 20,000 cycles for each of three seeds.
+     - yes
    * - 5
      - No transistor bench read or wrote inside a partly flipped range or
        between a flip read and its write, so a controller with inv = pol, or
@@ -74,8 +76,8 @@ First round
      - Entering test mode stops flipping. An idle cycle with we high requests
        the sweep, and writes keep storing din xor inv(w).
      - test_sweep leaves an idle pair before its first write. The logic bench
-       with idle pairs and descending writes comes with the model.
-     - test_sweep yes, logic no
+       has idle pairs before the first test-mode write and descending writes.
+     - yes
    * - 7
      - In this kit sf is fast NMOS with slow PMOS and fs the reverse, so the
        planned read and write corners were the easiest ones.
@@ -99,9 +101,10 @@ First round
      - minor
      - Split budget rewritten as I_cell (t_replica + t_sae) / C_bl. Planted
        faults must push a gating figure past its limit.
-     - read prints ``bl_split_mv`` at every corner. The faults come later and
-       stand in the pending list.
-     - read yes, faults no
+     - read prints ``bl_split_mv`` at every corner. The planted fault
+       wordline_driver_narrow drops the model's split (model_split row) to
+       0 mV at ss_n40C_1v62.
+     - yes
 
 Second round
 ------------
@@ -127,8 +130,10 @@ These cases were found by reading the plan after the first round.
      - The flow will print each output's delay at both corners, and a project
        row will hold the latest control minus the earliest tick below the
        control-to-wlen margin that read measures at that corner.
-     - Comes with the flow; listed in signoff/pending.
-     - no
+     - The flow prints the skew at both corners, and the project rows
+       tick_skew_slow and tick_skew_fast hold it below the read bench's
+       margin at ss and ff (0.157 and 0.051 ns against 0.23 and 0.138 ns).
+     - yes
    * - 11
      - A periodic workload whose idle cycles per period are a multiple of 64
        (960 reads then 64 idle cycles) starts every burst with the same pol
@@ -139,9 +144,11 @@ These cases were found by reading the plan after the first round.
        will check the per-word duty over periodic traffic.
      - README states the rule. The cycle model shows the case in
        tests/test_flipmodel.py: 64 idle cycles a period leave a word 96.9 %
-       of the cycles in one state, 65 leave it at 50 %. The logic bench check
-       on the controller itself is listed in signoff/pending.
-     - rule yes, model yes, logic no
+       of the cycles in one state, 65 leave it at 50 %. The logic bench runs
+       the controller with 16 reads and 64 or 65 idle cycles a period and
+       prints each word's largest deviation from 0.5 (0.1 and 0), the
+       periodic_duty row holding the 65 case.
+     - yes
    * - 12
      - A tester that holds the sweep request until done would start a second
        sweep, and word 0 would read back in its first polarity.
@@ -151,8 +158,9 @@ These cases were found by reading the plan after the first round.
      - test_sweep holds the request while it waits for done. The Icarus case
        in tests/test_flip_ctrl_rtl.py holds it for 200 cycles and counts 16
        flip writes; it was also run once against a copy whose request was not
-       blocked by done, and saw 96. The logic bench case comes with the model.
-     - test_sweep yes, Icarus yes, logic no
+       blocked by done, and saw 96. The logic bench holds the request until
+       done and long after and counts exactly one sweep.
+     - yes
    * - 13
      - A write sampled at the edge that enters test mode, after a sweep left
        pol = 1, could take din xor the old polarity.
@@ -162,8 +170,8 @@ These cases were found by reading the plan after the first round.
      - The Icarus case in tests/test_flip_ctrl_rtl.py writes 0x5555 at the
        edge that enters test mode after a sweep; it was also run once against
        a copy that took the registered pol there, and saw 0xAAAA. The logic
-       bench case comes with the model.
-     - Icarus yes, logic no
+       bench enters test mode with a read and with a write at the same edge.
+     - yes
 
 Third round
 -----------
@@ -219,6 +227,48 @@ three corners and its sweep at tt.
      - every CI run
      - yes
 
+Fourth round
+------------
+
+These cases were found while the model, the controller's testbench and its flow were built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 24 6
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Exists
+   * - 18
+     - The benches co-simulated the controller with a clock-to-output of 1 ns, while the routed
+       controller's outputs leave it 1.41 to 1.51 ns after clk at ss_n40C_1v60 with the 5 %
+       derate. Every simulated access was then about 0.5 ns too early.
+     - serious
+     - t_ctrl raised to 1.55 ns in every bench that co-simulates the controller (design notes).
+     - the flow's t_ctrl_margin row, and every bench rerun in the full sign-off run.
+     - yes
+   * - 19
+     - The sae driver was sized for 6 fF of load a column, while one extracted column takes
+       about 28 fF on sae (50 fC at 1.8 V in the model bench's column run), most of it wiring.
+       The wordline-to-sae stage then misses its plan budget at ss.
+     - minor
+     - None yet. The read and model benches simulate the real load, and the access time is met
+       at every corner.
+     - read prints ``t_wl_sae_ns`` (stretch row stage_wl_sae); the model bench's column run
+       measures the charge.
+     - yes
+   * - 20
+     - The controller's outputs in the flow run straight from flops into the core, but the
+       stock flow would add port buffers that change the clock-to-output of each output.
+     - minor
+     - DONT_BUFFER_PORTS in the flow's configuration. The flow script counts outputs that are
+       not driven straight by a flop.
+     - flow prints ``unregistered_outputs`` (0).
+     - yes
+
 Broken controllers
 ------------------
 
@@ -251,3 +301,7 @@ first full run of that day, so the errors below come from the patches.
 Both patches were run once more the same way at commit a2058d6, whose sweep deck keeps ngspice's
 default tolerances: range_ignored again gave 336 bit errors and stale_flip 168, in 32 minutes of
 CPU each. Neither is a miss, so none stays listed.
+
+The logic bench was also run once outside CI on copies with each patch applied. Both failed its
+directed cases, and its first random seed alone counted 8,019 failures with range_ignored and
+18,761 with stale_flip.
