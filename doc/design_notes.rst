@@ -755,3 +755,108 @@ t_ctrl_margin row now holds it above the flow's figure. The buf_2 of each bench 
 on top, which is conservative. The read bench gave 1.25 ns from clk to tick at ss with the old
 t_ctrl, so the simulated access time at ss grows by about 0.55 ns, inside the 0.95 ns that was left
 to 5 ns. The plan's 1.2 ns budget for this stage is not met by the stock flow.
+
+Real-number model
+-----------------
+
+The model (rtl/sram16x16_model.sv) follows one access stage by stage. The controller's clock-to-output is the
+benches' t_ctrl plus the kit buffer into tick. The timing block gives tick to wlen. The decoder
+and driver give t_decode plus ln 2 R C into the wordline's load C. The replica column and sae
+driver give wlen to sae. The cell discharges its bitline between the wordline and sae, as an RC
+with the cell as a resistor vdd / I_cell, and the sense amplifier with the output stage takes
+t_sense plus tau ln(v_ref / split) from sae to dout.
+
+The model bench takes these figures from three block runs at the bench's corner, through the
+sign-off's header and netlist, so that the column is the extracted one:
+
+* column_loads: one extracted column, with its bitlines forced through 100 ohm. It writes row 0,
+  reads the cell current at bl = vdd and at vdd/2, steps bl by 200 mV with every wordline low for
+  the bitline capacitance, and ramps wl1, sae, pre_n and wen in turn to read the charge that each
+  pin takes.
+* front: the kit buffer, timing block, decoder and replica, with every wordline, sae, pre_n and
+  wen loaded by 16 times that charge over vdd plus the core's feed. Two more decoders on a long
+  wlen pulse drive one wordline at that load and one at twice it, and the difference gives R.
+* column_sense: the extracted column's sense amplifier and output stage into an hd buffer and
+  10 fF, sae ramped with the edge that front measured, at splits of 0.1 and 0.6 of vdd in both
+  directions.
+
+Then the model runs in Icarus under flip_ctrl on tests/cases/model.seq, and the whole macro reads
+the same case on transistors. At tt_27C_1v80 the column took 4.2 fC on a wordline, 50 fC on sae,
+7.7 fC on pre_n and 15 fC on wen, the cell gave 148 uA and the bitline 35.6 fF. The sense time
+hardly depends on the split (0.94 ns at 0.18 V, 0.96 ns at 1.08 V), because the strobe chain's
+fixed delay dominates it.
+
+With t_ctrl = 1 ns, ``signoff sim signoff/sram16x16.toml model --corner CORNER`` on commit de1424f
+(2026-12-24, with R still taken from a second front run) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Model
+     - Transistors
+     - Error
+     - Model split
+   * - tt_27C_1v80
+     - 2.880 ns
+     - 2.904 ns
+     - 0.83 %
+     - 1,110 mV
+   * - ss_n40C_1v62
+     - 4.019 ns
+     - 4.044 ns
+     - 0.63 %
+     - 1,096 mV
+   * - ff_125C_1v98
+     - 2.420 ns
+     - 2.444 ns
+     - 0.99 %
+     - 1,162 mV
+   * - sf_125C_1v62
+     - 3.241 ns
+     - 3.257 ns
+     - 0.50 %
+     - 1,046 mV
+   * - fs_n40C_1v62
+     - 3.336 ns
+     - 3.368 ns
+     - 0.95 %
+     - 969 mV
+
+The model runs about 25 ps early everywhere. Most of it is the controller's co-simulation, whose
+bridge takes about 50 ps more from clk to tick in the macro than the front run's buffer stage.
+The read bench measured a split of 1,165 mV at tt against the model's 1,110 mV.
+
+Model bench slips
+-----------------
+
+The first model run printed a split of 1.7 mV, because a factor of 1e-3 for kohm times fF was
+also applied to uA times ns over fF, which is already in volts. The test of the model in Icarus
+now checks the split against the RC formula. The first run with the narrow wordline driver fault
+stopped on a failed measure: R came from a second run with twice the load on the same wordline,
+and with the weak driver the self-timed wlen pulse ended before that wordline reached half
+supply. R now comes from two extra decoders driven by a long wlen pulse of their own.
+
+Load on sae
+-----------
+
+The column_loads run shows that one extracted column takes about 28 fF on sae (50 fC at 1.8 V),
+16.7 fF of it wiring, where the replica's sae driver was sized for 6 fF a column. Sixteen columns
+and the feed are about 450 fF against the 104 fF in the driver's sizing comment. The read and
+model benches simulate the real load, and the access time is met at every corner, but the
+wordline-to-sae stage misses its plan budget at ss (stretch row stage_wl_sae). A larger sae
+driver, or a shorter sae trunk in the column, is the place to win back time. Neither was tried.
+
+Sweep tolerance
+---------------
+
+The two sweeps take two thirds of the sign-off's CPU time, so their tolerance was revisited. The
+sweep at tt_27C_1v80 was run three times side by side on 2026-12-24 from commit bf502e3: as it was,
+with ``option trtol=14`` and with ``option reltol=3e-3``. trtol gained nothing (1,451 s against
+1,447 s of CPU), so the truncation error does not set the time step. reltol=3e-3 took 995 s. All
+three gave 0 bit errors, the 256 stored cell levels at the end agreed with the default run within
+14 uV, and the 19 dout access times within 29 ps (2.913 against 2.917 ns worst). Both sweeps were
+then run at fs_n40C_1v62, the write corner, at commit 41151f4 with reltol=3e-3: 0 bit errors each,
+959 s and 1,059 s of CPU, and stored levels within 20 uV of the default-tolerance runs of the CI
+run of commit 7736a47. The sweeps now run at reltol=3e-3. Every other bench keeps the default,
+including read, whose write ratio and access time are measured figures.
