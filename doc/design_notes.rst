@@ -856,7 +856,8 @@ with ``option trtol=14`` and with ``option reltol=3e-3``. trtol gained nothing (
 1,447 s of CPU), so the truncation error does not set the time step. reltol=3e-3 took 995 s. All
 three gave 0 bit errors, the 256 stored cell levels at the end agreed with the default run within
 14 uV, and the 19 dout access times within 29 ps (2.913 against 2.917 ns worst). Both sweeps were
-then run at fs_n40C_1v62, the write corner, at commit 41151f4 with reltol=3e-3: 0 bit errors each,
+then run at fs_n40C_1v62, the write corner, at commit de1424f with the reltol=3e-3 line added to
+both decks: 0 bit errors each,
 959 s and 1,059 s of CPU, and stored levels within 20 uV of the default-tolerance runs of the CI
 run of commit 7736a47. The sweeps now run at reltol=3e-3. Every other bench keeps the default,
 including read, whose write ratio and access time are measured figures.
