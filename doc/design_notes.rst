@@ -837,9 +837,9 @@ rose from 2.6 to 33 kohm at ss_n40C_1v62, its wordline crossed half supply after
 split fell to 0 mV at ss and at tt, so the model_split row fails. The transistor read of the same
 bench was wrong in all three reads at ss, but right at tt (3.452 ns). The model counts the cell's
 discharge from the wordline's 50 % point, while the pass gate conducts from its threshold, so its
-split is pessimistic for a wordline that rises several times slower than designed. For the real
-drivers the two points are about 40 ps apart and the model's split is within 5 % of the read
-bench's.
+split is pessimistic for a wordline that rises several times slower than designed. With the
+drawn drivers the model's split is 1,110 mV at tt against the read bench's 1,165 mV, and 1,096 mV
+at ss against 1,217 mV (read bench figures from the CI run of commit 7736a47).
 
 Model bench slips
 -----------------
