@@ -94,8 +94,14 @@ def test_t_ctrl_is_read_with_its_prefix():
     assert flow.control_delay_ns(".param t_ctrl=1.5e-9\n") == pytest.approx(1.5)
 
 
-def test_read_bench_t_ctrl():
-    assert flow.control_delay_ns((ROOT / "benches" / "read.sp").read_text()) == pytest.approx(1.0)
+def test_every_cosimulating_deck_has_the_read_bench_t_ctrl():
+    # the flow's margin row reads read.sp alone, so the other decks must agree with it
+    decks = [path for path in (ROOT / "benches").rglob("*.sp") if "controller.inc" in path.read_text()
+             or "macro.inc" in path.read_text()]
+    assert len(decks) >= 6
+    expected = flow.control_delay_ns((ROOT / "benches" / "read.sp").read_text())
+    for deck in decks:
+        assert flow.control_delay_ns(deck.read_text()) == pytest.approx(expected), deck.name
 
 
 def test_missing_or_repeated_t_ctrl_raises():
