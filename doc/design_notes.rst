@@ -823,7 +823,7 @@ With t_ctrl = 1 ns, ``signoff sim signoff/sram16x16.toml model --corner CORNER``
      - 0.95 %
      - 969 mV
 
-With t_ctrl = 1.55 ns, the same command on commit 5ea8fdf gave 3.430 against 3.454 ns at tt
+With t_ctrl = 1.55 ns, the same command on commit 679aaaf (sf and fs on 5ea8fdf, which changed documents only) gave 3.430 against 3.454 ns at tt
 (0.69 %), 4.569 against 4.598 ns at ss (0.62 %), 2.970 against 2.995 ns at ff (0.82 %), 3.791
 against 3.807 ns at sf (0.41 %) and 3.886 against 3.916 ns at fs (0.78 %), with the same splits.
 
@@ -832,8 +832,9 @@ bridge takes about 50 ps more from clk to tick in the macro than the front run's
 The read bench measured a split of 1,165 mV at tt against the model's 1,110 mV.
 
 The planted fault wordline_driver_narrow (tests/faults) enters every wordline driver's pull-up
-at 0.42 um in place of 3 um. On a patched copy at commit 5ea8fdf the model's wordline resistance
-rose from 2.6 to 33 kohm at ss_n40C_1v62, its wordline crossed half supply after sae, and its
+at 0.42 um in place of 3 um. It was run on two patched copies, at ss_n40C_1v62 with the benches of
+commit 3fdb6d0 (t_ctrl 1 ns) and at tt_27C_1v80 at commit f67ebec. The model's wordline resistance
+rose from 2.6 to 33 kohm at ss, its wordline crossed half supply after sae, and its
 split fell to 0 mV at ss and at tt, so the model_split row fails. The transistor read of the same
 bench was wrong in all three reads at ss, but right at tt (3.452 ns). The model counts the cell's
 discharge from the wordline's 50 % point, while the pass gate conducts from its threshold, so its
