@@ -46,9 +46,10 @@ Xpd_blb1 blb d pd_blb vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.112
 Xpd_blb2 pd_blb wen vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.1125 as=0.435 pd=1.65 ps=3.58
 
 * cross-coupled pull-ups hold the high bitline, gated off by wen_n for reads
-* small, the precharge has already set that bitline high
-Xpu_bl1 pu_bl wen_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.063 as=0.2436 pd=0.99 ps=2.26
-Xpu_bl2 bl blb pu_bl vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.063 pd=2.26 ps=0.99
-Xpu_blb1 pu_blb wen_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.063 as=0.2436 pd=0.99 ps=2.26
-Xpu_blb2 blb bl pu_blb vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.063 pd=2.26 ps=0.99
+* 1.26 um, because at 0.84 um the cell pulled the held bitline down far enough at fs, 125 C and
+* 1.62 V to cost the write margin 11 mV (160.6 mV against 172.1 mV)
+Xpu_bl1 pu_bl wen_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.0945 as=0.3654 pd=1.41 ps=3.1
+Xpu_bl2 bl blb pu_bl vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.0945 pd=3.1 ps=1.41
+Xpu_blb1 pu_blb wen_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.0945 as=0.3654 pd=1.41 ps=3.1
+Xpu_blb2 blb bl pu_blb vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.0945 pd=3.1 ps=1.41
 .ends

@@ -876,3 +876,16 @@ both decks: 0 bit errors each,
 959 s and 1,059 s of CPU, and stored levels within 20 uV of the default-tolerance runs of the CI
 run of commit 7736a47. The sweeps now run at reltol=3e-3. Every other bench keeps the default,
 including read, whose write ratio and access time are measured figures.
+
+Write margin at fs and 125 C
+----------------------------
+
+The write margin's miss at the crossing fs, 125 C, 1.62 V (160.6 mV against 162 mV, section
+Replica loads from the extracted column) came from the driver's cross-coupled pull-ups. At 0.84 um
+they let the cell discharge the held bitline far enough to weaken the flip. At 1.26 um, with the
+schematic driver of commit 5989a7b, ``signoff sim signoff/sram16x16.toml write_margin --corner
+fs_n40C_1v62 --at temp=125 -j 1`` gave 172.1 mV for 100 samples on 2026-12-24. The drawn pull-ups
+were widened the same way, which makes the column 0.42 um taller (132.69 um, 796.1 um2), and
+KLayout's DRC, LVS and the extraction of the column passed on it in a ``signoff run
+signoff/sram_column.toml --only drc,lvs,pex`` of that day. The crossing is now a row of its own,
+write_margin_fs_hot, and the pending list holds nothing.

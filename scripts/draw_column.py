@@ -1274,7 +1274,7 @@ def bitline_driver(cell, top):
     Returns the y of the vdd rail at the bottom, which the sense amplifier shares, and of the
     wen line."""
     p_top = snap(top - 1.1)
-    p_bottom = snap(p_top - 0.84)
+    p_bottom = snap(p_top - 1.26)
     upper = snap(p_bottom - 0.5)
     lower = snap(upper - 0.45)
     n_top = snap(p_bottom - 1.46)
@@ -1285,7 +1285,7 @@ def bitline_driver(cell, top):
 
     # Each stack is the mirror image of the other about the axis, sharing its vdd or vss column
     # there, so bl and blb carry the same drain and gate loads.
-    pull_up = fet(cell, "pfet", 0.84, 0.15, CENTRE, p_top - 0.42, 4)
+    pull_up = fet(cell, "pfet", 1.26, 0.15, CENTRE, p_top - 0.63, 4)
     pull_down = fet(cell, "nfet", 1.5, 0.15, CENTRE, n_top - 0.75, 4)
     columns = [column_x(pull_up, index) for index in range(5)]
     gates = [snap(box.center().x) for box in pull_up.gates]
