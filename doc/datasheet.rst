@@ -149,7 +149,7 @@ One idle cycle more or less in each period breaks the lock, because the flips th
 traffic.
 
 The controller testbench around the real-number model of the core measured these cases
-(``python3 -m sram.logic bench`` at commit 41151f4):
+(``python3 -m sram.logic bench`` at commit 41151f4, and the same figures in the CI run of commit 370ac64):
 
 .. list-table::
    :header-rows: 1
@@ -189,46 +189,17 @@ again afterwards, after the production test too.
 Electrical characteristics
 --------------------------
 
-Figures come from four sets of runs, all on 2026-12-24. In the transistor runs sram_column is either
-its schematic or the netlist that Magic extracts from its drawn layout (capacitance only), while the
-decoder, timing block, replica column and control buffers are schematics with estimated wire loads.
-The macro's testbenches stand for the controller's clock-to-output with a fixed delay, t_ctrl. The
-CI run of commit 7736a47 used 1 ns. From commit 41151f4 on, the benches use 1.55 ns, the routed
-controller's slow-corner clock-to-output of 1.51 ns rounded up (design notes, section Controller
-clock-to-output over t_ctrl), and the access time grows by about 0.55 ns with it.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 26 10 12 52
-
-   * - Run
-     - Commit
-     - t_ctrl
-     - What ran
-   * - CI run of commit 7736a47
-     - 7736a47
-     - 1 ns
-     - ``signoff run signoff/sram16x16.toml -j 6`` in CI, every bench at the five corners, with the
-       extracted column
-   * - schematic read runs of commit 41151f4
-     - 41151f4
-     - 1.55 ns
-     - ``signoff sim signoff/sram16x16.toml read --corner CORNER --schematic -j 1``, once a corner,
-       with the schematic column
-   * - model bench runs of commit 5ea8fdf
-     - 5ea8fdf
-     - 1.55 ns
-     - ``signoff sim signoff/sram16x16.toml model --corner CORNER -j 1``, once a corner: the
-       real-number model and its own transistor read of the whole macro with the extracted
-       column (words 5 and 10 read in turn)
-   * - controller testbench of commit 41151f4
-     - 41151f4
-     - none
-     - ``python3 -m sram.logic bench``, flip_ctrl around the real-number model in Icarus
-
-Between commits 7736a47 and 41151f4 no circuit changed. The benches' t_ctrl did, and so did the
-bitline load of the write-margin testbench, as noted below. The limits are the specification's,
-except the write margin's, which is the project's own.
+The figures come from the CI run of commit 370ac64 on 2026-12-24 (``signoff run
+signoff/sram16x16.toml -j 6`` in ``.ci/run`` on a clean clone), which ended SIGNOFF PASS, except
+the schematic access times, which come from ``signoff sim signoff/sram16x16.toml read --corner
+CORNER --schematic -j 1`` runs of commit 41151f4. No circuit changed between the two commits apart
+from the write driver's bitline pull-ups (0.84 to 1.26 um), which the read path does not use. In
+the transistor runs sram_column is either its schematic or the netlist that Magic extracts from its
+drawn layout (capacitance only), while the decoder, timing block, replica column and control
+buffers are schematics with estimated wire loads. The testbenches stand for the controller's
+clock-to-output with a fixed delay, t_ctrl = 1.55 ns, the routed controller's slow-corner figure of
+1.51 ns rounded up, followed by a kit buffer into each core input. The limits are the
+specification's, except the write margin's, which is the project's own.
 
 .. list-table::
    :header-rows: 1
@@ -244,52 +215,44 @@ except the write margin's, which is the project's own.
      - Source
    * - access time, clk to dout (ns)
      - at most 5
+     - 3.46
+     - 4.60
+     - 3.02
+     - 3.80
+     - 3.92
+     - extracted column, read bench
+   * - access time (ns)
+     - at most 5
      - 2.97
      - 3.75
      - 2.67
      - 3.25
      - 3.29
-     - schematic column, schematic read runs of commit 41151f4, t_ctrl 1.55 ns
+     - schematic column, read runs of commit 41151f4
    * - access time (ns)
-     - at most 5
-     - 2.91
-     - 4.05
-     - 2.47
-     - 3.26
-     - 3.38
-     - extracted column, CI run of commit 7736a47, t_ctrl 1 ns
-   * - access time (ns)
-     - at most 5
-     - 3.45
-     - 4.60
-     - 3.00
-     - 3.81
-     - 3.92
-     - extracted column, transistor read of the model bench runs of commit 5ea8fdf, t_ctrl 1.55 ns
-   * - access time (ns)
-     - at most 5
+     - within 15 % of the transistors
      - 3.43
      - 4.57
      - 2.97
      - 3.79
      - 3.89
-     - model, model bench runs of commit 5ea8fdf, t_ctrl 1.55 ns
+     - model, model bench (0.39 to 0.83 % from its own transistor read)
    * - bitline split at sae, least (mV)
      - at least 100
-     - 1,165
-     - 1,217
-     - 1,161
-     - 1,112
-     - 1,024
-     - extracted column, CI run of commit 7736a47
+     - 1,143
+     - 1,195
+     - 1,136
+     - 1,078
+     - 1,007
+     - extracted column, read bench
    * - sense-amplifier offset, sigma of 30 samples (mV)
      - at most 12
-     - 6.68
-     - 6.09
-     - 7.91
-     - 7.30
-     - 6.07
-     - extracted column, CI run of commit 7736a47
+     - 6.69
+     - 5.93
+     - 7.65
+     - 7.50
+     - 6.03
+     - extracted column
    * - read SNM, mean minus 3 sigma of 100 samples (mV)
      - at least 80
      - 401
@@ -297,15 +260,15 @@ except the write margin's, which is the project's own.
      - 364
      - 284
      - 414
-     - schematic bitcell, CI run of commit 7736a47
+     - schematic bitcell
    * - write margin, mean minus 3 sigma of 100 samples (mV)
      - at least 162
-     - 353
-     - 251
-     - 438
-     - 401
-     - 170
-     - schematic cell, precharge and write driver, CI run of commit 7736a47
+     - 372
+     - 262
+     - 466
+     - 417
+     - 186
+     - schematic cell, precharge and write driver
    * - supply current at 50 MHz, reads and writes alternating (mA)
      - at most 0.5
      - 0.280
@@ -313,7 +276,7 @@ except the write margin's, which is the project's own.
      -
      -
      -
-     - core (array and periphery), extracted column, CI run of commit 7736a47, t_ctrl 1 ns
+     - core (array and periphery), extracted column
    * - hold leakage per bit (nA)
      - none
      -
@@ -321,25 +284,20 @@ except the write margin's, which is the project's own.
      - 15.8
      -
      -
-     - schematic cells and precharge, CI run of commit 7736a47
+     - schematic cells and precharge
 
 Access time runs from clk at 50 % to dout at 50 %, with each dout loaded by an hd buffer input and
-10 fF, and is the latest over every read and bit of the testbench. It is met at every corner by
-every source. The least margin is at ss_n40C_1v62 with the extracted column and t_ctrl = 1.55 ns,
-4.60 ns against 5 ns. The model is within 1 % of the transistor read of its own bench at every
-corner (the specification allows 15 %).
+10 fF, and is the latest over every read and bit of the testbench. The least margin is at
+ss_n40C_1v62 with the extracted column, 4.60 ns against 5 ns.
 
-The write margin is the highest written-bitline level that still flips the cell. In the CI run the
-testbench's bitlines still carried the 9.1 fF estimate. With the 18.5 fF that the drawn column
-extracts, it gave 169.4 mV at fs_n40C_1v62. At the crossing fs, 125 C, 1.62 V, which is outside the
-five corners, it gave 160.6 mV and misses the project's limit of 162 mV (design notes, section
-Replica loads from the extracted column). That miss is not mended yet.
+The write margin is the highest written-bitline level that still flips the cell. The write corner
+fs_n40C_1v62 was also run at 125 C, where it gave 172 mV.
 
 The leakage figure is the array's hold current per bit with every wordline low, so the 256 bits
 draw about 4 uA at ff_125C_1v98.
 
-The drawn column is 6.0 um wide, its pitch in the array, and 132.27 um high, so 793.6 um2 in all or
-49.6 um2 per bit. The decoder, timing block, replica column and controller are not drawn yet, so no
+The drawn column is 6.0 um wide, its pitch in the array, and 132.69 um high, so 796.1 um2 in all or
+49.8 um2 per bit. The decoder, timing block, replica column and controller are not drawn yet, so no
 area is given for the macro.
 
 Plots
@@ -347,29 +305,26 @@ Plots
 
 .. figure:: datasheet_read.png
 
-   One user read at tt_27C_1v80 with the extracted column, from the read testbench of the CI run of
-   commit 7736a47 (t_ctrl = 1 ns): word 3 read after word 6, so dout0 rises. The dashed lines mark
-   the clock edge and the crossing of dout0, 2.82 ns later. The 2.91 ns in the table is the latest
-   bit of every read.
+   One user read at tt_27C_1v80 with the extracted column, from the read bench of the CI run of
+   commit 370ac64: word 3 read after word 6, so dout0 rises 3.37 ns after the clock edge. The
+   3.46 ns in the table is the latest bit of every read.
 
 .. figure:: datasheet_access.png
 
-   Access time at the five corners. The squares are the schematic read runs of commit 41151f4 and
-   the circles the CI run of commit 7736a47 with the extracted column. The diamonds and crosses are
-   the transistor read (extracted column) and the model of the model bench runs of commit 5ea8fdf.
-   The CI run used t_ctrl = 1 ns and the other runs 1.55 ns, which accounts for the 0.55 ns between
-   the circles and the diamonds.
+   Access time at the five corners: the schematic read runs of commit 41151f4, and from the CI run
+   of commit 370ac64 the read bench with the extracted column, the model bench's own transistor read
+   and its model.
 
 .. figure:: datasheet_snm.png
 
    Read butterfly of the bitcell schematic at sf_125C_1v62, the corner with the least mean minus
-   3 sigma, in its sample with the smallest SNM (CI run of commit 7736a47). Each square is the
+   3 sigma, in its sample with the smallest SNM (CI run of commit 370ac64). Each square is the
    largest that fits in its lobe, and the read SNM is the smaller one.
 
 .. figure:: datasheet_offset.png
 
    Sense-amplifier offset of the extracted column, 30 samples at each corner, from the CI run of
-   commit 7736a47. The bars span the mean plus and minus 3 sigma, and the figure beside each bar is
+   commit 370ac64. The bars span the mean plus and minus 3 sigma, and the figure beside each bar is
    sigma.
 
 .. figure:: column_layout.png
@@ -379,19 +334,16 @@ Plots
    of the write driver magnified on the right.
 
 The first four plots are drawn by ``scripts/plot_datasheet.py``, which needs matplotlib. It takes
-the output folder, the name and folders of a sign-off run with the extracted column, and
-optionally the names and folders of schematic read runs and of model bench runs. It finds each
-bench's corners and samples in the folders, reads t_ctrl from the decks, and fails on any figure
-that is missing. The plots above came from this command, where ``CI_BUILD`` is the CI run's
-``build/signoff/sram16x16`` and each ``READ`` and ``MODEL`` folder is the ``--out`` folder of one
-``signoff sim`` run of the table of runs:
+the output folder, the name and folder of a sign-off run with the extracted column, and optionally
+the names and folders of schematic read runs and of model bench runs. It finds each bench's corners
+and samples in the folders, reads t_ctrl from the decks, and fails on any figure that is missing.
+The plots above came from this command, where ``CI_BUILD`` is the CI run's
+``build/signoff/sram16x16`` and each ``READ`` folder is the ``--out`` folder of one schematic
+``signoff sim`` read run:
 
 .. code-block:: sh
 
    python3 scripts/plot_datasheet.py doc \
-       --extracted "CI run of commit 7736a47" CI_BUILD \
+       --extracted "CI run of commit 370ac64" CI_BUILD \
        --schematic "read runs of commit 41151f4" READ_tt READ_ss READ_ff READ_sf READ_fs \
-       --model "model bench runs of commit 5ea8fdf" MODEL_tt MODEL_ss MODEL_ff MODEL_sf MODEL_fs
-
-A later CI run that also runs the model bench can stand for both, as in
-``--extracted NAME CI_BUILD --model NAME CI_BUILD``.
+       --model "CI run of commit 370ac64" CI_BUILD

@@ -886,6 +886,6 @@ they let the cell discharge the held bitline far enough to weaken the flip. At 1
 schematic driver of commit 5989a7b, ``signoff sim signoff/sram16x16.toml write_margin --corner
 fs_n40C_1v62 --at temp=125 -j 1`` gave 172.1 mV for 100 samples on 2026-12-24. The drawn pull-ups
 were widened the same way, which makes the column 0.42 um taller (132.69 um, 796.1 um2), and
-KLayout's DRC, LVS and the extraction of the column passed on it in a ``signoff run
+sign-off's DRC, LVS and extraction checks of the column passed on it in a ``signoff run
 signoff/sram_column.toml --only drc,lvs,pex`` of that day. The crossing is now a row of its own,
 write_margin_fs_hot, and the pending list holds nothing.

@@ -34,74 +34,79 @@ starts on an edge of `tick`, a controller output, and is self-timed from there.
 
 ## Results
 
-The extracted figures come from one run, called **CI 2026-12-24b** here: `.ci/run` on a clean
-clone of commit 7736a47, with an empty HOME, on 2026-12-24, which passed in 3,585 s. Its `signoff
-run signoff/sram16x16.toml -j 6` ended SIGNOFF OPEN: every gating row that it measured was met, and
-the six rows that it could not measure stand in `signoff/pending`. Its `signoff run
-signoff/sram_column.toml -j 2` ended SIGNOFF PASS, with DRC clean in the kit's KLayout deck and in
-Magic's full rules, LVS matched and both planted faults caught. In that run sram_column is
-simulated from its drawn layout, extracted by Magic with capacitance only, while the decoder,
-timing block, replica and control buffers are still schematics with estimated wire loads, so
-signoff reports the macro's rows as on the schematic. The schematic figures are from **CI
-2026-12-24**, the same check on commit 9c9af80 before the column was drawn. The worst figure is
-over the five corners tt_27C_1v80, ss_n40C_1v62, ff_125C_1v98, sf_125C_1v62 and fs_n40C_1v62,
-unless the row names fewer.
+The figures come from one run, called **CI 2026-12-24c** here: `.ci/run` on a clean clone of
+commit 370ac64, with an empty HOME, on 2026-12-24, which passed in 3,170 s. Both configurations
+ended SIGNOFF PASS, and `signoff/pending` holds no row. In `signoff run signoff/sram16x16.toml -j 6`
+sram_column is simulated from its drawn layout, extracted by Magic with capacitance only, while the
+decoder, timing block, replica and control buffers are still schematics with estimated wire loads,
+so signoff reports the macro's rows as on the schematic. `signoff run signoff/sram_column.toml -j 2`
+found DRC clean, LVS matched, the column's offset at tt within its row and both of its planted
+faults caught. The worst figure is over the five corners tt_27C_1v80, ss_n40C_1v62, ff_125C_1v98,
+sf_125C_1v62 and fs_n40C_1v62, unless the row names fewer. The datasheet (doc/datasheet.rst) gives
+every corner and the plots.
 
-| Row | Limit | Schematic column, CI 2026-12-24 | Extracted column, CI 2026-12-24b | Status |
-|---|---|---|---|---|
-| function_typical: sweep bit errors | 0 | 0 at tt | 0 at tt | met |
-| bit_errors: sweep bit errors | 0 | 0, every corner | 0, every corner | met |
-| bit_errors_test: test_sweep bit errors | 0 | 0, every corner | 0, every corner | met |
-| access_time: clock to dout | at most 5 ns | 3.10 ns, ss | 4.05 ns, ss (2.91 ns at tt) | met |
-| bitline_split at sae | at least 100 mV | 889 mV, fs | 1,024 mV, fs | met |
-| sa_offset, sigma of 30 samples | at most 12 mV | 8.33 mV, sf | 7.91 mV, ff | met |
-| read_snm, mean minus 3 sigma of 100 samples (schematic bitcell) | at least 80 mV | 284 mV, sf | 284 mV, sf | met |
-| supply_current at 50 MHz | at most 0.5 mA | 0.215 mA, tt | 0.280 mA, tt | met |
-| hold_leakage per bit (stretch) | none | 15.8 nA, ff | 15.8 nA, ff | measured |
-| write_margin, mean minus 3 sigma of 100 samples (project row) | at least 162 mV | not built | 170 mV, fs (schematic cell and driver) | met |
-| model_agreement, logic_bench, logic_reset | | not measured | not measured | pending: no model, logic bench or reset test yet |
-| flow_violations, setup_slack, hold_slack | | not measured | not measured | pending: the controller has not been through the flow yet |
-
-After that run the write-margin bench's bitlines were loaded with the drawn column's extracted
-wiring (18.5 fF in place of the 9.1 fF estimate). `signoff sim` of that bench at fs_n40C_1v62 on
-2026-12-24 then gave 169.4 mV, and CI was not run again on it.
+| Row | Limit | Worst figure, CI 2026-12-24c | Status |
+|---|---|---|---|
+| function_typical: sweep bit errors | 0 | 0 at tt | met |
+| bit_errors: sweep bit errors | 0 | 0, every corner | met |
+| bit_errors_test: test_sweep bit errors | 0 | 0, every corner | met |
+| access_time: clock to dout, extracted column | at most 5 ns | 4.60 ns, ss (3.46 ns at tt) | met |
+| bitline_split at sae, extracted column | at least 100 mV | 1,007 mV, fs | met |
+| sa_offset, sigma of 30 samples, extracted column | at most 12 mV | 7.65 mV, ff | met |
+| read_snm, mean minus 3 sigma of 100 samples (schematic bitcell) | at least 80 mV | 284 mV, sf | met |
+| supply_current at 50 MHz | at most 0.5 mA | 0.280 mA, tt | met |
+| hold_leakage per bit (stretch) | none | 15.8 nA, ff | measured |
+| model_agreement, model against transistors on access time | at most 15 % | 0.83 %, ff | met |
+| logic_bench, failures of the controller's testbench | 0 | 0 | met |
+| logic_reset, unknown outputs after reset | 0 | 0 | met |
+| flow_violations | 0 | 0 | met |
+| setup_slack, slow and fast corners with 5 % derate | at least 0 | 3.156 ns | met |
+| hold_slack, slow and fast corners with 5 % derate | at least 0 | 0.132 ns | met |
 
 The extracted offset row of the column's own configuration, sa_offset_extracted at tt with 30
-samples, gave 6.68 mV. The drawn column is 6.0 um wide, its pitch in the array, and 132.27 um
-high, 793.6 um2 in all or 49.6 um2 per bit.
+samples, was met as well. The drawn column is 6.0 um wide, its pitch in the array, and 132.69 um
+high, 796.1 um2 in all or 49.8 um2 per bit.
 
 ![Layout of sram_column](doc/column_layout.png)
 
-The layout plot is drawn by `scripts/plot_layout.py` from the GDS that `make` writes.
+The layout plot is drawn by `scripts/plot_layout.py build/gds/sram_column.gds doc/column_layout.png
+--detail 0,-4.2,6,9.3 --zoom 6.5` from the GDS that `make` writes at commit 370ac64.
 
-Project rows (our own, not in the specification's table), from CI 2026-12-24b:
+Project rows (our own, not in the specification's table), from CI 2026-12-24c:
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
 | read_errors | 0 | 0 | every corner | met |
 | dout_extra_crossings | 0 | 0 | every corner | met |
 | ctrl_wlen_margin, last control edge to wlen | at least 0 | 0.138 ns | ff_125C_1v98 | met |
-| write_window_ratio, write window over cell flip time | at least 3 | 3.55 | ss_n40C_1v62 | met |
-| write_margin (see above) | at least 162 mV | 170 mV | fs_n40C_1v62 | met |
+| write_window_ratio, write window over cell flip time | at least 3 | 3.69 | ss_n40C_1v62 | met |
+| write_margin, mean minus 3 sigma of 100 samples | at least 162 mV | 186 mV | fs_n40C_1v62 | met |
+| write_margin_fs_hot, the same at fs, 125 C, 1.62 V | at least 162 mV | 172 mV | fs_n40C_1v62 at 125 C | met |
 | startup_settle, supply at 98 % to every wordline, wen and pre_n low | at most 20 ns | 0 ns | every corner | met |
-| stage_clk_tick (stretch, slow-corner budget) | 1.2 ns | 1.249 ns | ss_n40C_1v62 | missed, gates nothing |
-| stage_tick_wlen (stretch) | 0.3 ns | 0.311 ns | ss_n40C_1v62 | missed, gates nothing |
+| model_split, the model's bitline split at sae | at least 100 mV | 959 mV | fs_n40C_1v62 | met |
+| periodic_duty, 16 reads and 65 idle cycles a period | at most 0.01 | 0 | logic bench | met |
+| t_ctrl_margin, benches' t_ctrl over the routed slow clock-to-output | at least 0 | 0.040 ns | flow | met |
+| tick_skew_slow, latest control minus earliest tick | at most 0.23 ns | 0.157 ns | flow, slow corner | met |
+| tick_skew_fast | at most 0.138 ns | 0.051 ns | flow, fast corner | met |
+| frame_duty_min and frame_duty_max (stretch) | 0.49 to 0.51 | 0.499981 to 0.500019 | logic bench | met |
+| stage_clk_tick (stretch, slow-corner budget) | 1.2 ns | 1.802 ns | ss_n40C_1v62 | missed, gates nothing |
+| stage_tick_wlen (stretch) | 0.3 ns | 0.309 ns | ss_n40C_1v62 | missed, gates nothing |
 | stage_wlen_wl (stretch) | 0.5 ns | 0.235 ns | ss_n40C_1v62 | met |
-| stage_wl_sae (stretch) | 0.5 ns | 0.649 ns | ss_n40C_1v62 | missed, gates nothing |
-| stage_sae_dout (stretch) | 1.05 ns | 1.651 ns | ss_n40C_1v62 | missed, gates nothing |
+| stage_wl_sae (stretch) | 0.5 ns | 0.650 ns | ss_n40C_1v62 | missed, gates nothing |
+| stage_sae_dout (stretch) | 1.05 ns | 1.650 ns | ss_n40C_1v62 | missed, gates nothing |
 
-clk to tick includes the benches' fixed controller delay t_ctrl = 1 ns, which stands for the flow's
-figure until the controller is routed. The stage budgets are the plan's slow-corner targets. The
-drawn column misses two more of them at ss, because its sae line carries 16.7 fF of wiring in
-every column and raw carries 10.7 fF of extracted wiring against the 1.3 fF estimated before. The access time still leaves
-0.95 ns to 5 ns there.
+clk to tick includes the benches' controller delay t_ctrl = 1.55 ns, which the flow's slowest
+routed clock-to-output (1.51 ns at ss_n40C_1v60 with the 5 % derate) sets, so the plan's 1.2 ns
+budget for that stage is out of reach with the stock flow. The drawn column misses two more of the
+plan's stage budgets at ss, because its sae line carries about 28 fF a column against the 6 fF
+that the sae driver was sized for, and raw carries 10.7 fF of extracted wiring. The access time
+still leaves 0.40 ns to 5 ns there.
 
-![Read at tt_27C_1v80](doc/read_tt.png)
-
-The plot is one user read of the read bench at tt_27C_1v80 with the schematic column, from a
-`signoff sim signoff/sram16x16.toml read --corner tt_27C_1v80` run of commit 9c9af80 on 2026-12-24
-(access time 2.37 ns, as in CI 2026-12-24), drawn by `scripts/plot_read.py`, which needs
-matplotlib. It has not been redrawn from the extracted column.
+The planted faults of the macro's configuration are inclusive_end (the controller's range test
+takes in word end, caught by the logic bench) and wordline_driver_narrow (the wordline drivers'
+pull-ups at a seventh of their width, caught by the model's split). The column's own are
+missing_bitline_contact (caught by LVS) and sense_latch_minimum_width (caught by the offset row).
+All four were caught in CI 2026-12-24c.
 
 ## Sign-off
 
@@ -116,6 +121,9 @@ Two commands do all the set-up on a fresh machine and then run:
 |---|---|
 | `make signoff` | builds everything from source and runs `signoff run` on every configuration in `signoff/` |
 | `make test` | the same build, the Python tests, then the sign-off run (this is what CI runs) |
+| `make flow` | the controller alone through the stock OpenROAD flow, into build/flow, with its figures |
+
+The plot scripts in scripts/ need matplotlib, which CI does not install, so they run outside it.
 
 ## Pins
 
@@ -168,36 +176,45 @@ discards the polarity of the stored words, so the table must be written again af
 |---|---|
 | cells/ | one hand-written SPICE subcircuit a block; `sram16x16_core.sp` is typed out by `scripts/gen_core.py` |
 | scripts/ | `draw_column.py`, the klayout.db script that draws sram_column into build/gds, the core's generator, the plots |
-| rtl/ | `flip_ctrl.sv` and its co-simulation wrapper |
-| benches/ | ngspice decks of the sign-off benches and the harness they share |
-| sram/ | Python measurements, bench sequences and a cycle model of the flipping |
-| tests/ | pytest tests, bench sequences in tests/cases, directed controller cases in tests/rtl, review patches in tests/review, planted faults in tests/faults |
+| rtl/ | `flip_ctrl.sv`, its co-simulation wrapper, and `sram16x16_model.sv`, the real-number model of the core |
+| benches/ | ngspice decks of the sign-off benches and the harness they share; benches/model holds the model bench's block decks and its Icarus testbench |
+| flow/ | the controller's configuration, constraints and timing script for the stock OpenROAD flow |
+| sram/ | Python measurements, bench sequences, a cycle model of the flipping, the model bench, the controller's testbench runner and the flow script |
+| tests/ | pytest tests, bench sequences and report snippets in tests/cases, the controller's testbench, reset test and directed cases in tests/rtl, review patches in tests/review, planted faults in tests/faults |
 | signoff/ | the macro's configuration (kind models), the drawn column's (kind analog), the project's copy of the locked limits, and the pending list |
-| doc/ | design review, design notes and the plots |
+| doc/ | datasheet, design review, design notes and the plots |
 
 ## Run times
 
 CPU time of each bench at tt_27C_1v80 with the extracted column, as user plus system time of
 `signoff sim signoff/sram16x16.toml BENCH --corner tt_27C_1v80 -j 1` and all that it started,
 measured with `/usr/bin/time` on 2026-12-24 while other runs shared the machine. read, power,
-startup, snm, sa_offset, write_margin and leakage ran with the decks and cells of commit 7736a47.
-sweep and test_sweep ran earlier that day, with the column drawn as in that commit but the shorter
-write window of commit e29b122 and the core's supply in series with the bench's.
+startup, snm, sa_offset, write_margin and leakage ran with the decks and cells of commit 7736a47
+and t_ctrl = 1 ns. sweep ran at commit bf502e3 with its present reltol=3e-3, model at commit
+de1424f, logic, reset and flow at commit 41151f4. test_sweep at reltol=3e-3 was timed at
+fs_n40C_1v62 only, and no bench was timed again after t_ctrl became 1.55 ns or the write driver's
+pull-ups grew.
 
 | Bench | Runs at tt | CPU time |
 |---|---|---|
-| sweep | 1 | 1,532 s (26 min) |
-| test_sweep | 1 | 1,763 s (29 min) |
+| sweep | 1 | 995 s (1,447 s at the default reltol) |
+| test_sweep | 1 | 1,059 s at fs_n40C_1v62 (1,763 s at tt at the default reltol) |
 | read | 1 | 353 s |
 | power | 1 | 470 s |
+| model | 1 (three block runs, the model, one short macro read) | 144 s |
 | startup | 1 | 128 s |
 | sa_offset | 30 samples, 17 decisions each | 261 s |
 | write_margin | 100 samples | 131 s |
+| flow | 1, no corner | 83 s |
 | snm | 100 samples | 51 s |
+| logic | 1, no corner | 19 s |
 | leakage | 1 (its row is judged at ff_125C_1v98) | 2 s |
+| reset | 1, no corner | 1.3 s |
 
-The whole-macro benches use ngspice's KLU solver. Each pair below ran side by side on
-2026-12-24 with the schematic column, at commit 0637569 with and without `.options klu`:
+The whole-macro benches use ngspice's KLU solver, and the two sweeps a relative tolerance of 3e-3,
+which gave the same bit errors, stored levels within 20 uV and access times within 29 ps of the
+default (design notes, Sweep tolerance). Each pair below ran side by side on 2026-12-24 with the
+schematic column, at commit 0637569 with and without `.options klu`:
 
 | Bench | Corner | Sparse | KLU | Figures |
 |---|---|---|---|---|
@@ -205,13 +222,13 @@ The whole-macro benches use ngspice's KLU solver. Each pair below ran side by si
 | test_sweep | tt_27C_1v80 | 2,417 s | 1,189 s | 0 and 0 bit errors |
 | test_sweep | ff_125C_1v98 | 2,111 s | 1,215 s | 0 and 0 bit errors |
 
-CI 2026-12-24b took 3,585 s of wall time (60 minutes) on this 8-core machine, against 4,926 s for
-CI 2026-12-24 with the schematic column. One whole-macro run holds 3.2 GB at its peak, so the macro
-runs six jobs in 24 GB and the column's configuration takes the other two cores beside it. The
-sweeps start first. The ten sweep runs (26 to 30 minutes each under load) fill two rounds of the
-six jobs, about 55 minutes, and the rest fills the gaps. What stands between this and 30 minutes
-is the sweeps' CPU time and the memory per run: with every sky130 MOS instance holding its own copy
-of the binned models, no more than six whole-macro runs fit, so 30 minutes needs sweeps of about
-15 minutes each or smaller runs. The drawn column added about half to a sweep (test_sweep at tt took
-1,763 s against 1,189 s with the schematic column). A 2-core machine
-would take over 120 minutes.
+CI 2026-12-24c took 3,170 s of wall time (53 minutes) on this 8-core machine, against 3,585 s for
+CI 2026-12-24b before the sweeps' tolerance changed and before the model, logic, reset and flow
+benches and the macro's two faults were added. Its sign-off of the macro spent 2,793 s on the spec
+rows and 337 s on the faults (the model bench at five corners with the narrow wordline driver, and
+the logic bench). One whole-macro run holds 3.2 GB at its peak, so the macro runs six jobs in
+24 GB and the column's configuration takes the other two cores beside it. The ten sweep runs fill
+two rounds of the six jobs, and the rest fills the gaps. What stands between this and 30 minutes is
+still the sweeps' CPU time and the memory per run: with every sky130 MOS instance holding its own
+copy of the binned models, no more than six whole-macro runs fit. A 2-core machine would take over
+120 minutes.
