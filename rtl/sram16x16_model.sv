@@ -74,7 +74,7 @@ module sram16x16_model (
   // one access per tick edge
   // The controls are sampled when wlen rises, as the decoder and write drivers see them.
   logic [3:0]  access_row;
-  logic        access_read, access_write, access_flip, access_inv, access_dout, access_latch;
+  logic        access_read, access_write, access_inv, access_dout, access_latch;
   logic [15:0] access_data;
 
   always @(tick) begin
@@ -82,7 +82,6 @@ module sram16x16_model (
     access_row   = row;
     access_read  = rd;
     access_write = wr;
-    access_flip  = wb;
     access_inv   = inv;
     access_dout  = load_dout;
     access_latch = load_flip;
