@@ -736,8 +736,8 @@ limit 162 mV) gave:
 The fs crossing at 125 C misses the row. These runs still loaded the bench's bitlines with the old
 9.1 fF estimate. With the 18.5 fF of the drawn column's extracted bitline wiring, the same command
 gave 160.6 mV there and 169.4 mV at fs_n40C_1v62 itself (met, against 170.1 mV before). The miss
-is not mended yet and stands in the pending list with its figure. The weak hold of the unwritten bitline by the driver's cross-coupled pull-up, described
-under Write margin, is the first place to look.
+was later mended by widening the driver's cross-coupled pull-ups (section Write margin at fs and
+125 C).
 
 Controller clock-to-output over t_ctrl
 --------------------------------------
