@@ -43,7 +43,9 @@ so signoff reports the macro's rows as on the schematic. `signoff run signoff/sr
 found DRC clean, LVS matched, the column's offset at tt within its row and both of its planted
 faults caught. The worst figure is over the five corners tt_27C_1v80, ss_n40C_1v62, ff_125C_1v98,
 sf_125C_1v62 and fs_n40C_1v62, unless the row names fewer. The datasheet (doc/datasheet.rst) gives
-every corner and the plots.
+every corner and the plots. `.ci/run` was run once more the same way on commit a4c0952, which
+removed an unused variable from the model and changed documents only: it passed in 3,402 s, both
+configurations SIGNOFF PASS, with every figure in its values.csv equal to those of CI 2026-12-24c.
 
 | Row | Limit | Worst figure, CI 2026-12-24c | Status |
 |---|---|---|---|
