@@ -781,10 +781,16 @@ sign-off's header and netlist, so that the column is the extracted one:
   directions.
 
 Then the model runs in Icarus under flip_ctrl on tests/cases/model.seq, and the whole macro reads
-the same case on transistors. At tt_27C_1v80 the column took 4.2 fC on a wordline, 50 fC on sae,
-7.7 fC on pre_n and 15 fC on wen, the cell gave 148 uA and the bitline 35.6 fF. The sense time
-hardly depends on the split (0.94 ns at 0.18 V, 0.96 ns at 1.08 V), because the strobe chain's
-fixed delay dominates it.
+the same case on transistors. In the tt_27C_1v80 run of the CI run of commit a4c0952 the column
+took 4.2 fC on a wordline, 50 fC on sae, 7.7 fC on pre_n and 15 fC on wen, the cell gave 148 uA and
+the bitline 36.2 fF (35.6 fF before the write driver's pull-ups grew). The sense time hardly
+depends on the split (0.963 ns at 0.18 V, 0.959 ns at 1.08 V, the slower falling dout of each),
+because the strobe chain's fixed delay dominates it.
+
+Note that the agreement at the bench's own loads does not test how the wordline stage is split
+between t_decode and ln 2 R C, because t_decode is what remains of the measured stage once R C is
+taken off. R comes from the two extra decoders alone, and only a change of load (such as the
+planted narrow driver below) exercises it.
 
 With t_ctrl = 1 ns, ``signoff sim signoff/sram16x16.toml model --corner CORNER`` on commit de1424f
 (2026-12-24, with R still taken from a second front run) gave:
