@@ -789,8 +789,8 @@ because the strobe chain's fixed delay dominates it.
 
 Note that the agreement at the bench's own loads does not test how the wordline stage is split
 between t_decode and ln 2 R C, because t_decode is what remains of the measured stage once R C is
-taken off. R comes from the two extra decoders alone, and only a change of load (such as the
-planted narrow driver below) exercises it.
+taken off. R comes from the two extra decoders alone, and only a change of driver or load, such
+as the planted narrow driver below, exercises it.
 
 With t_ctrl = 1 ns, ``signoff sim signoff/sram16x16.toml model --corner CORNER`` on commit de1424f
 (2026-12-24, with R still taken from a second front run) gave:
