@@ -21,7 +21,7 @@ module sram16x16_model (
 
   // block figures, typical defaults
   real vdd             = 1.8;
-  real t_ctrl_ns       = 1.0;    // controller flop, as the benches' constant
+  real t_ctrl_ns       = 1.55;   // controller clock-to-output, the benches' t_ctrl
   real t_buffer_ns     = 0.13;   // flop edge to tick 50 % through the kit buffer
   real t_tick_wlen_ns  = 0.22;   // timing block, tick 50 % to wlen 50 %
   real t_decode_ns     = 0.10;   // row decoder and wordline driver with no load
