@@ -46,6 +46,11 @@ sf_125C_1v62 and fs_n40C_1v62, unless the row names fewer. The datasheet (doc/da
 every corner and the plots. `.ci/run` was run once more the same way on commit a4c0952, which
 removed an unused variable from the model and changed documents only: it passed in 3,402 s, both
 configurations SIGNOFF PASS, with every figure in its values.csv equal to those of CI 2026-12-24c.
+It was run a third time on 2026-12-25, on a new machine of the same kind (8 cores, 23 GB), on
+commit 8819617, whose only change to a source since a4c0952 is the real-number model's default
+controller delay (1.55 ns, the benches' t_ctrl, which every bench passes in any case): it passed in
+3,735 s, both configurations SIGNOFF PASS, with every figure that the two tables below give equal to
+those of CI 2026-12-24c.
 
 | Row | Limit | Worst figure, CI 2026-12-24c | Status |
 |---|---|---|---|
@@ -234,3 +239,13 @@ two rounds of the six jobs, and the rest fills the gaps. What stands between thi
 still the sweeps' CPU time and the memory per run: with every sky130 MOS instance holding its own
 copy of the binned models, no more than six whole-macro runs fit. A 2-core machine would take over
 120 minutes.
+
+The same benches do not always take the same time. CI 2026-12-24c and the run on a4c0952 took
+3,170 s and 3,402 s on one machine; the run of 2026-12-25 on commit 8819617 took 3,735 s (62
+minutes, over the 60 minutes that this project aims to stay under) on another, with 3,342 s on the
+macro's spec rows and 341 s on its faults. Its schedule, read from the run folders' times: the ten
+sweep runs from the start to 41 minutes in, the five reads and then the offset samples beside
+them, then the SNM and write-margin samples, the model bench, power, flow and logic, and the
+start-up bench last. Counted from the same times, six runs or more were under way in every minute
+but the first and the last, so the longer time is the benches' CPU time on that machine, not slots
+left idle.
