@@ -193,7 +193,9 @@ The figures come from the CI run of commit 370ac64 on 2026-12-24 (``signoff run
 signoff/sram16x16.toml -j 6`` in ``.ci/run`` on a clean clone), which ended SIGNOFF PASS, except
 the schematic access times, which come from ``signoff sim signoff/sram16x16.toml read --corner
 CORNER --schematic -j 1`` runs of commit 41151f4. No circuit changed between the two commits apart
-from the write driver's bitline pull-ups (0.84 to 1.26 um), which the read path does not use. In
+from the write driver's bitline pull-ups (0.84 to 1.26 um). They are off in a read, but their
+drains load each bitline (36.2 fF against 35.6 fF at tt in the model bench, design notes, section
+Real-number model), and the schematic read runs were not repeated with them. In
 the transistor runs sram_column is either its schematic or the netlist that Magic extracts from its
 drawn layout (capacitance only), while the decoder, timing block, replica column and control
 buffers are schematics with estimated wire loads. The testbenches stand for the controller's

@@ -197,9 +197,9 @@ CPU time of each bench at tt_27C_1v80 with the extracted column, as user plus sy
 `signoff sim signoff/sram16x16.toml BENCH --corner tt_27C_1v80 -j 1` and all that it started,
 measured with `/usr/bin/time` on 2026-12-24 while other runs shared the machine. read, power,
 startup, snm, sa_offset, write_margin and leakage ran with the decks and cells of commit 7736a47
-and t_ctrl = 1 ns. sweep ran at commit bf502e3 with its present reltol=3e-3, model at commit
-de1424f, logic, reset and flow at commit 41151f4. test_sweep at reltol=3e-3 was timed at
-fs_n40C_1v62 only, and no bench was timed again after t_ctrl became 1.55 ns or the write driver's
+and t_ctrl = 1 ns. sweep ran from a copy of commit bf502e3 with the reltol=3e-3 line that its deck
+now holds (design notes, Sweep tolerance), model at commit de1424f, logic, reset and flow at commit
+41151f4. test_sweep at reltol=3e-3 was timed at fs_n40C_1v62 only, and no bench was timed again after t_ctrl became 1.55 ns or the write driver's
 pull-ups grew.
 
 | Bench | Runs at tt | CPU time |
