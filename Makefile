@@ -7,8 +7,9 @@ KIT_CELLS := sky130_fd_sc_hd__buf_1 sky130_fd_sc_hd__buf_2
 CASES := $(wildcard tests/cases/*.seq)
 VECTORS := $(patsubst tests/cases/%.seq,build/vectors/%.vec,$(CASES))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+DRAWN := $(patsubst scripts/draw_%.py,build/gds/sram_%.gds,$(wildcard scripts/draw_*.py))
 
-all: build/cosim/flip_ctrl build/kit/hd_cells.sp cells/sram16x16_core.sp $(VECTORS) build/gds/sram_column.gds
+all: build/cosim/flip_ctrl build/kit/hd_cells.sp cells/sram16x16_core.sp $(VECTORS) $(DRAWN)
 
 # python packages the measurements and tests import
 build/setup.stamp:
@@ -25,9 +26,9 @@ build/kit/hd_cells.sp: scripts/kit_cells.py $(HD_SPICE)
 	mkdir -p $(@D)
 	$(PYTHON) scripts/kit_cells.py $(HD_SPICE) $(KIT_CELLS) -o $@
 
-# column layout, array and precharge with the periphery under them
-build/gds/sram_column.gds: scripts/draw_column.py | build/setup.stamp
-	$(PYTHON) scripts/draw_column.py -o $@
+# layouts, one drawing script a block; the others take the array's geometry from the column's
+build/gds/sram_%.gds: scripts/draw_%.py scripts/draw_column.py scripts/layout_kit.py | build/setup.stamp
+	$(PYTHON) $< -o $@
 
 # structural core, typed out by its script
 cells/sram16x16_core.sp: scripts/gen_core.py
