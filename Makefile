@@ -9,7 +9,7 @@ VECTORS := $(patsubst tests/cases/%.seq,build/vectors/%.vec,$(CASES))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 DRAWN := $(patsubst scripts/draw_%.py,build/gds/sram_%.gds,$(wildcard scripts/draw_*.py))
 
-all: build/cosim/flip_ctrl build/kit/hd_cells.sp cells/sram16x16_core.sp $(VECTORS) $(DRAWN)
+all: build/cosim/flip_ctrl build/kit/hd_cells.sp cells/sram16x16_core.sp $(VECTORS) $(DRAWN) $(WIRING)
 
 # python packages the measurements and tests import
 build/setup.stamp:
@@ -30,6 +30,17 @@ build/kit/hd_cells.sp: scripts/kit_cells.py $(HD_SPICE)
 build/gds/sram_%.gds: scripts/draw_%.py scripts/draw_column.py scripts/layout_kit.py | build/setup.stamp
 	$(PYTHON) $< -o $@
 
+# extracted netlists that the macro's benches simulate, with the wiring scaled for the crossings
+# (make wiring WIRE_SCALE=1.2, then signoff sim ... -D wiring=1.2 --at wire_scale=1.2)
+WIRE_SCALE ?= 1.0
+WIRING := $(patsubst build/gds/%.gds,build/wiring/$(WIRE_SCALE)/%.spice,$(DRAWN))
+
+build/wiring/$(WIRE_SCALE)/%.spice: build/gds/%.gds signoff/%.toml scripts/scale_wiring.py
+	signoff extract signoff/$*.toml $* > /dev/null
+	$(PYTHON) scripts/scale_wiring.py build/extracted/$*.spice --scale $(WIRE_SCALE) -o $@
+
+wiring: $(WIRING)
+
 # structural core, typed out by its script
 cells/sram16x16_core.sp: scripts/gen_core.py
 	$(PYTHON) scripts/gen_core.py $@
@@ -39,23 +50,36 @@ build/vectors/%.vec: tests/cases/%.seq sram/sequence.py
 	$(PYTHON) -m sram.sequence $< $@
 
 # sign-off of every configuration; SIGNOFF OPEN passes, SIGNOFF FAIL does not
-# The macro's whole-macro runs hold 3.2 GB each, so six of them fill the memory. The column's
-# own runs are small and take the other two cores at the same time.
+# A whole-macro run holds up to 3.3 GB, so the macro takes as many jobs as the free memory holds
+# and the cores allow. The block configurations are small, and take the remaining cores one
+# configuration at a time, or all the cores after the macro where none remain.
 MACRO_CONFIG := signoff/sram16x16.toml
 OTHER_CONFIGS := $(filter-out $(MACRO_CONFIG),$(CONFIGS))
+MACRO_RUN_MB := 3300
+CORES := $(shell nproc)
+FREE_MB := $(shell awk '/^MemAvailable:/ {print int($$2 / 1024)}' /proc/meminfo)
+MACRO_JOBS := $(shell n=$$(( $(FREE_MB) / $(MACRO_RUN_MB) )); [ $$n -gt $(CORES) ] && n=$(CORES); [ $$n -lt 1 ] && n=1; echo $$n)
+OTHER_JOBS := $(shell echo $$(( $(CORES) - $(MACRO_JOBS) )))
 
 signoff: build/setup.stamp all
-	@status=0; pids=""; \
+	@echo "sign-off on $(CORES) cores and $(FREE_MB) MB free: the macro at -j $(MACRO_JOBS), the blocks at -j $(OTHER_JOBS) beside it"
+	@status=0; start=$$(date +%s); \
+	others() { \
+		result=0; \
+		for config in $(OTHER_CONFIGS); do \
+			signoff run $$config -j $$1 > build/$$(basename $$config .toml).signoff.log 2>&1 || result=1; \
+		done; \
+		return $$result; \
+	}; \
+	if [ $(OTHER_JOBS) -gt 0 ]; then others $(OTHER_JOBS) & pid=$$!; fi; \
+	signoff run $(MACRO_CONFIG) -j $(MACRO_JOBS) || status=1; \
+	if [ $(OTHER_JOBS) -gt 0 ]; then wait $$pid || status=1; else others $(CORES) || status=1; fi; \
 	for config in $(OTHER_CONFIGS); do \
-		log=build/$$(basename $$config .toml).signoff.log; \
-		signoff run $$config -j 2 > $$log 2>&1 & pids="$$pids $$!:$$log"; \
-	done; \
-	signoff run $(MACRO_CONFIG) -j 6 || status=1; \
-	for entry in $$pids; do \
-		wait $${entry%%:*} || status=1; \
-		echo "== $${entry#*:}"; cat $${entry#*:}; \
+		log=build/$$(basename $$config .toml).signoff.log; echo "== $$log"; cat $$log; \
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; \
+	echo "sign-off wall time: $$(( $$(date +%s) - start )) s"; \
+	times | tail -n 1 | awk '{print "sign-off CPU time of all runs (user, system):", $$1, $$2}'; \
 	exit $$status
 
 # unit tests, then sign-off
@@ -70,4 +94,4 @@ flow:
 clean:
 	rm -rf build
 
-.PHONY: all signoff test flow clean
+.PHONY: all wiring signoff test flow clean

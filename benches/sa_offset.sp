@@ -10,14 +10,14 @@ Vblb blb_source 0 {vdd - 0.05 - diff/2}
 Rbl bl_source bl 2k
 Rblb blb_source blb 2k
 
-* sae through a two-stage driver, its last stage the replica's 12/4
-* Cother stands for the other 15 columns, each 7.9 fF of gates and 16.7 fF of extracted wiring
+* sae through the replica's last two stages
+* Cother stands for the other 15 columns, each 6.1 fF of tail and reset gates and 8.5 fF of extracted wiring
 Vsae sae_source 0 pwl(0 0 1n 0 1.1n {vdd})
-Xsae_p1 sae_mid sae_source vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-Xsae_n1 sae_mid sae_source vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-Xsae_p2 sae sae_mid vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-Xsae_n2 sae sae_mid vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Cother sae vss 370f
+Xsae_p1 sae_mid sae_source vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xsae_n1 sae_mid sae_source vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xsae_p2 sae sae_mid vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
+Xsae_n2 sae sae_mid vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Cother sae vss 220f
 
 * column idle: precharge off, no write, every wordline low
 xcolumn vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss bl blb vdd vss vss vss sae vss vdd vss dout vdd vss sram_column
@@ -45,16 +45,19 @@ let decision = 0
 let step = 0
 let offset = 0
 
+* Each decision is read 3.9 ns after sae. With 1.4 ns the latch had not resolved the last steps
+* of the search at ss_n40C_1v62, and the initial state of the set-reset latch read as a 0.
+
 * decision at each end of the range
 alterparam diff = $&low
 reset
-tran 10p 2.5n
+tran 10p 5n
 let last = length(time) - 1
 let at_low = v(xcolumn.raw)[last] - v(xcolumn.raw_n)[last]
 destroy all
 alterparam diff = $&high
 reset
-tran 10p 2.5n
+tran 10p 5n
 let last = length(time) - 1
 let at_high = v(xcolumn.raw)[last] - v(xcolumn.raw_n)[last]
 destroy all
@@ -66,7 +69,7 @@ if at_low < 0 & at_high > 0
     let middle = (low + high) / 2
     alterparam diff = $&middle
     reset
-    tran 10p 2.5n
+    tran 10p 5n
     let last = length(time) - 1
     let decision = v(xcolumn.raw)[last] - v(xcolumn.raw_n)[last]
     destroy all

@@ -23,28 +23,22 @@ xb15 bl blb wl15 vdd vss sram_bitcell
 * periphery
 xpre bl blb pre_n vdd sram_precharge
 xwd bl blb wdata wb wen raw raw_n strobe load_flip vdd vss sram_write_driver
-xsa bl blb sae raw raw_n vdd vss sram_sense_amp
+xsa bl blb sae raw raw_n set_n reset_n vdd vss sram_sense_amp
 xdout raw raw_n inv strobe load_dout dout vdd vss sram_dout
 
 * strobe
-* Rises a fixed delay after sae and falls with it. The sense amplifier has no completion
-* output, so the chain is set to open the latches after both raw and raw_n have settled
-* at a 100 mV split, with at least 65 ps to spare at every corner (least at ff hot).
-* minimum width, the middle two 0.4 um long for delay in little area
-Xc1_p sae_d1 sae vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xc1_n sae_d1 sae vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xc2_p sae_d2 sae_d1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xc2_n sae_d2 sae_d1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xc3_p sae_d3 sae_d2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xc3_n sae_d3 sae_d2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xc4_p sae_late sae_d3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xc4_n sae_late sae_d3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* gate and buffer, strobe loads two NAND inputs and 1.3 fF of wire
-Xsn_p1 strobe_n sae vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xsn_p2 strobe_n sae_late vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xsn_n1 strobe_n sae_late sn_stack vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0315 pd=1.42 ps=0.57
-Xsn_n2 sn_stack sae vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0315 as=0.1218 pd=0.57 ps=1.42
-Xsb_p strobe strobe_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-Xsb_n strobe strobe_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Rises once the sense amplifier has decided, when set_n or reset_n falls, and falls with sae.
+* The set-reset latch settles raw and raw_n two NAND delays after that edge, so the NAND and
+* the two inverters after it open the latches one gate later than the latch's second transition.
+* minimum width, set_n and reset_n carry the set-reset latch's 1.68 um inputs besides
+Xd_p1 decided set_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xd_p2 decided reset_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xd_n1 decided reset_n d_stack vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0315 pd=1.42 ps=0.57
+Xd_n2 d_stack set_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0315 as=0.1218 pd=0.57 ps=1.42
+Xdn_p decided_n decided vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xdn_n decided_n decided vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* strobe loads two NAND inputs and the wire down to the flip latch
+Xsb_p strobe decided_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xsb_n strobe decided_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 .ends

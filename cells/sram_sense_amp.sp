@@ -1,6 +1,6 @@
 * sram_sense_amp: StrongARM latch with a NAND set-reset latch
 * contacted diffusion ad=as=W*0.29, pd=ps=2*(W+0.29); a node between two series devices W*0.15, 2*(W+0.15), half to each
-.subckt sram_sense_amp bl blb sae raw raw_n vdd vss
+.subckt sram_sense_amp bl blb sae raw raw_n set_n reset_n vdd vss
 
 * tail
 * wide, because the node starts near 1.4 V and must fall before the pair conducts

@@ -284,7 +284,6 @@ TRACKS = {"dsel": STRAP_EDGE + 0.21, "sae": PITCH - STRAP_EDGE - 0.21}
 TRACK_VIAS = {"dsel": STRAP_EDGE + 0.28, "sae": PITCH - STRAP_EDGE - 0.3}
 RAW_X = 4.55
 SAE_TRUNK = 1.0
-SAE_DROP = PITCH - STRAP_EDGE - 0.3
 RAW_N_X = 1.55
 
 
@@ -576,6 +575,11 @@ def sense_amplifier(cell, top):
     metal(cell, "met1", [(2.14, join_y), (mirror(2.6), join_y), (mirror(2.6), bar_y)])
     mcon(cell, mirror(2.14), low_y)
     metal(cell, "met1", [(2.6, bar_y), (2.6, low_y), (mirror(2.14), low_y)])
+    # out_blb's crossing runs over both sides' mid columns, so out_bl gets its mirror image as a
+    # stub lower down, or the extra coupling to the falling mid nodes tilts the latch by 4 mV.
+    stub_y = snap(low_y - 0.5)
+    mcon(cell, 2.14, stub_y)
+    metal(cell, "met1", [(2.14, stub_y), (mirror(2.6), stub_y)])
     via1(cell, 2.14, join_y, vertical=False)
     mcon(cell, mirror(2.14), join_y, vertical=False)
     via1(cell, mirror(2.14), join_y, vertical=False)
@@ -678,51 +682,46 @@ def sense_amplifier(cell, top):
     metal(cell, "met1", [(mirror(1.5), raw_n_y), (set_b, raw_n_y), (set_b, latch.p_level)])
     via1(cell, RAW_N_X, raw_n_y)
 
-    # Below the latch sae goes on to the strobe chain on met3 at the right edge. A met3 stub and
-    # a vss wire mirror it and the dsel track, so out_bl and out_blb see the same neighbours.
-    for x in (SAE_DROP, mirror(SAE_DROP)):
-        vline(cell, "met3", x, sae_y, latch.vss - 0.5, 0.3)
+    # set_n and reset_n go on down to the strobe chain's completion gate
+    for pad in (set_a, reset_a):
+        vline(cell, "met2", pad, latch.p_level, latch.vss, 0.14)
+
+    # A vss wire mirrors the dsel track, so out_bl and out_blb see the same neighbours.
     vline(cell, "met2", mirror(TRACKS["dsel"]), top, latch.vss, 0.14)
     for y in (rail, latch.vss):
         rect(cell, "met2", mirror(TRACKS["dsel"]), y - 0.13, VSS_STRAPS[1][0], y + 0.13)
-    return latch.vss, raw_y, raw_n_y, sae_y
+    return latch.vss, raw_y, raw_n_y, sae_y, (set_a, reset_a)
 
 
-def strobe_chain(cell, top):
-    """Four-inverter delay and the NAND2 and buffer that make strobe, below the vss rail at top.
+def strobe_chain(cell, top, set_x, reset_x):
+    """Completion NAND2 of set_n and reset_n, then an inverter and the buffer that make strobe,
+    below the vss rail at top. set_n and reset_n arrive on met2 at set_x and reset_x.
 
     Returns the bottom rail's y and where strobe is reached on met2."""
-    delay = Row(cell, top, 0.42, 0.42, p_up=False)
-    delay.frame(rails=("vdd",))
-    gate = Row(cell, delay.vdd, 0.42, 0.84, p_up=True)
+    upper = Row(cell, top, 0.42, 0.42, p_up=False)
+    upper.frame(rails=("vdd",))
+    gate = Row(cell, upper.vdd, 0.42, 0.84, p_up=True)
     gate.frame(rails=("vss",))
 
-    # delay line, from sae on the right to sae_late on the left
-    x, previous = 4.8, None
-    for length, step in ((0.15, 0.0), (0.4, 1.115), (0.4, 1.24), (0.15, 1.115)):
-        x = snap(x - step)
-        output, pad = inverter(delay, x, 0.42, 0.42, delay.p_level, source_left=False, l=length)
-        if previous is None:
-            via_stack(cell, pad, delay.p_level, "li1", "met2", vertical=False)
-            via2(cell, SAE_DROP, delay.top - 0.5)
-            metal(cell, "met2", [(TRACKS["sae"], delay.top - 0.5), (pad, delay.top - 0.5), (pad, delay.p_level)])
-        else:
-            li(cell, [(previous, delay.p_level), (pad, delay.p_level)])
-        previous = output
+    # decided = set_n nand reset_n, clear of raw_n's track on the left
+    reset_pad, set_pad = nand(upper, 2.1)
+    metal(cell, "met2", [(set_x, top), (set_x, upper.top - 0.6), (set_pad, upper.top - 0.6),
+                         (set_pad, upper.p_level)])
+    via_stack(cell, set_pad, upper.p_level, "li1", "met2", vertical=False)
+    reset_y = snap(upper.n_edge + 0.42)
+    vline(cell, "met2", reset_x, top, reset_y, 0.14)
+    via1(cell, reset_x, reset_y)
+    mcon(cell, reset_pad, upper.p_level, vertical=False)
+    metal(cell, "met1", [(reset_x, reset_y), (reset_pad, reset_y), (reset_pad, upper.p_level)])
 
-    # strobe_n = sae nand sae_late, then the buffer
-    late_pad, sae_pad = nand(gate, 1.6, wp=0.42)
-    via_stack(cell, previous, delay.centre, "li1", "met2")
-    via_stack(cell, late_pad, gate.p_level, "li1", "met2", vertical=False)
-    metal(cell, "met2", [(previous, delay.centre), (previous, gate.top - 0.6), (late_pad, gate.top - 0.6),
-                         (late_pad, gate.p_level)])
-    sae_y = snap(gate.p_edge + 0.42)
-    via1(cell, TRACK_VIAS["sae"], sae_y)
-    vline(cell, "met2", TRACKS["sae"], delay.top - 0.5, sae_y, 0.14)
-    mcon(cell, sae_pad, gate.p_level, vertical=False)
-    metal(cell, "met1", [(TRACK_VIAS["sae"], sae_y), (sae_pad, sae_y), (sae_pad, gate.p_level)])
+    # decided_n, then the buffer
+    decided_n, inverter_pad = inverter(gate, 2.31, 0.42, 0.42, gate.p_level)
+    decided_y = upper.p_y(0.42)
+    via_stack(cell, 2.1, decided_y, "li1", "met2")
+    via_stack(cell, inverter_pad, gate.p_level, "li1", "met2", vertical=False)
+    vline(cell, "met2", inverter_pad, decided_y, gate.p_level, 0.14)
     strobe, buffer_pad = inverter(gate, 3.5, 0.42, 0.84, gate.n_level)
-    li(cell, [(snap(1.6 + 0.085), gate.n_level), (buffer_pad, gate.n_level)])
+    li(cell, [(decided_n, gate.n_level), (buffer_pad, gate.n_level)])
     via_stack(cell, strobe, gate.centre, "li1", "met2")
     return gate.vss, (strobe, gate.centre)
 
@@ -1069,8 +1068,8 @@ def draw_periphery(layout):
     rect(cell, "met1", 0.0, -VDD_RAIL_HALF, PITCH, 0.0)
 
     sense_top, wen_y = bitline_driver(cell, 0.0)
-    sense_bottom, raw_y, raw_n_y, sae_y = sense_amplifier(cell, sense_top)
-    strobe_bottom, (strobe_x, strobe_y) = strobe_chain(cell, sense_bottom)
+    sense_bottom, raw_y, raw_n_y, sae_y, (set_x, reset_x) = sense_amplifier(cell, sense_top)
+    strobe_bottom, (strobe_x, strobe_y) = strobe_chain(cell, sense_bottom, set_x, reset_x)
     dout_bottom, dout_x, strobe_track, raw_x, dout_controls = dout_stage(cell, strobe_bottom, strobe_x)
     bottom, dsel, wdata_x, latch_controls = flip_latch(cell, dout_bottom, strobe_track, raw_x, dout_x)
     edge = snap(bottom - IMPLANT_HALF)

@@ -206,6 +206,34 @@ def stage_times(run):
     return worst, min(margins) * 1e9
 
 
+def strobe_margin(run):
+    """Least time from the later of raw and raw_n settling to strobe rising, over the reads.
+
+    raw and raw_n count as settled within 10 % of the rail they go to. A read that leaves a
+    column's raw where it was has no settling edge there and is passed over.
+    """
+    least = None
+    for index, item in enumerate(run.accesses):
+        if item.kind not in ("read", "flip_read"):
+            continue
+        start, stop = run.window(index, ACCESS_WINDOW_NS)
+        for column in range(16):
+            settled = []
+            for name in ("raw", "raw_n"):
+                signal = run.node(f"xcore.xcol{column}.{name}")
+                rises = waves.crossings(run.time, signal, 0.9 * run.vdd, "rise", start, stop)
+                falls = waves.crossings(run.time, signal, 0.1 * run.vdd, "fall", start, stop)
+                settled += list(rises) + list(falls)
+            if not settled:
+                continue
+            strobe = first_after(run, f"xcore.xcol{column}.strobe", start, stop)
+            margin = strobe - max(settled)
+            least = margin if least is None else min(least, margin)
+    if least is None:
+        raise MeasureError("raw and raw_n settle in no read of the case")
+    return least
+
+
 def spans_above(time, signal, level, start, stop):
     """(begin, end) pairs inside [start, stop) during which signal is above level."""
     high = waves.sample(time, signal, start) > level
@@ -411,7 +439,8 @@ def bench_read(folder, vdd):
     extra, access = dout_crossings(run)
     stages, margin = stage_times(run)
     figures = {"read_errors": errors, "dout_extra_crossings": extra,
-               "bl_split_mv": bitline_split(run) * 1e3, "ctrl_wlen_margin_ns": margin}
+               "bl_split_mv": bitline_split(run) * 1e3, "ctrl_wlen_margin_ns": margin,
+               "strobe_margin_ns": strobe_margin(run) * 1e9}
     figures.update(stages)
     ratio, failed, worst = write_ratios(run)
     if failed:

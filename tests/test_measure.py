@@ -337,3 +337,47 @@ def test_short_run_or_low_supply_fails():
         measure.settle_time(RAMP_TIME[:2030], supply_ramp()[:2030], {}, VDD)
     with pytest.raises(measure.MeasureError):
         measure.settle_time(RAMP_TIME, supply_ramp() * 0.9, {}, VDD)
+
+
+def strobe_case(tmp_path, raw_writer, raw_at, raw_n_at, strobe_at, column_changes=True):
+    """Two reads; in the second every column's raw rises and raw_n falls unless told otherwise."""
+    extra = {}
+    for column in range(16):
+        changes = column_changes if column == 5 else True
+        raw = [(EDGE[3] + raw_at, 1)] if changes else []
+        raw_n = [(EDGE[3] + raw_n_at, 0)] if changes else []
+        extra[f"v(xcore.xcol{column}.raw)"] = wave(raw)
+        extra[f"v(xcore.xcol{column}.raw_n)"] = wave(raw_n, start=1)
+        extra[f"v(xcore.xcol{column}.strobe)"] = wave([(EDGE[1] + 3e-9, 1), (EDGE[1] + 5e-9, 0),
+                                                       (EDGE[3] + strobe_at, 1), (EDGE[3] + 5e-9, 0)])
+    return make_run(tmp_path, raw_writer, [(EDGE[1] + 2e-9, 1), (EDGE[3] + 3e-9, 0)], extra)
+
+
+@pytest.mark.parametrize("raw_first", [True, False])
+def test_strobe_margin_counts_from_the_later_of_raw_and_raw_n(tmp_path, raw_writer, raw_first):
+    early, late = 2.0e-9, 2.1e-9
+    raw_at, raw_n_at = (early, late) if raw_first else (late, early)
+    run = strobe_case(tmp_path, raw_writer, raw_at, raw_n_at, 2.3e-9)
+    # settled at 90 % of the 20 ps ramp, 8 ps after its middle
+    assert measure.strobe_margin(run) == pytest.approx(0.2e-9 - 8e-12, abs=2e-12)
+
+
+def test_strobe_before_the_second_transition_is_negative(tmp_path, raw_writer):
+    run = strobe_case(tmp_path, raw_writer, 2.0e-9, 2.2e-9, 2.1e-9)
+    assert measure.strobe_margin(run) < -0.05e-9
+
+
+def test_strobe_margin_passes_over_a_column_that_keeps_its_bit(tmp_path, raw_writer):
+    run = strobe_case(tmp_path, raw_writer, 2.0e-9, 2.1e-9, 2.3e-9, column_changes=False)
+    assert measure.strobe_margin(run) == pytest.approx(0.2e-9 - 8e-12, abs=2e-12)
+
+
+def test_strobe_margin_without_any_settling_fails(tmp_path, raw_writer):
+    extra = {}
+    for column in range(16):
+        extra[f"v(xcore.xcol{column}.raw)"] = wave([])
+        extra[f"v(xcore.xcol{column}.raw_n)"] = wave([], start=1)
+        extra[f"v(xcore.xcol{column}.strobe)"] = wave([])
+    run = make_run(tmp_path, raw_writer, [(EDGE[1] + 2e-9, 1), (EDGE[3] + 3e-9, 0)], extra)
+    with pytest.raises(measure.MeasureError):
+        measure.strobe_margin(run)
