@@ -9,6 +9,11 @@ VECTORS := $(patsubst tests/cases/%.seq,build/vectors/%.vec,$(CASES))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 DRAWN := $(patsubst scripts/draw_%.py,build/gds/sram_%.gds,$(wildcard scripts/draw_*.py))
 
+# The macro's benches simulate copies of the drawn blocks' extraction whose wiring is scaled for
+# the crossings: make wiring WIRE_SCALE=1.2, then signoff sim ... -D wiring=1.2 --at wire_scale=1.2
+WIRE_SCALE ?= 1.0
+WIRING := $(patsubst build/gds/%.gds,build/wiring/$(WIRE_SCALE)/%.spice,$(DRAWN))
+
 all: build/cosim/flip_ctrl build/kit/hd_cells.sp cells/sram16x16_core.sp $(VECTORS) $(DRAWN) $(WIRING)
 
 # python packages the measurements and tests import
@@ -31,10 +36,6 @@ build/gds/sram_%.gds: scripts/draw_%.py scripts/draw_column.py scripts/layout_ki
 	$(PYTHON) $< -o $@
 
 # extracted netlists that the macro's benches simulate, with the wiring scaled for the crossings
-# (make wiring WIRE_SCALE=1.2, then signoff sim ... -D wiring=1.2 --at wire_scale=1.2)
-WIRE_SCALE ?= 1.0
-WIRING := $(patsubst build/gds/%.gds,build/wiring/$(WIRE_SCALE)/%.spice,$(DRAWN))
-
 build/wiring/$(WIRE_SCALE)/%.spice: build/gds/%.gds signoff/%.toml scripts/scale_wiring.py
 	signoff extract signoff/$*.toml $* > /dev/null
 	$(PYTHON) scripts/scale_wiring.py build/extracted/$*.spice --scale $(WIRE_SCALE) -o $@
