@@ -284,6 +284,7 @@ TRACKS = {"dsel": STRAP_EDGE + 0.21, "sae": PITCH - STRAP_EDGE - 0.21}
 TRACK_VIAS = {"dsel": STRAP_EDGE + 0.28, "sae": PITCH - STRAP_EDGE - 0.3}
 RAW_X = 4.55
 SAE_TRUNK = 1.0
+BALANCE_FINGER = 1.2
 RAW_N_X = 1.55
 
 
@@ -608,6 +609,12 @@ def sense_amplifier(cell, top):
         via_stack(cell, x, in_bar, "poly", "met2", vertical=False)
     for x in (0.555, mirror(0.555)):
         rect(cell, "poly", x - 0.105, in_bottom - 0.13, x + 0.105, in_bar + 0.135)
+
+    # sae couples about 0.02 fF more into out_bl than into out_blb, which tilted the latch by 2 to
+    # 4 mV without mismatch. A met2 finger beside the vdd strap evens it with static load on out_blb.
+    finger_top = snap(in_bottom + 0.5 + BALANCE_FINGER)
+    metal(cell, "met2", [(mirror(2.14), finger_top), (mirror(2.64), finger_top),
+                         (mirror(2.64), snap(in_bottom + 0.5))])
 
     # tail: every other input-pair column, down to the tail device
     tail_y = snap(in_bottom - 0.3)
