@@ -51,12 +51,12 @@ build/vectors/%.vec: tests/cases/%.seq sram/sequence.py
 	$(PYTHON) -m sram.sequence $< $@
 
 # sign-off of every configuration; SIGNOFF OPEN passes, SIGNOFF FAIL does not
-# A whole-macro run holds up to 3.3 GB, so the macro takes as many jobs as the free memory holds
+# A whole-macro run holds up to 4.2 GB, so the macro takes as many jobs as the free memory holds
 # and the cores allow. The block configurations are small, and take the remaining cores one
 # configuration at a time, or all the cores after the macro where none remain.
 MACRO_CONFIG := signoff/sram16x16.toml
 OTHER_CONFIGS := $(filter-out $(MACRO_CONFIG),$(CONFIGS))
-MACRO_RUN_MB := 3300
+MACRO_RUN_MB := 4200
 CORES := $(shell nproc)
 FREE_MB := $(shell awk '/^MemAvailable:/ {print int($$2 / 1024)}' /proc/meminfo)
 MACRO_JOBS := $(shell n=$$(( $(FREE_MB) / $(MACRO_RUN_MB) )); [ $$n -gt $(CORES) ] && n=$(CORES); [ $$n -lt 1 ] && n=1; echo $$n)

@@ -1,5 +1,7 @@
 * sram_timing: self-timed access sequencer started by each edge of tick
 * contacted diffusion ad=as=W*0.29, pd=ps=2*(W+0.29); a node between two series devices W*0.15, 2*(W+0.15), half to each
+* Drawn by scripts/draw_timing.py, whose extraction holds the block's own wiring. The wlen spine
+* in the decoder and the rwl route to the replica column are the core's feeds.
 .subckt sram_timing tick rd wr sae pre_n wlen wen rwl vdd vss
 
 * tick delay line
@@ -57,8 +59,6 @@ Xactive_n_n3 active_n_stack2 timeout_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.1
 * 1.68/0.84 into one NAND3 input
 Xsae_n_p sae_n sae vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 Xsae_n_n sae_n sae vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* wlen spine, 16 rows of 3.6 um plus 2 um of feed at 0.13 fF/um
-Cw_wlen wlen vss {7.8f*wire_scale}
 
 * replica wordline enable
 * A transmission gate passes wlen to rwl on a read, so rwl follows wlen without two more gates.
@@ -71,8 +71,6 @@ Xrwl_pass_n rwl rd wlen vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 p
 Xrwl_pass_p rwl rd_n wlen vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * minimum, only holds rwl low in writes
 Xrwl_clamp rwl rd_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* route to the replica column, 45 um across the array plus 20 um of feed at 0.13 fF/um
-Cw_rwl rwl vss {8.5f*wire_scale}
 
 * precharge enable
 * pre_n = NAND2(start_n, pre) turns precharge off with the start pulse, alongside wlen, and
@@ -82,7 +80,8 @@ Xpre_p1 pre_pullup hold_pre vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.43
 Xpre_p2 pre wlen pre_pullup vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.1125 as=0.435 pd=1.65 ps=3.58
 Xpre_n1 pre wlen vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xpre_n2 pre hold_pre vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 6 um from start_n lifts 17 precharge blocks (about 38 fF) and the 8 fF wire, 3 um from pre holds them
+* 6 um from start_n lifts 17 precharge blocks (about 38 fF) and about 35 fF of column wiring,
+* 3 um from pre holds them
 Xpre_n_p1 pre_n start_n vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 Xpre_n_p2 pre_n pre vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 Xpre_n_n1 pre_n start_n pre_n_stack vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.225 pd=6.58 ps=3.15
@@ -107,7 +106,8 @@ Xwen_n_p1 wen_n hold_wen vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0
 Xwen_n_p2 wen_n wr vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xwen_n_n1 wen_n hold_wen wen_n_stack vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.225 pd=6.58 ps=3.15
 Xwen_n_n2 wen_n_stack wr vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.225 as=0.87 pd=3.15 ps=6.58
-* 8/4 drives 16 write drivers (4.3 um of gate each, about 80 fF) and the 8 fF wire at an effort near 7
+* 8/4 drives 16 write drivers (4.3 um of gate each, about 80 fF) and about 46 fF of column wiring
+* at an effort near 10
 Xwen_p wen wen_n vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Xwen_n wen wen_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
