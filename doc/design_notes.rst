@@ -895,3 +895,47 @@ were widened the same way, which makes the column 0.42 um taller (132.69 um, 796
 sign-off's DRC, LVS and extraction checks of the column passed on it in a ``signoff run
 signoff/sram_column.toml --only drc,lvs,pex`` of that day. The crossing is now a row of its own,
 write_margin_fs_hot, and the pending list holds nothing.
+
+Offset bench read before the latch had decided
+----------------------------------------------
+
+The offset bench finds the decision point by a binary search of 15 steps, and each step reads
+raw - raw_n at the end of its transient. With the transient ending 1.4 ns after sae, the mismatch
+-free schematic column gave +2.56 mV at ss_n40C_1v62, where its symmetry should give zero. In the
+last steps of the search the split is a few tens of microvolts, the StrongARM takes longer than
+1.4 ns to resolve it at ss, and the set-reset latch still holds its initial raw = 0, which the
+search takes as a decision for blb. The bench now reads 3.9 ns after sae. The same schematic then
+gave +0.20 mV (run folder of ``signoff sim signoff/sram16x16.toml sa_offset --samples 0
+--schematic --corner ss_n40C_1v62`` at commit 425208e, its deck run by hand with both windows).
+Every offset figure before this change carried part of that error at ss.
+
+Drawn sense amplifier tilted by its own wiring
+-----------------------------------------------
+
+Without mismatch the extracted column gave +3.94 mV at tt_27C_1v80 (``signoff sim
+signoff/sram16x16.toml sa_offset --samples 0`` at commit 6f5964d, whose column is that of CI
+2026-12-24c), and the schematic 0.02 mV. The
+same deck with every wiring capacitor of the column taken out gave 0.03 mV, so the tilt is in the
+wiring and not in the devices' drawn junctions. Setting one coupling at a time to its mirror
+image's value (scratch copies of that run folder) showed where it comes from:
+
+=====================================  ==========  ===========  ============
+Coupling                               out_bl      out_blb      Offset after
+=====================================  ==========  ===========  ============
+own mid node                           0.527 fF    0.571 fF     +2.59 mV
+other side's mid node                  0.168 fF    0.208 fF     +2.20 mV
+sae                                    0.393 fF    0.372 fF     +2.40 mV
+=====================================  ==========  ===========  ============
+
+out_blb reaches the left gate bar underneath the n pair, and that met1 crossing runs over the mid
+columns of both sides. The mid nodes fall with the tail when sae rises, so they pull out_blb
+down and the latch leans towards raw = 0. out_bl now carries a met1 stub 0.5 um below the
+crossing, its mirror image in length and position. That brought the figure to +2.0 mV at tt and
++1.5 to +2.5 mV at the other corners with the longer read of the section above. The sae coupling
+was left, because we could not find a drawn shape of sae that is nearer one output than the other.
+Moving both sae trunks to met3 did not help: it took the trunk's coupling off the dsel track but
+put bl and out_bl next to dsel instead (0.51 and 0.31 fF), and the offset stayed at +2.1 mV. With
+the replica's final sae driver in the bench, whose edge is sharper, the figure rose to +3.9 mV at
+ff_125C_1v98 and +3.1 mV at sf_125C_1v62 (``signoff sim ... sa_offset --samples 0``, all five
+corners, commit 425208e), so out_blb now also carries a 1.2 um met2 finger beside the vdd strap,
+about 0.14 fF of static load. The five corners then gave +0.67 to +1.14 mV.
