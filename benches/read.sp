@@ -17,7 +17,8 @@ save xcore.wl0 xcore.wl1 xcore.wl2 xcore.wl3 xcore.wl4 xcore.wl5 xcore.wl6 xcore
 save xcore.wl8 xcore.wl9 xcore.wl10 xcore.wl11 xcore.wl12 xcore.wl13 xcore.wl14 xcore.wl15
 foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   save xcore.bl{$bit} xcore.blb{$bit}
-  save xcore.xcol{$bit}.raw xcore.xcol{$bit}.raw_n xcore.xcol{$bit}.strobe
+  save xcore.xcol{$bit}.raw xcore.xcol{$bit}.raw_n
+  save xcore.xcol{$bit}.xdout.open xcore.xcol{$bit}.xdout_open xcore.xcol{$bit}.xwd.load xcore.xcol{$bit}.xwd_load
 end
 
 * cells of the written words, for the write window ratio

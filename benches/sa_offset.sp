@@ -14,8 +14,8 @@ Rblb blb_source blb 2k
 * Cother stands for the other 15 columns, each 6.1 fF of tail and reset gates and 8.5 fF of extracted wiring
 Vsae sae_source 0 pwl(0 0 1n 0 1.1n {vdd})
 Xsae_p1 sae_mid sae_source vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-Xsae_n1 sae_mid sae_source vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-Xsae_p2 sae sae_mid vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
+Xsae_n1 sae_mid sae_source vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xsae_p2 sae sae_mid vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
 Xsae_n2 sae sae_mid vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Cother sae vss 220f
 

@@ -51,7 +51,7 @@ Xhigh3_n1 high3_n a2 high3_stack vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.
 Xhigh3_n2 high3_stack a3 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.126 as=0.4872 pd=1.83 ps=3.94
 
 * predecode line drivers
-* 4/2, each line carries four row gate inputs (about 7 fF) and 58 um of wire (7.5 fF)
+* 4/2, each line carries four row gate inputs (about 7 fF) and its wire down the rows
 Xlow0_p low0 low0_n vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xlow0_n low0 low0_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xlow1_p low1 low1_n vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -69,23 +69,13 @@ Xhigh2_n high2 high2_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.5
 Xhigh3_p high3 high3_n vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xhigh3_n high3 high3_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* predecode lines, 58 um each down the decoder
-Cw_low0 low0 vss {7.5f*wire_scale}
-Cw_low1 low1 vss {7.5f*wire_scale}
-Cw_low2 low2 vss {7.5f*wire_scale}
-Cw_low3 low3 vss {7.5f*wire_scale}
-Cw_high0 high0 vss {7.5f*wire_scale}
-Cw_high1 high1 vss {7.5f*wire_scale}
-Cw_high2 high2 vss {7.5f*wire_scale}
-Cw_high3 high3 vss {7.5f*wire_scale}
-
 * row gates and wordline drivers
 * wlen sits at the top of each NAND3 stack because it arrives last. The 1.2 stack pulls the
 * 5 fF driver input down like a 0.4 inverter, and only the wlen pull-up needs width (0.84)
 * because it is the one that closes the row.
 * A single 3/1.5 inverter drives the wordline, 32 access gates and the 24.5 fF of wiring that the
-* 16 drawn columns extract (1.53 fF each), in about 0.24 ns at ss_n40C_1v62. The columns carry
-* their own wiring, so Cw_wl is only the 5 um feed from the driver to the array edge.
+* 16 drawn columns extract (1.53 fF each), in about 0.24 ns at ss_n40C_1v62. The driver sits at
+* the array edge, so the decoder's own layout holds all the wiring up to the first column.
 Xrow0_p1 wl0_n wlen vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xrow0_p2 wl0_n low0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xrow0_p3 wl0_n high0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -94,7 +84,6 @@ Xrow0_n2 row0_stack1 low0 row0_stack2 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 a
 Xrow0_n3 row0_stack2 high0 vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.09 as=0.348 pd=1.35 ps=2.98
 Xwl0_p wl0 wl0_n vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 Xwl0_n wl0 wl0_n vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-Cw_wl0 wl0 vss {0.65f*wire_scale}
 
 Xrow1_p1 wl1_n wlen vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xrow1_p2 wl1_n low1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -104,7 +93,6 @@ Xrow1_n2 row1_stack1 low1 row1_stack2 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 a
 Xrow1_n3 row1_stack2 high0 vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.09 as=0.348 pd=1.35 ps=2.98
 Xwl1_p wl1 wl1_n vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 Xwl1_n wl1 wl1_n vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-Cw_wl1 wl1 vss {0.65f*wire_scale}
 
 Xrow2_p1 wl2_n wlen vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xrow2_p2 wl2_n low2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -114,7 +102,6 @@ Xrow2_n2 row2_stack1 low2 row2_stack2 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 a
 Xrow2_n3 row2_stack2 high0 vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.09 as=0.348 pd=1.35 ps=2.98
 Xwl2_p wl2 wl2_n vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 Xwl2_n wl2 wl2_n vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-Cw_wl2 wl2 vss {0.65f*wire_scale}
 
 Xrow3_p1 wl3_n wlen vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xrow3_p2 wl3_n low3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -124,7 +111,6 @@ Xrow3_n2 row3_stack1 low3 row3_stack2 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 a
 Xrow3_n3 row3_stack2 high0 vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.09 as=0.348 pd=1.35 ps=2.98
 Xwl3_p wl3 wl3_n vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 Xwl3_n wl3 wl3_n vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-Cw_wl3 wl3 vss {0.65f*wire_scale}
 
 Xrow4_p1 wl4_n wlen vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xrow4_p2 wl4_n low0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -134,7 +120,6 @@ Xrow4_n2 row4_stack1 low0 row4_stack2 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 a
 Xrow4_n3 row4_stack2 high1 vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.09 as=0.348 pd=1.35 ps=2.98
 Xwl4_p wl4 wl4_n vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 Xwl4_n wl4 wl4_n vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-Cw_wl4 wl4 vss {0.65f*wire_scale}
 
 Xrow5_p1 wl5_n wlen vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xrow5_p2 wl5_n low1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -144,7 +129,6 @@ Xrow5_n2 row5_stack1 low1 row5_stack2 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 a
 Xrow5_n3 row5_stack2 high1 vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.09 as=0.348 pd=1.35 ps=2.98
 Xwl5_p wl5 wl5_n vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 Xwl5_n wl5 wl5_n vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-Cw_wl5 wl5 vss {0.65f*wire_scale}
 
 Xrow6_p1 wl6_n wlen vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xrow6_p2 wl6_n low2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -154,7 +138,6 @@ Xrow6_n2 row6_stack1 low2 row6_stack2 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 a
 Xrow6_n3 row6_stack2 high1 vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.09 as=0.348 pd=1.35 ps=2.98
 Xwl6_p wl6 wl6_n vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 Xwl6_n wl6 wl6_n vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-Cw_wl6 wl6 vss {0.65f*wire_scale}
 
 Xrow7_p1 wl7_n wlen vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xrow7_p2 wl7_n low3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -164,7 +147,6 @@ Xrow7_n2 row7_stack1 low3 row7_stack2 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 a
 Xrow7_n3 row7_stack2 high1 vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.09 as=0.348 pd=1.35 ps=2.98
 Xwl7_p wl7 wl7_n vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 Xwl7_n wl7 wl7_n vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-Cw_wl7 wl7 vss {0.65f*wire_scale}
 
 Xrow8_p1 wl8_n wlen vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xrow8_p2 wl8_n low0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -174,7 +156,6 @@ Xrow8_n2 row8_stack1 low0 row8_stack2 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 a
 Xrow8_n3 row8_stack2 high2 vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.09 as=0.348 pd=1.35 ps=2.98
 Xwl8_p wl8 wl8_n vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 Xwl8_n wl8 wl8_n vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-Cw_wl8 wl8 vss {0.65f*wire_scale}
 
 Xrow9_p1 wl9_n wlen vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xrow9_p2 wl9_n low1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -184,7 +165,6 @@ Xrow9_n2 row9_stack1 low1 row9_stack2 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 a
 Xrow9_n3 row9_stack2 high2 vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.09 as=0.348 pd=1.35 ps=2.98
 Xwl9_p wl9 wl9_n vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 Xwl9_n wl9 wl9_n vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-Cw_wl9 wl9 vss {0.65f*wire_scale}
 
 Xrow10_p1 wl10_n wlen vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xrow10_p2 wl10_n low2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -194,7 +174,6 @@ Xrow10_n2 row10_stack1 low2 row10_stack2 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.1
 Xrow10_n3 row10_stack2 high2 vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.09 as=0.348 pd=1.35 ps=2.98
 Xwl10_p wl10 wl10_n vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 Xwl10_n wl10 wl10_n vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-Cw_wl10 wl10 vss {0.65f*wire_scale}
 
 Xrow11_p1 wl11_n wlen vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xrow11_p2 wl11_n low3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -204,7 +183,6 @@ Xrow11_n2 row11_stack1 low3 row11_stack2 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.1
 Xrow11_n3 row11_stack2 high2 vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.09 as=0.348 pd=1.35 ps=2.98
 Xwl11_p wl11 wl11_n vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 Xwl11_n wl11 wl11_n vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-Cw_wl11 wl11 vss {0.65f*wire_scale}
 
 Xrow12_p1 wl12_n wlen vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xrow12_p2 wl12_n low0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -214,7 +192,6 @@ Xrow12_n2 row12_stack1 low0 row12_stack2 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.1
 Xrow12_n3 row12_stack2 high3 vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.09 as=0.348 pd=1.35 ps=2.98
 Xwl12_p wl12 wl12_n vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 Xwl12_n wl12 wl12_n vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-Cw_wl12 wl12 vss {0.65f*wire_scale}
 
 Xrow13_p1 wl13_n wlen vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xrow13_p2 wl13_n low1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -224,7 +201,6 @@ Xrow13_n2 row13_stack1 low1 row13_stack2 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.1
 Xrow13_n3 row13_stack2 high3 vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.09 as=0.348 pd=1.35 ps=2.98
 Xwl13_p wl13 wl13_n vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 Xwl13_n wl13 wl13_n vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-Cw_wl13 wl13 vss {0.65f*wire_scale}
 
 Xrow14_p1 wl14_n wlen vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xrow14_p2 wl14_n low2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -234,7 +210,6 @@ Xrow14_n2 row14_stack1 low2 row14_stack2 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.1
 Xrow14_n3 row14_stack2 high3 vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.09 as=0.348 pd=1.35 ps=2.98
 Xwl14_p wl14 wl14_n vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 Xwl14_n wl14 wl14_n vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-Cw_wl14 wl14 vss {0.65f*wire_scale}
 
 Xrow15_p1 wl15_n wlen vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xrow15_p2 wl15_n low3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -244,5 +219,4 @@ Xrow15_n2 row15_stack1 low3 row15_stack2 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.1
 Xrow15_n3 row15_stack2 high3 vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.09 as=0.348 pd=1.35 ps=2.98
 Xwl15_p wl15 wl15_n vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 Xwl15_n wl15 wl15_n vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-Cw_wl15 wl15 vss {0.65f*wire_scale}
 .ends

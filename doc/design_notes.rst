@@ -939,3 +939,47 @@ the replica's final sae driver in the bench, whose edge is sharper, the figure r
 ff_125C_1v98 and +3.1 mV at sf_125C_1v62 (``signoff sim ... sa_offset --samples 0``, all five
 corners, commit 425208e), so out_blb now also carries a 1.2 um met2 finger beside the vdd strap,
 about 0.14 fF of static load. The five corners then gave +0.67 to +1.14 mV.
+
+Floorplan of the drawn core
+---------------------------
+
+Every block of the core is now drawn by its own klayout.db script, and every script takes the
+kit's rules and the transistor-drawing function from ``scripts/layout_kit.py``. The blocks are not
+assembled yet. The plan for their places is below, and each block was drawn so that it can abut
+its neighbours there. Sizes are the bounding boxes that ``scripts/plot_blocks.py`` prints from
+the GDS that ``make`` writes.
+
+==================  ===============  ========  ==================================================
+Block               Size (um)        Area      Place
+==================  ===============  ========  ==================================================
+sram_column (16)    6.0 x 132.69     796.1     side by side at a 6.0 um pitch, 96.0 um in all
+sram_rowdec         17.25 x 51.86    894.6     left of column 0, rows level with the array's
+sram_replica        12.0 x 73.115    877.4     right of column 15, cells level with the array's
+sram_timing         45.1 x 12.415    559.9     below the decoder, beside the columns' periphery
+sram_ctrl_buf (4)   6.0 x 7.915      47.5      beside the timing block
+==================  ===============  ========  ==================================================
+
+The blocks add up to 15,260 um2 (16 columns, the decoder, the replica, the timing block and four
+buffers), 59.6 um2 a bit, before any feed, supply ring or pin.
+
+The decoder's rows stand at the array's 3.2 um row pitch with the array's mirroring, so each
+wordline driver meets its row on met1 at the array's left edge and the supply rails continue
+into the array. Its nwell bands run to the edge and merge with the array's. A scratch placement
+of the decoder against the column was clean in the kit's KLayout deck and joined all 16
+wordlines.
+
+The replica column is two column pitches wide. Its first column holds the replica bitline, drawn
+as a column's bitline with the column's own precharge cell, and 16 cells of the array's bitcell
+in the array's orientation and rows: the eight in the rows farthest from the detector are the
+active replica cells, their inner node forced by tying the left gate to vdd, and the other eight
+are held off with their wordline on vss. The second column holds the eight load cells, so
+replica_wl runs over 16 cell widths as a wordline of the array does and sees 32 access gates.
+The detector, the sae_n stage and the sae driver sit below the precharge, where a column's
+periphery starts, and sae leaves on met3 at the height of the columns' sae line, so that the
+driver's load is the columns' line itself, spread evenly over the 16 columns. A scratch
+placement against the column was clean in the kit's KLayout deck and joined sae, pre_n, vdd and
+vss by abutment.
+
+Between the blocks the core keeps only estimated feeds, each at 0.13 fF/um and scaled by
+wire_scale: 20 um for pre_n, wen, sae, wlen and each buffered control from the timing block and
+buffers to the array or the decoder, and 116 um for rwl, which crosses the array to the replica.

@@ -6,6 +6,7 @@ from pathlib import Path
 
 BITS = 16
 WORDS = 16
+COLUMN_UM = 6.0
 FEED_UM = 20.0
 WIRE_FF_PER_UM = 0.13
 
@@ -32,13 +33,19 @@ def netlist():
         "* control buffers",
     ]
     lines += [f"xbuf_{name} {name} {name}_b vdd vss sram_ctrl_buf" for name in BUFFERED]
+    rwl_um = BITS * COLUMN_UM + FEED_UM
     lines += [
         "",
-        f"* feeds into the columns, {FEED_UM:.0f} um at {WIRE_FF_PER_UM} fF/um",
-        "* Each column carries its own crossing of these lines, so only the feed is added here.",
-        "* Every estimated wire load scales with wire_scale, which the crossings skew by 20 %.",
+        f"* feeds between the blocks, {FEED_UM:.0f} um at {WIRE_FF_PER_UM} fF/um",
+        "* Each drawn block carries its own wiring, the columns their crossing of every control,",
+        "* so only the feeds from the timing block and buffers to the array and the decoder are",
+        "* added here. Every estimated wire load scales with wire_scale, as the crossings ask.",
     ]
-    lines += [f"Cw_{name} {name} vss {{{feed_ff:.1f}f*wire_scale}}" for name in ACROSS]
+    lines += [f"Cw_{name} {name} vss {{{feed_ff:.1f}f*wire_scale}}" for name in ACROSS + ["wlen"]]
+    lines += [
+        f"* rwl crosses the array to the replica column beside its last column, {rwl_um:.0f} um",
+        f"Cw_rwl rwl vss {{{rwl_um * WIRE_FF_PER_UM:.1f}f*wire_scale}}",
+    ]
     lines += ["", "* columns"]
     for bit in range(BITS):
         lines.append(f"xcol{bit} {wordlines} bl{bit} blb{bit} pre_n wen wb_b wdata{bit} sae inv_b "

@@ -206,28 +206,44 @@ def stage_times(run):
     return worst, min(margins) * 1e9
 
 
-def strobe_margin(run):
-    """Least time from the later of raw and raw_n settling to strobe rising, over the reads.
+def column_node(run, column, schematic, extracted):
+    """A node inside a column, as the schematic (xdout.open) or its extraction (xdout_open) names it."""
+    for name in (f"xcore.xcol{column}.{schematic}", f"xcore.xcol{column}.{extracted}"):
+        try:
+            run.node(name)
+            return name
+        except rawfile.RawFileError:
+            continue
+    raise MeasureError(f"column {column} has neither {schematic} nor {extracted}")
 
-    raw and raw_n count as settled within 10 % of the rail they go to. A read that leaves a
-    column's raw where it was has no settling edge there and is passed over.
+
+def latch_margin(run):
+    """Least time from the inputs of a latch settling to that latch opening, over the reads.
+
+    A user read opens the dout latch, which passes raw or raw_n by the word's polarity, so the
+    later of the two counts. A flip read opens the flip latch, which takes raw alone. A signal
+    counts as settled within 10 % of the rail it goes to. A read that leaves a column's raw where
+    it was has no settling edge there and is passed over.
     """
     least = None
     for index, item in enumerate(run.accesses):
-        if item.kind not in ("read", "flip_read"):
+        if item.kind == "read":
+            inputs, latch = ("raw", "raw_n"), ("xdout.open", "xdout_open")
+        elif item.kind == "flip_read":
+            inputs, latch = ("raw",), ("xwd.load", "xwd_load")
+        else:
             continue
         start, stop = run.window(index, ACCESS_WINDOW_NS)
         for column in range(16):
             settled = []
-            for name in ("raw", "raw_n"):
+            for name in inputs:
                 signal = run.node(f"xcore.xcol{column}.{name}")
-                rises = waves.crossings(run.time, signal, 0.9 * run.vdd, "rise", start, stop)
-                falls = waves.crossings(run.time, signal, 0.1 * run.vdd, "fall", start, stop)
-                settled += list(rises) + list(falls)
+                settled += list(waves.crossings(run.time, signal, 0.9 * run.vdd, "rise", start, stop))
+                settled += list(waves.crossings(run.time, signal, 0.1 * run.vdd, "fall", start, stop))
             if not settled:
                 continue
-            strobe = first_after(run, f"xcore.xcol{column}.strobe", start, stop)
-            margin = strobe - max(settled)
+            opened = first_after(run, column_node(run, column, *latch), start, stop)
+            margin = opened - max(settled)
             least = margin if least is None else min(least, margin)
     if least is None:
         raise MeasureError("raw and raw_n settle in no read of the case")
@@ -440,7 +456,7 @@ def bench_read(folder, vdd):
     stages, margin = stage_times(run)
     figures = {"read_errors": errors, "dout_extra_crossings": extra,
                "bl_split_mv": bitline_split(run) * 1e3, "ctrl_wlen_margin_ns": margin,
-               "strobe_margin_ns": strobe_margin(run) * 1e9}
+               "latch_margin_ns": latch_margin(run) * 1e9}
     figures.update(stages)
     ratio, failed, worst = write_ratios(run)
     if failed:

@@ -339,8 +339,8 @@ def test_short_run_or_low_supply_fails():
         measure.settle_time(RAMP_TIME, supply_ramp() * 0.9, {}, VDD)
 
 
-def strobe_case(tmp_path, raw_writer, raw_at, raw_n_at, strobe_at, column_changes=True):
-    """Two reads; in the second every column's raw rises and raw_n falls unless told otherwise."""
+def latch_case(tmp_path, raw_writer, raw_at, raw_n_at, open_at, column_changes=True, style="xdout_open"):
+    """Two user reads; in the second every column's raw rises and raw_n falls unless told otherwise."""
     extra = {}
     for column in range(16):
         changes = column_changes if column == 5 else True
@@ -348,36 +348,61 @@ def strobe_case(tmp_path, raw_writer, raw_at, raw_n_at, strobe_at, column_change
         raw_n = [(EDGE[3] + raw_n_at, 0)] if changes else []
         extra[f"v(xcore.xcol{column}.raw)"] = wave(raw)
         extra[f"v(xcore.xcol{column}.raw_n)"] = wave(raw_n, start=1)
-        extra[f"v(xcore.xcol{column}.strobe)"] = wave([(EDGE[1] + 3e-9, 1), (EDGE[1] + 5e-9, 0),
-                                                       (EDGE[3] + strobe_at, 1), (EDGE[3] + 5e-9, 0)])
+        extra[f"v(xcore.xcol{column}.{style})"] = wave([(EDGE[1] + 3e-9, 1), (EDGE[1] + 5e-9, 0),
+                                                       (EDGE[3] + open_at, 1), (EDGE[3] + 5e-9, 0)])
     return make_run(tmp_path, raw_writer, [(EDGE[1] + 2e-9, 1), (EDGE[3] + 3e-9, 0)], extra)
 
 
 @pytest.mark.parametrize("raw_first", [True, False])
-def test_strobe_margin_counts_from_the_later_of_raw_and_raw_n(tmp_path, raw_writer, raw_first):
+@pytest.mark.parametrize("style", ["xdout_open", "xdout.open"])
+def test_latch_margin_counts_from_the_later_of_raw_and_raw_n(tmp_path, raw_writer, raw_first, style):
     early, late = 2.0e-9, 2.1e-9
     raw_at, raw_n_at = (early, late) if raw_first else (late, early)
-    run = strobe_case(tmp_path, raw_writer, raw_at, raw_n_at, 2.3e-9)
+    run = latch_case(tmp_path, raw_writer, raw_at, raw_n_at, 2.3e-9, style=style)
     # settled at 90 % of the 20 ps ramp, 8 ps after its middle
-    assert measure.strobe_margin(run) == pytest.approx(0.2e-9 - 8e-12, abs=2e-12)
+    assert measure.latch_margin(run) == pytest.approx(0.2e-9 - 8e-12, abs=2e-12)
 
 
-def test_strobe_before_the_second_transition_is_negative(tmp_path, raw_writer):
-    run = strobe_case(tmp_path, raw_writer, 2.0e-9, 2.2e-9, 2.1e-9)
-    assert measure.strobe_margin(run) < -0.05e-9
+def test_a_latch_opened_before_the_second_transition_is_negative(tmp_path, raw_writer):
+    run = latch_case(tmp_path, raw_writer, 2.0e-9, 2.2e-9, 2.1e-9)
+    assert measure.latch_margin(run) < -0.05e-9
 
 
-def test_strobe_margin_passes_over_a_column_that_keeps_its_bit(tmp_path, raw_writer):
-    run = strobe_case(tmp_path, raw_writer, 2.0e-9, 2.1e-9, 2.3e-9, column_changes=False)
-    assert measure.strobe_margin(run) == pytest.approx(0.2e-9 - 8e-12, abs=2e-12)
+def test_latch_margin_passes_over_a_column_that_keeps_its_bit(tmp_path, raw_writer):
+    run = latch_case(tmp_path, raw_writer, 2.0e-9, 2.1e-9, 2.3e-9, column_changes=False)
+    assert measure.latch_margin(run) == pytest.approx(0.2e-9 - 8e-12, abs=2e-12)
 
 
-def test_strobe_margin_without_any_settling_fails(tmp_path, raw_writer):
+def test_a_flip_read_counts_raw_alone_against_the_flip_latch(tmp_path, raw_writer):
+    case = "write 0 0x0001\nidle\nread 0\n"
+    extra = {}
+    for column in range(16):
+        extra[f"v(xcore.xcol{column}.raw)"] = wave([(EDGE[1] + 2.0e-9, 1)])
+        extra[f"v(xcore.xcol{column}.raw_n)"] = wave([(EDGE[1] + 2.4e-9, 0)], start=1)
+        extra[f"v(xcore.xcol{column}.xwd_load)"] = wave([(EDGE[1] + 2.2e-9, 1), (EDGE[1] + 5e-9, 0)])
+        extra[f"v(xcore.xcol{column}.xdout_open)"] = wave([])
+    vectors = {"time": TIME, "v(clk)": clock()}
+    for bit in range(16):
+        vectors[f"v(dout{bit})"] = wave([(EDGE[2] + 2e-9, 1)] if bit == 0 else [])
+    vectors.update(extra)
+    raw_writer(tmp_path / "t.raw", vectors)
+    (tmp_path / "t.seq").write_text(case)
+    run = measure.Run(tmp_path / "t.raw", tmp_path / "t.seq", VDD)
+    assert measure.latch_margin(run) == pytest.approx(0.2e-9 - 8e-12, abs=2e-12)
+
+
+def test_latch_margin_without_the_latch_node_fails(tmp_path, raw_writer):
+    run = latch_case(tmp_path, raw_writer, 2.0e-9, 2.1e-9, 2.3e-9, style="strobe")
+    with pytest.raises(measure.MeasureError):
+        measure.latch_margin(run)
+
+
+def test_latch_margin_without_any_settling_fails(tmp_path, raw_writer):
     extra = {}
     for column in range(16):
         extra[f"v(xcore.xcol{column}.raw)"] = wave([])
         extra[f"v(xcore.xcol{column}.raw_n)"] = wave([], start=1)
-        extra[f"v(xcore.xcol{column}.strobe)"] = wave([])
+        extra[f"v(xcore.xcol{column}.xdout_open)"] = wave([])
     run = make_run(tmp_path, raw_writer, [(EDGE[1] + 2e-9, 1), (EDGE[3] + 3e-9, 0)], extra)
     with pytest.raises(measure.MeasureError):
-        measure.strobe_margin(run)
+        measure.latch_margin(run)
