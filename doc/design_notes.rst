@@ -983,3 +983,64 @@ vss by abutment.
 Between the blocks the core keeps only estimated feeds, each at 0.13 fF/um and scaled by
 wire_scale: 20 um for pre_n, wen, sae, wlen and each buffered control from the timing block and
 buffers to the array or the decoder, and 116 um for rwl, which crosses the array to the replica.
+
+Sense enable far later than the sense amplifier needs
+-----------------------------------------------------
+
+With the drawn column in the core, sae fired at a bitline split of 0.77 to 1.41 V, where the row
+asks for 100 mV and the offset is under 8 mV a sigma, and the access time at ss_n40C_1v62 left only
+0.40 ns to 5 ns. Two things made sae late. The replica's 12/4 driver had been sized for about
+104 fF, and sixteen drawn columns put about 450 fF on sae (section Load on sae). And the dout
+latches opened from a fixed delay after sae, set for a 100 mV split, so every extra millivolt of
+split was waited for twice.
+
+The retune has three parts.
+
+* The strobe now comes from the sense amplifier's own decision. set_n and reset_n both sit high
+  until the StrongARM decides and one of them falls, so strobe = NAND2(set_n, reset_n) followed
+  by two inverters. The set-reset latch settles raw and raw_n two NAND delays after that edge,
+  and the strobe reaches the latches' enables one gate later than that. raw and raw_n alone
+  could not serve, because they keep the last read's value when the new bit equals it. sae no
+  longer runs down to the strobe chain, which took 8.2 fF of wiring a column off sae (16.7 to
+  8.5 fF).
+* The replica fires earlier. Eight replica cells in place of four pull rbl to the detector in
+  about half the time, and the sae driver is sized for the load that the extraction gives: 3/6
+  into 24/8, about 250 fF for 16 columns (6.1 fF of tail and reset gates and 8.5 fF of wiring
+  each) and the feed. The offset bench's sae driver is the same two stages.
+* The wordline already closes from sae through the active latch of the timing block. In the
+  schematic the start pulse, which holds the latch set, lasts 0.21 ns at ff_125C_1v98 and 0.3 to
+  0.35 ns at tt, shorter than wlen to sae in the runs below (0.37 and 0.50 ns), so letting sae
+  end the wordline needed no change. The drawn block's start pulse was not measured.
+
+The read bench now prints ``latch_margin_ns``, the least time from a latch's inputs settling
+(within 10 % of the rail) to that latch opening: raw and raw_n to the dout latch in user reads,
+raw to the flip latch in flip reads. Its limit is zero, because a latch that opens before its
+inputs have settled passes the first transition of the set-reset latch, and a dout latch can
+then pass the old raw_n for a read of an inverted word. The latch follows its input while it is
+open, so a negative margin shows as a glitch on dout before it shows as a wrong read. The first
+version of this figure timed strobe itself at its 50 % point and gave -0.037 to -0.068 ns, because
+the latches' own enable gates come one gate after strobe. Against the enables, as the row now
+reads, it gave 0.086 ns at ff_125C_1v98 and 0.323 ns at ss_n40C_1v62.
+
+Stage times at ss_n40C_1v62, worst over the reads of the read bench:
+
+=======================  ====================  =======================  ======================
+Stage (ns)               CI 2026-12-24c        retuned, other blocks    retuned, every block
+                                               schematic                drawn
+=======================  ====================  =======================  ======================
+clk to tick              1.802                 1.802                    1.811
+tick to wlen             0.309                 0.309                    0.396
+wlen to wordline         0.235                 0.235                    0.353
+wordline to sae          0.650                 0.405                    0.493
+sae to dout              1.650                 1.317                    1.343
+access time              4.60                  4.02                     4.26
+least split at sae       1,195 mV              740 mV                   720 mV
+=======================  ====================  =======================  ======================
+
+The middle column is ``signoff sim signoff/sram16x16.toml read`` on a working copy of commit
+425208e with the replica retuned, the last column the same command at commit 88c543e with every
+block of the core drawn and extracted. The retune won back 0.58 ns at ss. Drawing the timing
+block and the decoder gave 0.24 ns of it back: the drawn timing block's wlen is 0.09 ns slower
+than its schematic and the drawn decoder's wordline 0.12 ns slower, from the wiring of the wlen
+spine and of the predecode lines that the schematics held as estimates. The access time at ss is
+4.26 ns, 0.06 ns over the 4.2 ns that we aimed for and 0.74 ns inside the limit.
