@@ -269,6 +269,111 @@ These cases were found while the model, the controller's testbench and its flow 
      - flow prints ``unregistered_outputs`` (0).
      - yes
 
+Fifth round
+-----------
+
+These cases were found by running the landed macro, with its column drawn and extracted, at the
+crossings, and by reading its netlists, benches and Makefile.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 24 6
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Exists
+   * - 21
+     - sae fired at a bitline split of 0.77 to 1.41 V on the extracted column, where 100 mV is
+       asked for and the offset sigma is under 8 mV. The replica's 12/4 driver was sized for
+       104 fF and carried about 450 fF, and the dout latches opened a fixed delay after sae,
+       set for a 100 mV split.
+     - serious
+     - The strobe comes from the sense amplifier's decision (NAND2 of set_n and reset_n and two
+       inverters). Eight replica cells, and a 3/6 into 24/8 driver sized for the extracted 250
+       fF (design notes, Sense enable far later than the sense amplifier needs).
+     - read prints ``bl_split_mv`` and the stage times at every corner; the replica's own
+       configuration holds replica_wl to sae at 0.5 ns; read at the crossings on the extracted
+       netlists (design notes).
+     - yes
+   * - 22
+     - The access time left 0.40 ns to 5 ns at ss_n40C_1v62 while the decoder, timing block,
+       replica and control buffers were schematics with estimated wiring.
+     - serious
+     - Every block of the core drawn and extracted, each with its own configuration; the macro
+       simulates them from their extraction.
+     - read at every corner (4.26 ns at ss_n40C_1v62 in the run of commit 88c543e), and the
+       access_time row.
+     - yes
+   * - 23
+     - The crossings of the design notes had been run on the schematic column before it was
+       drawn; the read table of the extracted column was the only crossing run of it.
+     - minor
+     - read, sa_offset and write_margin run once at each crossing on the extracted netlists of
+       every drawn block.
+     - design notes, Crossings of the drawn core.
+     - yes
+   * - 24
+     - tick_skew_fast was held below 0.138 ns, the margin of ff_125C_1v98, while the flow's
+       fast corner is cold and ff, -40 C, 1.98 V gave 0.129 ns. Both skew limits were constants
+       from one read run.
+     - serious
+     - Both limits re-derived from the least ctrl_wlen_margin over the corners and crossings
+       that each flow corner stands for, named in each row's about.
+     - flow rows tick_skew_slow and tick_skew_fast.
+     - yes
+   * - 25
+     - Comments no longer held: the sae driver's 104 fF and the strobe's 1.3 fF of wire.
+     - minor
+     - Both circuits changed, and their comments now give the extracted loads.
+     - none; the comments were read again after the change.
+     - yes
+   * - 26
+     - The sign-off spent about six CPU-hours, about three hours on a 2-core machine, and the
+       Makefile ran -j 6 whatever the machine.
+     - serious
+     - Jobs from the machine's cores and free memory; the sign-off's CPU time printed by make;
+       the sweeps' largest step raised after a profile (design notes, Profile of a sweep).
+     - CI prints the sign-off's wall and CPU time; the README says whether CI lands on 2 cores.
+     - yes
+   * - 27
+     - The datasheet's schematic access times predated the wider write-driver pull-ups.
+     - minor
+     - The datasheet's electrical table and access plot are drawn from one named run of the
+       final design.
+     - datasheet.
+     - yes
+   * - 28
+     - wire_scale moved only the estimated wire capacitors, and the corners' res and cap
+       settings reach only the kit's resistors and capacitors, so a wiring crossing moved none
+       of the extracted wiring.
+     - serious
+     - make writes copies of every drawn block's extraction with its capacitors scaled
+       (WIRE_SCALE), and the macro simulates them through its ``extracted`` keys (-D wiring).
+     - read, sa_offset and write_margin at ss_n40C_1v62 with the wiring 20 % heavy and at
+       ff_125C_1v98 with it 20 % light (design notes).
+     - yes
+   * - 29
+     - The Makefile started every other configuration at -j 2 beside the macro's -j 6; with
+       four more configurations that is 16 jobs on 8 cores, beside whole-macro runs of up to 4
+       GB.
+     - serious
+     - The block configurations run one at a time on the cores that the macro leaves, or after
+       it where none are left.
+     - make signoff prints the jobs it gives each part.
+     - yes
+   * - 30
+     - The drawn sense amplifier leaned to one side: without mismatch the extracted column gave
+       +3.9 mV at tt (+10.1 mV at ss with the bench's short read), where the schematic gives
+       zero.
+     - serious
+     - out_bl carries the mirror image of out_blb's crossing, out_blb a 1.2 um met2 finger; the
+       offset bench reads 3.9 ns after sae (design notes).
+     - row sa_offset_nominal, the offset without mismatch between -3 and +3 mV at every corner.
+     - yes
+
 Broken controllers
 ------------------
 
