@@ -22,7 +22,9 @@ end
 * reltol=3e-3 takes about two thirds of the default's time with the same stored levels and bit
 * errors. reltol=1e-2 let written cells flip back as their wordline fell (see the design notes).
 option reltol=3e-3
-tran 500p 1700n
+* The 2 ns print step lets the solver take 2 ns steps in the quiet part of each cycle, where
+* 500 ps held it to a quarter of that: 12 % fewer accepted points, the same stored levels.
+tran 2n 1700n
 
 * stored bit of every cell at the end
 let last = length(time) - 1

@@ -1044,3 +1044,37 @@ block and the decoder gave 0.24 ns of it back: the drawn timing block's wlen is 
 than its schematic and the drawn decoder's wordline 0.12 ns slower, from the wiring of the wlen
 spine and of the predecode lines that the schematics held as estimates. The access time at ss is
 4.26 ns, 0.06 ns over the 4.2 ns that we aimed for and 0.74 ns inside the limit.
+
+Profile of a sweep
+------------------
+
+One sweep at tt_27C_1v80 was profiled by running the deck of a ``signoff sim`` run folder by hand
+with ``rusage all`` after the transient (the read run of a working copy of commit 425208e, with
+the replica retuned and the column drawn, its control block replaced by the sweep's). ngspice was
+run without the ``.spiceinit`` that signoff writes into each run folder, so its set-up of 523 s
+(403 s of subcircuit and parameter expansion, 119 s of parsing) is not what signoff pays, and
+only the transient's figures below count.
+
+=============================  =================  =================  =================
+Figure                         print step 500 ps  print step 2 ns    print step 5 ns
+=============================  =================  =================  =================
+accepted time points           9,750              8,589              8,509
+rejected time points           2,643              2,660              2,675
+Newton iterations              50,352             48,528             48,462
+transient analysis time        922 s              788 s              1,041 s
+=============================  =================  =================  =================
+
+Of the 922 s of the first run, loading the devices took 704 s, factoring the matrix 114 s,
+solving it 22 s and the truncation error 29 s. Each time point took 4.1 Newton iterations. The
+cycles cost about the same whatever they do: a write took 125 accepted points, a flip read 140, a
+flip write 123 and a user read 145. 5,852 of the 9,750 points fall in the first 6 ns of a cycle,
+where the access happens, and the rest mostly in the quiet 14 ns, where the 500 ps print step,
+which ngspice also takes as its largest step, held the solver to 28 steps a cycle.
+
+With a 2 ns print step the sweep gave the same bit errors (0) and stored levels within 4 uV of
+the first run, with 12 % fewer accepted points. With 5 ns it saved only 80 points more. Its
+analysis time is higher because the machine was busier during that run, which also makes the
+times of the first two less exact than their counts. Both sweep decks now print at 2 ns. The
+read bench keeps 500 ps, because it measures edges. The solver's rejected steps (21 %) and its
+device loading, three quarters of the time, were not attacked: earlier tries with a larger trtol
+and with gear integration were slower (section Written cells flipping back in the sweeps).
