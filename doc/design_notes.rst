@@ -1049,8 +1049,9 @@ Profile of a sweep
 ------------------
 
 One sweep at tt_27C_1v80 was profiled by running the deck of a ``signoff sim`` run folder by hand
-with ``rusage all`` after the transient (the read run of a working copy of commit 425208e, with
-the replica retuned and the column drawn, its control block replaced by the sweep's). ngspice was
+with ``rusage all`` after the transient. The deck was that of a read run of a working copy made
+between commits 6f5964d and 425208e, with the strobe taken from the decision and eight replica
+cells, its control block replaced by the sweep's. ngspice was
 run without the ``.spiceinit`` that signoff writes into each run folder, so its set-up of 523 s
 (403 s of subcircuit and parameter expansion, 119 s of parsing) is not what signoff pays, and
 only the transient's figures below count.
