@@ -1,8 +1,6 @@
 #!/usr/bin/env python3
 """Layout of sram_ctrl_buf, one row of the column's periphery."""
 
-import argparse
-import pathlib
 
 from layout_kit import *
 from draw_column import PITCH, Row, inverter
@@ -62,15 +60,5 @@ def draw(layout):
     return cell
 
 
-def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("-o", "--output", default="build/gds/sram_ctrl_buf.gds")
-    arguments = parser.parse_args()
-    layout = new_layout()
-    draw(layout)
-    pathlib.Path(arguments.output).parent.mkdir(parents=True, exist_ok=True)
-    layout.write(arguments.output)
-
-
 if __name__ == "__main__":
-    main()
+    write_cell(draw, __doc__)

@@ -1,9 +1,6 @@
 #!/usr/bin/env python3
 """Layout of sram_rowdec: address inverters, predecode and 16 row gates at the array's row pitch."""
 
-import argparse
-import pathlib
-
 import klayout.db as db
 
 from layout_kit import *
@@ -320,15 +317,5 @@ def draw(layout):
     return top
 
 
-def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("-o", "--output", default="build/gds/sram_rowdec.gds")
-    arguments = parser.parse_args()
-    layout = new_layout()
-    draw(layout)
-    pathlib.Path(arguments.output).parent.mkdir(parents=True, exist_ok=True)
-    layout.write(arguments.output)
-
-
 if __name__ == "__main__":
-    main()
+    write_cell(draw, __doc__)

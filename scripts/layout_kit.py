@@ -1,6 +1,8 @@
 """Rules of the sky130A layers that the drawing scripts use, and the one transistor-drawing function."""
 
+import argparse
 import math
+import pathlib
 
 import klayout.db as db
 
@@ -318,3 +320,14 @@ def new_layout():
     layout = db.Layout()
     layout.dbu = 0.001
     return layout
+
+
+def write_cell(draw, description):
+    """Command line of a drawing script: draw(layout) into the GDS file given by -o."""
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("-o", "--output", required=True)
+    arguments = parser.parse_args()
+    layout = new_layout()
+    draw(layout)
+    pathlib.Path(arguments.output).parent.mkdir(parents=True, exist_ok=True)
+    layout.write(arguments.output)

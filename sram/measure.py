@@ -274,18 +274,6 @@ def overlap(first, second):
     return total
 
 
-def cell_node(run, column, row):
-    """Name of a cell's q node, as the schematic column (xb3.q) or its extraction (xb3_q) has it."""
-    names = [f"xcore.xcol{column}.xb{row}.q", f"xcore.xcol{column}.xb{row}_q"]
-    for name in names:
-        try:
-            run.node(name)
-            return name
-        except rawfile.RawFileError:
-            pass
-    raise MeasureError(f"neither {names[0]} nor {names[1]} is in the raw file")
-
-
 def write_ratios(run):
     """Least ratio of write window to flip time, over every write and every cell it flips.
 
@@ -315,7 +303,7 @@ def write_ratios(run):
                          spans_above(run.time, wen, run.half, start, stop))
         rises = waves.crossings(run.time, wordline, run.half, "rise", start, stop)
         for column in range(16):
-            name = cell_node(run, column, access.row)
+            name = column_node(run, column, f"xb{access.row}.q", f"xb{access.row}_q")
             old = run.level_at(name, start)
             if access.data is not None:
                 new = (access.data >> column) & 1
