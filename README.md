@@ -182,13 +182,13 @@ discards the polarity of the stored words, so the table must be written again af
 | folder | contents |
 |---|---|
 | cells/ | one hand-written SPICE subcircuit a block; `sram16x16_core.sp` is typed out by `scripts/gen_core.py` |
-| scripts/ | `draw_column.py`, the klayout.db script that draws sram_column into build/gds, the core's generator, the plots |
+| scripts/ | `layout_kit.py`, the kit's layers and rules and the one transistor-drawing function; one klayout.db drawing script a block (`draw_column.py`, `draw_rowdec.py`, `draw_replica.py`, `draw_timing.py`, `draw_ctrl_buf.py`) that writes build/gds; the core's generator; `scale_wiring.py`, which scales an extraction's wiring for the crossings; `power_by_block.py`; the plots |
 | rtl/ | `flip_ctrl.sv`, its co-simulation wrapper, and `sram16x16_model.sv`, the real-number model of the core |
 | benches/ | ngspice decks of the sign-off benches and the harness they share; benches/model holds the model bench's block decks and its Icarus testbench |
 | flow/ | the controller's configuration, constraints and timing script for the stock OpenROAD flow |
 | sram/ | Python measurements, bench sequences, a cycle model of the flipping, the model bench, the controller's testbench runner and the flow script |
 | tests/ | pytest tests, bench sequences and report snippets in tests/cases, the controller's testbench, reset test and directed cases in tests/rtl, review patches in tests/review, planted faults in tests/faults |
-| signoff/ | the macro's configuration (kind models), the drawn column's (kind analog), the project's copy of the locked limits, and the pending list |
+| signoff/ | the macro's configuration (kind models), one configuration of kind analog for each drawn block, the project's copy of the locked limits, and the pending list |
 | doc/ | datasheet, design review, design notes and the plots |
 
 ## Run times
