@@ -1079,3 +1079,38 @@ times of the first two less exact than their counts. Both sweep decks now print 
 read bench keeps 500 ps, because it measures edges. The solver's rejected steps (21 %) and its
 device loading, three quarters of the time, were not attacked: earlier tries with a larger trtol
 and with gear integration were slower (section Written cells flipping back in the sweeps).
+
+Crossings of the drawn core
+---------------------------
+
+After the retune, with every block of the core drawn, read, sa_offset (30 samples, and once
+without mismatch) and write_margin (100 samples) were run once at each crossing below on the
+extracted netlists, with ``signoff sim signoff/sram16x16.toml read sa_offset write_margin
+--corner CORNER --at ...`` at commit 88c543e on 2026-12-25. The wiring crossings build copies of
+every drawn block's extraction with the capacitors scaled (``make wiring WIRE_SCALE=1.2``) and
+simulate them with ``-D wiring=1.2``; the read also takes ``--at wire_scale=1.2`` for the core's
+feeds. The write-margin bench keeps its own bitline wiring estimate, so its wiring crossings
+repeat its corner.
+
+=========================  =======  ======  ========  ========  ==========  ==========  =======
+Crossing                   Access   Split   Control   Latch     Offset      Offset      Write
+                           (ns)     (mV)    to wlen   margin    sigma (mV)  nominal     margin
+                                            (ns)      (ns)                  (mV)        (mV)
+=========================  =======  ======  ========  ========  ==========  ==========  =======
+ss, 125 C, 1.62 V          4.05     550     0.288     0.227     6.10        +0.79       243
+ss_n40C_1v62, wiring +20%  4.46     696     0.303     0.359     5.17        +1.32       262
+sf, -40 C, 1.62 V          3.95     938     0.252     0.264     5.39        +0.93       439
+fs, 125 C, 1.62 V          3.69     519     0.245     0.133     6.01        +0.65       172
+ff, 125 C, 1.62 V          3.30     726     0.206     0.118     6.40        +0.54       328
+ff, -40 C, 1.98 V          2.80     945     0.138     0.084     5.80        +0.59       494
+tt, 27 C, 1.62 V           3.70     732     0.258     0.203     5.70        +0.64       296
+tt, 27 C, 1.98 V           3.02     777     0.176     0.137     6.23        +0.71       449
+ff_125C_1v98, wiring -20%  2.80     843     0.143     0.074     6.77        +0.37       466
+=========================  =======  ======  ========  ========  ==========  ==========  =======
+
+Every run read right, with no extra dout crossing. Every row is met at every crossing: the
+least split is 519 mV (fs at 125 C), the longest access 4.46 ns (ss with the wiring 20 %
+heavy, 0.20 ns more than at the corner), and the least write margin 172 mV (fs at 125 C)
+against the project's 162 mV. The control-to-wlen margins set the skew limits of the flow: the
+least at 1.62 V and 1.80 V, 0.206 ns at ff, 125 C, 1.62 V, for the slow corner, and the least at
+1.98 V, 0.138 ns at ff, -40 C, for the fast one.
