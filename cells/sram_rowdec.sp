@@ -74,7 +74,7 @@ Xhigh3_n high3 high3_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.5
 * 5 fF driver input down like a 0.4 inverter, and only the wlen pull-up needs width (0.84)
 * because it is the one that closes the row.
 * A single 3/1.5 inverter drives the wordline, 32 access gates and the 24.5 fF of wiring that the
-* 16 drawn columns extract (1.53 fF each), in about 0.24 ns at ss_n40C_1v62. The driver sits at
+* 16 drawn columns extract (1.53 fF each), in about 0.35 ns at ss_n40C_1v62. The driver sits at
 * the array edge, so the decoder's own layout holds all the wiring up to the first column.
 Xrow0_p1 wl0_n wlen vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xrow0_p2 wl0_n low0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -1,7 +1,7 @@
 * sram_timing: self-timed access sequencer started by each edge of tick
 * contacted diffusion ad=as=W*0.29, pd=ps=2*(W+0.29); a node between two series devices W*0.15, 2*(W+0.15), half to each
 * Drawn by scripts/draw_timing.py, whose extraction holds the block's own wiring. The wlen spine
-* in the decoder and the rwl route to the replica column are the core's feeds.
+* is the decoder's own wiring, and the rwl route to the replica column a feed of the core.
 .subckt sram_timing tick rd wr sae pre_n wlen wen rwl vdd vss
 
 * tick delay line
