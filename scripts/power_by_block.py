@@ -66,6 +66,10 @@ def average_deck(run, groups):
     if not match:
         raise ValueError("the deck has no core_current measure")
     start, stop = match.groups()
+    if ".control\n" not in run:
+        raise ValueError("the deck has no control section")
+    branches = " ".join(f"v.xcore.{source_name(group)}#branch" for group in groups)
+    run = run.replace(".control\n", f".control\nsave {branches}\n", 1)
     measures = [match.group(0)]
     for group in groups:
         name = source_name(group)
@@ -81,6 +85,10 @@ def main():
     if arguments.work.exists():
         shutil.rmtree(arguments.work)
     shutil.copytree(arguments.folder, arguments.work)
+    # signoff keeps its ngspice settings beside the run folders; without them set-up takes minutes
+    settings = arguments.folder.parent.parent.parent / "spice" / ".spiceinit"
+    if settings.exists():
+        shutil.copy(settings, arguments.work / ".spiceinit")
     deck = arguments.work / "run.sp"
     deck.write_text(average_deck(split_core(deck.read_text()), [name for name, _ in GROUPS]))
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=arguments.work, capture_output=True, text=True)

@@ -43,8 +43,9 @@ def test_a_missing_block_fails():
 
 
 def test_the_deck_measures_every_block_over_the_same_window():
-    run = "meas tran core_current avg i(vcore) from=50.05n to=450.05n\nlet idd = 1\n"
+    run = ".control\nsave clk\ntran 1n 10n\nmeas tran core_current avg i(vcore) from=50.05n to=450.05n\n"
     deck = power_by_block.average_deck(run, ["timing", "columns"])
+    assert "save v.xcore.vsupply_timing#branch v.xcore.vsupply_columns#branch" in deck
     assert "avg i(v.xcore.vsupply_timing) from=50.05n to=450.05n" in deck
     assert "avg i(v.xcore.vsupply_columns) from=50.05n to=450.05n" in deck
 
