@@ -298,9 +298,20 @@ fs_n40C_1v62 was also run at 125 C, where it gave 172 mV.
 The leakage figure is the array's hold current per bit with every wordline low, so the 256 bits
 draw about 4 uA at ff_125C_1v98.
 
-The drawn column is 6.0 um wide, its pitch in the array, and 132.69 um high, so 796.1 um2 in all or
-49.8 um2 per bit. The decoder, timing block, replica column and controller are not drawn yet, so no
-area is given for the macro.
+Every block of the core is drawn. Their bounding boxes, from the GDS that ``make`` writes:
+
+=====================  ===============  =============
+Block                  Size (um)        Area (um2)
+=====================  ===============  =============
+sram_column            6.0 x 132.69     796.1, x 16
+sram_rowdec            17.25 x 51.86    894.6
+sram_replica           12.0 x 73.115    877.4
+sram_timing            45.1 x 12.415    559.9
+sram_ctrl_buf          6.0 x 7.915      47.5, x 4
+=====================  ===============  =============
+
+The blocks add up to 15,260 um2, 59.6 um2 a bit. They are not assembled yet, so the core's and the
+macro's outlines, with their feeds, supply rings and pins and the controller, are not given.
 
 Plots
 -----

@@ -900,8 +900,8 @@ Offset bench read before the latch had decided
 ----------------------------------------------
 
 The offset bench finds the decision point by a binary search of 15 steps, and each step reads
-raw - raw_n at the end of its transient. With the transient ending 1.4 ns after sae, the mismatch
--free schematic column gave +2.56 mV at ss_n40C_1v62, where its symmetry should give zero. In the
+raw - raw_n at the end of its transient. With the transient ending 1.4 ns after sae, the schematic
+column without mismatch gave +2.56 mV at ss_n40C_1v62, where its symmetry should give zero. In the
 last steps of the search the split is a few tens of microvolts, the StrongARM takes longer than
 1.4 ns to resolve it at ss, and the set-reset latch still holds its initial raw = 0, which the
 search takes as a decision for blb. The bench now reads 3.9 ns after sae. The same schematic then
@@ -914,8 +914,8 @@ Drawn sense amplifier tilted by its own wiring
 
 Without mismatch the extracted column gave +3.94 mV at tt_27C_1v80 (``signoff sim
 signoff/sram16x16.toml sa_offset --samples 0`` at commit 6f5964d, whose column is that of CI
-2026-12-24c), and the schematic 0.02 mV. The
-same deck with every wiring capacitor of the column taken out gave 0.03 mV, so the tilt is in the
+2026-12-24c), and the schematic 0.02 mV. The same deck with every wiring capacitor of the column
+taken out gave 0.03 mV, so the tilt is in the
 wiring and not in the devices' drawn junctions. Setting one coupling at a time to its mirror
 image's value (scratch copies of that run folder) showed where it comes from:
 
@@ -935,10 +935,11 @@ crossing, its mirror image in length and position. That brought the figure to +2
 was left, because we could not find a drawn shape of sae that is nearer one output than the other.
 Moving both sae trunks to met3 did not help: it took the trunk's coupling off the dsel track but
 put bl and out_bl next to dsel instead (0.51 and 0.31 fF), and the offset stayed at +2.1 mV. With
-the replica's final sae driver in the bench, whose edge is sharper, the figure rose to +3.9 mV at
-ff_125C_1v98 and +3.1 mV at sf_125C_1v62 (``signoff sim ... sa_offset --samples 0``, all five
-corners, commit 425208e), so out_blb now also carries a 1.2 um met2 finger beside the vdd strap,
-about 0.14 fF of static load. The five corners then gave +0.67 to +1.14 mV.
+a retuned sae driver in the bench (the 40/8 of a first retune), whose edge is sharper, the figure
+rose to +3.9 mV at ff_125C_1v98 and +3.1 mV at sf_125C_1v62 (``signoff sim ... sa_offset
+--samples 0``, all five corners, commit 425208e), so out_blb now also carries a 1.2 um met2 finger
+beside the vdd strap, about 0.14 fF of static load. The five corners then gave +0.67 to +1.14 mV,
+and with the final 24/8 driver the crossings below gave +0.37 to +1.32 mV.
 
 Floorplan of the drawn core
 ---------------------------
