@@ -51,33 +51,25 @@ build/vectors/%.vec: tests/cases/%.seq sram/sequence.py
 	$(PYTHON) -m sram.sequence $< $@
 
 # sign-off of every configuration; SIGNOFF OPEN passes, SIGNOFF FAIL does not
-# A whole-macro run holds up to 4.2 GB, so the macro takes as many jobs as the free memory holds
-# and the cores allow. The block configurations are small, and take the remaining cores one
-# configuration at a time, or all the cores after the macro where none remain.
+# A whole-macro run holds up to 4.2 GB, and so does a block bench that loads the 16 extracted
+# columns, so every configuration takes as many jobs as the free memory holds and the cores allow.
+# The block configurations run first, one at a time, and the macro's after them.
 MACRO_CONFIG := signoff/sram16x16.toml
-OTHER_CONFIGS := $(filter-out $(MACRO_CONFIG),$(CONFIGS))
-MACRO_RUN_MB := 4200
+BLOCK_CONFIGS := $(filter-out $(MACRO_CONFIG),$(CONFIGS))
+RUN_MB := 4200
 CORES := $(shell nproc)
 FREE_MB := $(shell awk '/^MemAvailable:/ {print int($$2 / 1024)}' /proc/meminfo)
-MACRO_JOBS := $(shell n=$$(( $(FREE_MB) / $(MACRO_RUN_MB) )); [ $$n -gt $(CORES) ] && n=$(CORES); [ $$n -lt 1 ] && n=1; echo $$n)
-OTHER_JOBS := $(shell echo $$(( $(CORES) - $(MACRO_JOBS) )))
+JOBS := $(shell n=$$(( $(FREE_MB) / $(RUN_MB) )); [ $$n -gt $(CORES) ] && n=$(CORES); [ $$n -lt 1 ] && n=1; echo $$n)
 
 signoff: build/setup.stamp all
-	@echo "sign-off on $(CORES) cores and $(FREE_MB) MB free: the macro at -j $(MACRO_JOBS), the blocks at -j $(OTHER_JOBS) beside it"
+	@echo "sign-off on $(CORES) cores and $(FREE_MB) MB free: $(JOBS) jobs at a time"
 	@status=0; start=$$(date +%s); \
-	others() { \
-		result=0; \
-		for config in $(OTHER_CONFIGS); do \
-			signoff run $$config -j $$1 > build/$$(basename $$config .toml).signoff.log 2>&1 || result=1; \
-		done; \
-		return $$result; \
-	}; \
-	if [ $(OTHER_JOBS) -gt 0 ]; then others $(OTHER_JOBS) & pid=$$!; fi; \
-	signoff run $(MACRO_CONFIG) -j $(MACRO_JOBS) || status=1; \
-	if [ $(OTHER_JOBS) -gt 0 ]; then wait $$pid || status=1; else others $(CORES) || status=1; fi; \
-	for config in $(OTHER_CONFIGS); do \
-		log=build/$$(basename $$config .toml).signoff.log; echo "== $$log"; cat $$log; \
+	for config in $(BLOCK_CONFIGS); do \
+		log=build/$$(basename $$config .toml).signoff.log; \
+		signoff run $$config -j $(JOBS) > $$log 2>&1 || status=1; \
+		echo "== $$log"; cat $$log; \
 	done; \
+	signoff run $(MACRO_CONFIG) -j $(JOBS) || status=1; \
 	echo "== signoff/pending"; cat signoff/pending; \
 	echo "sign-off wall time: $$(( $$(date +%s) - start )) s"; \
 	times | tail -n 1 | awk '{print "sign-off CPU time of all runs (user, system):", $$1, $$2}'; \
