@@ -1115,3 +1115,14 @@ heavy, 0.20 ns more than at the corner), and the least write margin 172 mV (fs a
 against the project's 162 mV. The control-to-wlen margins set the skew limits of the flow: the
 least at 1.62 V and 1.80 V, 0.206 ns at ff, 125 C, 1.62 V, for the slow corner, and the least at
 1.98 V, 0.138 ns at ff, -40 C, for the fast one.
+
+Sign-off out of memory
+----------------------
+
+The first CI run with every block drawn gave the macro five jobs and the block configurations
+three beside it, on the reckoning that a block's runs are small. They are not all small: the
+decoder's and the replica's own benches load their block with 16 extracted columns, about 3 GB a
+run. With five whole-macro runs of up to 4.2 GB beside them the machine ran out of its 24 GB, and
+the kernel ended all five sweeps of the macro 15 minutes in (its log, 2026-12-25 at 10:58). make
+now runs the block configurations first, one at a time, and the macro's after them, each with as
+many jobs as the free memory holds at 4.2 GB a job and the cores allow: five on this machine.
