@@ -1126,3 +1126,15 @@ run. With five whole-macro runs of up to 4.2 GB beside them the machine ran out 
 the kernel ended all five sweeps of the macro 15 minutes in (its log, 2026-12-25 at 10:58). make
 now runs the block configurations first, one at a time, and the macro's after them, each with as
 many jobs as the free memory holds at 4.2 GB a job and the cores allow: five on this machine.
+
+Netlists the macro's benches simulate
+-------------------------------------
+
+Each drawn block has a ``layout`` key in signoff/sram16x16.toml and an ``extracted`` key that
+points at the copy of its extraction that make writes in build/wiring. A run folder of the macro
+shows what a bench really simulates: the cells.spice of a read run at ss_n40C_1v62, 125 C, holds
+sram_timing, sram_rowdec, sram_replica, sram_ctrl_buf and sram_column, each headed "extracted by
+the project", and the kit's sky130_fd_sc_hd__buf_2 and buf_1 as schematics. The core itself,
+typed out by scripts/gen_core.py, stays a netlist of those blocks joined by the estimated feeds.
+The block benches keep their own blocks: sa_offset the extracted column, write_margin and snm the
+schematic cells.
