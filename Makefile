@@ -51,29 +51,10 @@ build/vectors/%.vec: tests/cases/%.seq sram/sequence.py
 	$(PYTHON) -m sram.sequence $< $@
 
 # sign-off of every configuration; SIGNOFF OPEN passes, SIGNOFF FAIL does not
-# A whole-macro run holds up to 4.2 GB, and so does a block bench that loads the 16 extracted
-# columns, so every configuration takes as many jobs as the free memory holds and the cores allow.
-# The block configurations run first, one at a time, and the macro's after them.
-MACRO_CONFIG := signoff/sram16x16.toml
-BLOCK_CONFIGS := $(filter-out $(MACRO_CONFIG),$(CONFIGS))
-RUN_MB := 4200
-CORES := $(shell nproc)
-FREE_MB := $(shell awk '/^MemAvailable:/ {print int($$2 / 1024)}' /proc/meminfo)
-JOBS := $(shell n=$$(( $(FREE_MB) / $(RUN_MB) )); [ $$n -gt $(CORES) ] && n=$(CORES); [ $$n -lt 1 ] && n=1; echo $$n)
-
+# The script gives each configuration as many jobs as the machine's cores and free memory hold,
+# counted at the peak memory of one of its runs, and prints the wall and CPU time of all runs.
 signoff: build/setup.stamp all
-	@echo "sign-off on $(CORES) cores and $(FREE_MB) MB free: $(JOBS) jobs at a time"
-	@status=0; start=$$(date +%s); \
-	for config in $(BLOCK_CONFIGS); do \
-		log=build/$$(basename $$config .toml).signoff.log; \
-		signoff run $$config -j $(JOBS) > $$log 2>&1 || status=1; \
-		echo "== $$log"; cat $$log; \
-	done; \
-	signoff run $(MACRO_CONFIG) -j $(JOBS) || status=1; \
-	echo "== signoff/pending"; cat signoff/pending; \
-	echo "sign-off wall time: $$(( $$(date +%s) - start )) s"; \
-	times | tail -n 1 | awk '{print "sign-off CPU time of all runs (user, system):", $$1, $$2}'; \
-	exit $$status
+	$(PYTHON) scripts/signoff_all.py
 
 # unit tests, then sign-off
 test: build/setup.stamp all

@@ -1138,3 +1138,90 @@ the project", and the kit's sky130_fd_sc_hd__buf_2 and buf_1 as schematics. The 
 typed out by scripts/gen_core.py, stays a netlist of those blocks joined by the estimated feeds.
 The block benches keep their own blocks: sa_offset the extracted column, write_margin and snm the
 schematic cells.
+
+Sign-off time with every block drawn
+------------------------------------
+
+CI with every block drawn never finished on this machine: the first run ran out of memory (section
+Sign-off out of memory) and the second was cut off when the machine was shut down. The parts were
+therefore timed one by one on 2026-12-25, on a clean clone of commit 6d4c65b, with ``/usr/bin/time
+-v`` around each command, several at a time on the 8 cores.
+
+The block configurations, ``signoff run CONFIG -j 3`` each, one after another:
+
+=================  ==========  ============================  =====================
+Configuration      Wall time   CPU time (user plus system)   Peak memory of a run
+=================  ==========  ============================  =====================
+sram_column        456 s       689 s                         413 MB
+sram_rowdec        220 s       635 s                         2,969 MB
+sram_replica       85 s        239 s                         2,741 MB
+sram_timing        15 s        39 s                          412 MB
+sram_ctrl_buf      3 s         10 s                          410 MB
+=================  ==========  ============================  =====================
+
+make ran them one at a time before the macro's configuration, so they held the machine for 13
+minutes at about two busy cores. The column's own faults took 336 s of it.
+
+The macro's benches at tt_27C_1v80, ``signoff sim signoff/sram16x16.toml BENCH --corner
+tt_27C_1v80`` (CPU time as user plus system; the samples of sa_offset, write_margin and snm ran
+side by side, so their peak is that of one sample):
+
+================  =============  ============
+Bench             CPU time       Peak memory
+================  =============  ============
+sweep             900 s          3,294 MB
+test_sweep        863 s (with    3,296 MB
+                  bypass)
+read              363 s          3,291 MB
+power             463 s          3,276 MB
+model             239 s          3,276 MB
+startup           148 s          3,277 MB
+sa_offset         486 s          185 MB
+write_margin      293 s          107 MB
+snm               57 s           107 MB
+================  =============  ============
+
+Every whole-macro run holds 3.3 GB, not the 4.2 GB that make had budgeted, whatever the bench:
+the memory is that of the core's 3,900 or so kit MOS instances, each with its own copy of its model,
+and not that of the saved waveforms. Three changes came of these figures.
+
+1. The two sweeps run with ``option bypass=1``, which lets ngspice skip a device's model
+   evaluation while its terminal voltages stay within the tolerances. Profiled, a sweep spent three
+   quarters of its transient loading the devices (section Profile of a sweep), and the cells of
+   the rows that a cycle does not access sit still. Each pair below ran side by side on the same
+   build, without and with bypass (for the sweep as an option line in its control section, for
+   the others in benches/macro.inc of a working copy):
+
+   ===============  ========  ========  ====================================================
+   Bench, corner    Without   With      Figures, without against with
+   ===============  ========  ========  ====================================================
+   sweep, tt        900 s     746 s     0 and 0 bit errors, the 256 stored levels within
+                                        0.9 uV
+   read, tt         363 s     299 s     t_access 3.2781 and 3.2795 ns, split 755.5 and
+                                        754.6 mV, latch margin 0.1505 and 0.1506 ns
+   read, ss         433 s     368 s     t_access 4.2621 and 4.2618 ns, split 719.9 and
+                                        719.7 mV, latch margin 0.3232 and 0.2887 ns
+   power, tt        463 s     455 s     0.27675 and 0.27674 mA
+   startup, tt      148 s     139 s     settle 0 and 0 ns
+   ===============  ========  ========  ====================================================
+
+   Bypass saves a sixth of a sweep, and the sweeps count bits and stored levels, which it left
+   alone. It moved the read's latch margin at ss_n40C_1v62 by 34 ps, because that figure is read
+   where raw comes within 10 % of its rail on a slow tail, and it saved the power bench nothing, so
+   only the sweep decks carry it. test_sweep with bypass took 863 s at tt and gave 0 bit errors
+   and 0 done errors; it was not run without bypass on this build. A 2 ns print step in the read,
+   tried with bypass, moved clk to tick 50 ps later (1.7878 against 1.7378 ns) and t_access with
+   it, so the read and power benches keep their 500 ps print step; only the sweeps, which measure
+   no edge, print at 2 ns.
+2. A whole-macro run is budgeted at 3.7 GB, its measured peak and 12 % more, so the macro takes
+   six jobs in the 23.7 GB free instead of five.
+3. scripts/signoff_all.py, which ``make signoff`` runs, no longer runs the block configurations
+   one at a time before the macro's. The three whose runs hold under 1 GB (column, timing block,
+   control buffer) run one after another beside everything else, with the cores and memory that
+   the macro's jobs leave over (two jobs here); the decoder's and the replica's run side by side
+   with the cores and memory that are left beside that chain (three jobs each here); the macro's
+   runs after them. Each configuration's peak a run is written beside it in the script, and a
+   test (tests/test_signoff_plan.py) checks for 1 to 32 cores and 8 to 64 GB free that the jobs
+   running together never hold more cores than the machine has or more memory than it had free.
+   On a machine with 2 cores the chain runs first and alone, and every configuration gets two
+   jobs or, side by side, one each.
