@@ -149,7 +149,8 @@ One idle cycle more or less in each period breaks the lock, because the flips th
 traffic.
 
 The controller testbench around the real-number model of the core measured these cases
-(``python3 -m sram.logic bench`` at commit 41151f4, and the same figures in the CI run of commit 370ac64):
+(``python3 -m sram.logic bench`` at commit 41151f4, and the same figures in the CI run of commit
+370ac64 and in CI 2026-12-25):
 
 .. list-table::
    :header-rows: 1
@@ -189,19 +190,16 @@ again afterwards, after the production test too.
 Electrical characteristics
 --------------------------
 
-The figures come from the CI run of commit 370ac64 on 2026-12-24 (``signoff run
-signoff/sram16x16.toml -j 6`` in ``.ci/run`` on a clean clone), which ended SIGNOFF PASS, except
-the schematic access times, which come from ``signoff sim signoff/sram16x16.toml read --corner
-CORNER --schematic -j 1`` runs of commit 41151f4. No circuit changed between the two commits apart
-from the write driver's bitline pull-ups (0.84 to 1.26 um). They are off in a read, but their
-drains load each bitline (36.2 fF against 35.6 fF at tt in the model bench, design notes, section
-Real-number model), and the schematic read runs were not repeated with them. In
-the transistor runs sram_column is either its schematic or the netlist that Magic extracts from its
-drawn layout (capacitance only), while the decoder, timing block, replica column and control
-buffers are schematics with estimated wire loads. The testbenches stand for the controller's
+The figures come from CI 2026-12-25, the CI run of commit 2e92d19 on 2026-12-25 (``signoff run
+signoff/sram16x16.toml`` in ``.ci/run`` on a clean clone), which ended SIGNOFF PASS, except the
+schematic access times, which come from ``signoff sim signoff/sram16x16.toml read --corner CORNER
+--schematic`` runs on that CI run's build, made after it. In the CI run's transistor runs every
+block of the core is the netlist that Magic extracts from its drawn layout (capacitance only), and
+the feeds between the blocks are estimates. The testbenches stand for the controller's
 clock-to-output with a fixed delay, t_ctrl = 1.55 ns, the routed controller's slow-corner figure of
 1.51 ns rounded up, followed by a kit buffer into each core input. The limits are the
-specification's, except the write margin's, which is the project's own.
+specification's, except the write margin's and that of the offset without mismatch, which are the
+project's own.
 
 .. list-table::
    :header-rows: 1
@@ -217,43 +215,51 @@ specification's, except the write margin's, which is the project's own.
      - Source
    * - access time, clk to dout (ns)
      - at most 5
-     - 3.46
-     - 4.60
-     - 3.02
-     - 3.80
-     - 3.92
-     - extracted column, read bench
+     - 3.28
+     - 4.26
+     - 2.90
+     - 3.61
+     - 3.69
+     - every block extracted, read bench
    * - access time (ns)
      - at most 5
-     - 2.97
-     - 3.75
-     - 2.67
-     - 3.25
-     - 3.29
-     - schematic column, read runs of commit 41151f4
+     - 2.77
+     - 3.39
+     - 2.53
+     - 3.01
+     - 3.02
+     - every block schematic with the plan's estimated wire loads, read runs of commit 2e92d19
    * - access time (ns)
      - within 15 % of the transistors
-     - 3.43
-     - 4.57
-     - 2.97
-     - 3.79
-     - 3.89
-     - model, model bench (0.39 to 0.83 % from its own transistor read)
+     - 3.24
+     - 4.20
+     - 2.83
+     - 3.57
+     - 3.60
+     - model, model bench (1.45 to 2.00 % from its own transistor read)
    * - bitline split at sae, least (mV)
      - at least 100
-     - 1,143
-     - 1,195
-     - 1,136
-     - 1,078
-     - 1,007
-     - extracted column, read bench
+     - 756
+     - 720
+     - 817
+     - 715
+     - 695
+     - every block extracted, read bench
    * - sense-amplifier offset, sigma of 30 samples (mV)
      - at most 12
-     - 6.69
-     - 5.93
-     - 7.65
-     - 7.50
-     - 6.03
+     - 5.82
+     - 5.21
+     - 6.88
+     - 6.47
+     - 5.21
+     - extracted column
+   * - sense-amplifier offset without mismatch (mV)
+     - -3 to +3 (project)
+     - +0.62
+     - +1.09
+     - +0.60
+     - +0.69
+     - +0.60
      - extracted column
    * - read SNM, mean minus 3 sigma of 100 samples (mV)
      - at least 80
@@ -273,12 +279,12 @@ specification's, except the write margin's, which is the project's own.
      - schematic cell, precharge and write driver
    * - supply current at 50 MHz, reads and writes alternating (mA)
      - at most 0.5
-     - 0.280
+     - 0.277
      -
      -
      -
      -
-     - core (array and periphery), extracted column
+     - core (array and periphery), every block extracted
    * - hold leakage per bit (nA)
      - none
      -
@@ -290,7 +296,7 @@ specification's, except the write margin's, which is the project's own.
 
 Access time runs from clk at 50 % to dout at 50 %, with each dout loaded by an hd buffer input and
 10 fF, and is the latest over every read and bit of the testbench. The least margin is at
-ss_n40C_1v62 with the extracted column, 4.60 ns against 5 ns.
+ss_n40C_1v62 with every block extracted, 4.26 ns against 5 ns.
 
 The write margin is the highest written-bitline level that still flips the cell. The write corner
 fs_n40C_1v62 was also run at 125 C, where it gave 172 mV.
@@ -318,26 +324,26 @@ Plots
 
 .. figure:: datasheet_read.png
 
-   One user read at tt_27C_1v80 with the extracted column, from the read bench of the CI run of
-   commit 370ac64: word 3 read after word 6, so dout0 rises 3.37 ns after the clock edge. The
-   3.46 ns in the table is the latest bit of every read.
+   One user read at tt_27C_1v80 with every block extracted, from the read bench of CI 2026-12-25
+   (commit 2e92d19): word 3 read after word 6, so dout0 rises 3.19 ns after the clock edge. The
+   3.28 ns in the table is the latest bit of every read.
 
 .. figure:: datasheet_access.png
 
-   Access time at the five corners: the schematic read runs of commit 41151f4, and from the CI run
-   of commit 370ac64 the read bench with the extracted column, the model bench's own transistor read
-   and its model.
+   Access time at the five corners: the read runs of commit 2e92d19 with every block schematic,
+   and from CI 2026-12-25 (the same commit) the read bench with every block extracted, the model
+   bench's own transistor read and its model.
 
 .. figure:: datasheet_snm.png
 
    Read butterfly of the bitcell schematic at sf_125C_1v62, the corner with the least mean minus
-   3 sigma, in its sample with the smallest SNM (CI run of commit 370ac64). Each square is the
+   3 sigma, in its sample with the smallest SNM (CI 2026-12-25, commit 2e92d19). Each square is the
    largest that fits in its lobe, and the read SNM is the smaller one.
 
 .. figure:: datasheet_offset.png
 
-   Sense-amplifier offset of the extracted column, 30 samples at each corner, from the CI run of
-   commit 370ac64. The bars span the mean plus and minus 3 sigma, and the figure beside each bar is
+   Sense-amplifier offset of the extracted column, 30 samples at each corner, from CI 2026-12-25
+   (commit 2e92d19). The bars span the mean plus and minus 3 sigma, and the figure beside each bar is
    sigma.
 
 .. figure:: column_layout.png
@@ -347,7 +353,7 @@ Plots
    of the write driver magnified on the right.
 
 The first four plots are drawn by ``scripts/plot_datasheet.py``, which needs matplotlib. It takes
-the output folder, the name and folder of a sign-off run with the extracted column, and optionally
+the output folder, the name and folder of a sign-off run with every block extracted, and optionally
 the names and folders of schematic read runs and of model bench runs. It finds each bench's corners
 and samples in the folders, reads t_ctrl from the decks, and fails on any figure that is missing.
 The plots above came from this command, where ``CI_BUILD`` is the CI run's
@@ -357,6 +363,6 @@ The plots above came from this command, where ``CI_BUILD`` is the CI run's
 .. code-block:: sh
 
    python3 scripts/plot_datasheet.py doc \
-       --extracted "CI run of commit 370ac64" CI_BUILD \
-       --schematic "read runs of commit 41151f4" READ_tt READ_ss READ_ff READ_sf READ_fs \
-       --model "CI run of commit 370ac64" CI_BUILD
+       --extracted "CI 2026-12-25, commit 2e92d19" CI_BUILD \
+       --schematic "read runs of commit 2e92d19" READ_tt READ_ss READ_ff READ_sf READ_fs \
+       --model "CI 2026-12-25, commit 2e92d19" CI_BUILD

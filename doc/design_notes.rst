@@ -1225,3 +1225,14 @@ and not that of the saved waveforms. Three changes came of these figures.
    running together never hold more cores than the machine has or more memory than it had free.
    On a machine with 2 cores the chain runs first and alone, and every configuration gets two
    jobs or, side by side, one each.
+
+With these changes ``.ci/run`` passed on a clean clone of commit 2e92d19 on 2026-12-25 (CI
+2026-12-25 in the README) in 3,481 s, 58 minutes, with every configuration SIGNOFF PASS. The
+sign-off took 3,424 s of wall time and 18,255 s of CPU. The decoder's and the replica's
+configurations took the first 6 minutes beside the small ones, and the macro's six jobs the rest.
+Under load a run is slower than alone: the sweep at tt took 939 s in CI against 746 s alone, and the
+test_sweep 1,047 s against 863 s. The likely cause, which was not profiled, is that six to eight
+runs of 3.3 GB each, whose devices each carry their own model, share one memory bus and one 32 MB
+cache. 58 minutes is near the 60 that CI must stay under; the memory per run, which sets both the
+six jobs and the slowdown, comes from the kit's model files and signoff's ngspice settings, which
+the project does not change.

@@ -334,8 +334,10 @@ crossings, and by reading its netlists, benches and Makefile.
      - The sign-off spent about six CPU-hours, about three hours on a 2-core machine, and the
        Makefile ran -j 6 whatever the machine.
      - serious
-     - Jobs from the machine's cores and free memory; the sign-off's CPU time printed by make;
-       the sweeps' largest step raised after a profile (design notes, Profile of a sweep).
+     - Jobs from the machine's cores and free memory, each configuration counted at its measured
+       peak a run; the sign-off's CPU time printed; the sweeps' largest step raised after a
+       profile, and device bypass in the sweeps (design notes, Profile of a sweep, and Sign-off
+       time with every block drawn).
      - CI prints the sign-off's wall and CPU time; the README says whether CI lands on 2 cores.
      - yes
    * - 27
@@ -360,9 +362,11 @@ crossings, and by reading its netlists, benches and Makefile.
        four more configurations that is 16 jobs on 8 cores, beside whole-macro runs of up to 4
        GB.
      - serious
-     - The block configurations run one at a time on the cores that the macro leaves, or after
-       it where none are left.
-     - make signoff prints the jobs it gives each part.
+     - scripts/signoff_all.py runs the small block configurations one after another beside the
+       rest, the decoder's and the replica's side by side, then the macro's, each with the jobs
+       that the cores and the free memory left over hold at its measured peak a run.
+     - make signoff prints the jobs it gives each part; tests/test_signoff_plan.py checks for 1
+       to 32 cores and 8 to 64 GB that the jobs running together fit.
      - yes
    * - 30
      - The drawn sense amplifier leaned to one side: without mismatch the extracted column gave

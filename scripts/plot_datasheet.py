@@ -161,7 +161,7 @@ def plot_read(folders, label, target, corner="tt_27C_1v80"):
     axes[-1].annotate(f"{access:.2f} ns", (access, vdd / 2), xytext=(6, -4), textcoords="offset points",
                       fontsize=8)
     axes[-1].set_xlabel("time from the clock edge (ns)")
-    figure.suptitle(f"read of word 3 after word 6, {corner}, extracted column\n"
+    figure.suptitle(f"read of word 3 after word 6, {corner}, every block extracted\n"
                     f"{label}, t_ctrl {deck_t_ctrl(run):g} ns", fontsize=9)
     figure.tight_layout()
     figure.savefig(target, dpi=DPI)
@@ -268,7 +268,7 @@ def main():
                                      formatter_class=argparse.RawDescriptionHelpFormatter)
     parser.add_argument("output", type=Path, help="folder for the PNG files")
     parser.add_argument("--extracted", nargs="+", required=True, metavar=("NAME", "FOLDER"),
-                        help="name of a sign-off run with the extracted column, then its output folders")
+                        help="name of a sign-off run with every block extracted, then its output folders")
     parser.add_argument("--schematic", nargs="+", metavar=("NAME", "FOLDER"),
                         help="name of schematic read runs, then their output folders")
     parser.add_argument("--model", nargs="+", metavar=("NAME", "FOLDER"),
@@ -285,12 +285,12 @@ def main():
     series = []
     if arguments.schematic:
         access, t_ctrl = read_access(arguments.schematic[1:])
-        series.append((f"schematic column, {arguments.schematic[0]}, t_ctrl {t_ctrl:g} ns", access, "s"))
+        series.append((f"every block schematic, {arguments.schematic[0]}, t_ctrl {t_ctrl:g} ns", access, "s"))
     access, t_ctrl = read_access(folders)
-    series.append((f"extracted column, {label}, t_ctrl {t_ctrl:g} ns", access, "o"))
+    series.append((f"every block extracted, {label}, t_ctrl {t_ctrl:g} ns", access, "o"))
     if arguments.model:
         model, transistor, t_ctrl = model_access(arguments.model[1:])
-        series.append((f"extracted column, transistor read of the {arguments.model[0]}, "
+        series.append((f"the model bench's transistor read, {arguments.model[0]}, "
                        f"t_ctrl {t_ctrl:g} ns", transistor, "D"))
         series.append((f"model, {arguments.model[0]}, t_ctrl {t_ctrl:g} ns", model, "x"))
 

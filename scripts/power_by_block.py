@@ -77,6 +77,11 @@ def average_deck(run, groups):
     return run.replace(match.group(0), "\n".join(measures))
 
 
+def measures(output):
+    """Values of ngspice's measure lines; a name of 20 characters or more leaves no space before =."""
+    return dict(re.findall(r"^(\w+)\s*=\s+(\S+)", output, re.MULTILINE))
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("folder", type=Path, help="a power run folder of signoff, with run.sp")
@@ -94,7 +99,7 @@ def main():
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=arguments.work, capture_output=True, text=True)
     if result.returncode != 0:
         sys.exit(f"ngspice failed:\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
-    values = dict(re.findall(r"^(\w+)\s+=\s+(\S+)", result.stdout, re.MULTILINE))
+    values = measures(result.stdout)
     if "core_current" not in values:
         sys.exit("no core_current in the run's output")
     total = -float(values["core_current"]) * 1e3

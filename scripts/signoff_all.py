@@ -10,7 +10,8 @@ the cores and the free memory that are left when it starts:
 * the macro's configuration runs after them, beside the chain if it still runs.
 
 At every moment the jobs together use no more cores than the machine has, and no more memory than
-it had free at the start, counted at each configuration's peak a run. Every log is printed when all
+it had free at the start, counted at each configuration's peak a run, except that a configuration
+gets one job where the memory left does not hold even one of its runs. Every log is printed when all
 have ended, the macro's last, then signoff/pending, the wall time and the CPU time of all runs.
 The exit status is 1 if any `signoff run` ended with a non-zero status.
 

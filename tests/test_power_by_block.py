@@ -53,3 +53,10 @@ def test_the_deck_measures_every_block_over_the_same_window():
 def test_a_deck_without_the_core_measure_fails():
     with pytest.raises(ValueError):
         power_by_block.average_deck("tran 1n 10n\n", ["timing"])
+
+
+def test_measures_with_long_and_short_names_are_read():
+    output = ("vsupply_control_buffers=  -1.250000e-05 from=  5.005000e-08 to=  4.500700e-07\n"
+              "vsupply_timing      =  -4.320000e-05 from=  5.005000e-08 to=  4.500700e-07\n")
+    values = power_by_block.measures(output)
+    assert values == {"vsupply_control_buffers": "-1.250000e-05", "vsupply_timing": "-4.320000e-05"}

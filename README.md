@@ -34,86 +34,115 @@ starts on an edge of `tick`, a controller output, and is self-timed from there.
 
 ## Results
 
-The figures come from one run, called **CI 2026-12-24c** here: `.ci/run` on a clean clone of
-commit 370ac64, with an empty HOME, on 2026-12-24, which passed in 3,170 s. Both configurations
-ended SIGNOFF PASS, and `signoff/pending` holds no row. In `signoff run signoff/sram16x16.toml -j 6`
-sram_column is simulated from its drawn layout, extracted by Magic with capacitance only, while the
-decoder, timing block, replica and control buffers are still schematics with estimated wire loads,
-so signoff reports the macro's rows as on the schematic. `signoff run signoff/sram_column.toml -j 2`
-found DRC clean, LVS matched, the column's offset at tt within its row and both of its planted
-faults caught. The worst figure is over the five corners tt_27C_1v80, ss_n40C_1v62, ff_125C_1v98,
-sf_125C_1v62 and fs_n40C_1v62, unless the row names fewer. The datasheet (doc/datasheet.rst) gives
-every corner and the plots. `.ci/run` was run once more the same way on commit a4c0952, which
-removed an unused variable from the model and changed documents only: it passed in 3,402 s, both
-configurations SIGNOFF PASS, with every figure in its values.csv equal to those of CI 2026-12-24c.
-It was run a third time on 2026-12-25, on a new machine of the same kind (8 cores, 23 GB), on
-commit 8819617, whose only change to a source since a4c0952 is the real-number model's default
-controller delay (1.55 ns, the benches' t_ctrl, which every bench passes in any case): it passed in
-3,735 s, both configurations SIGNOFF PASS, with every figure that the two tables below give equal to
-those of CI 2026-12-24c.
+The figures come from one run, called **CI 2026-12-25** here: `.ci/run` on a clean clone of
+commit 2e92d19, with an empty HOME, on 2026-12-25, which passed in 3,481 s (58 minutes) on this
+8-core machine. Every configuration ended SIGNOFF PASS, and `signoff/pending` holds no row. In
+`signoff run signoff/sram16x16.toml` every block of the core (the 16 columns, the decoder, the
+replica column, the timing block and the control buffers) is simulated from a copy of its drawn
+layout's extraction (Magic, capacitance only) that make writes, and a run folder's cells.spice
+lists each of them as "extracted by the project". Only the kit's hd buffers that stand for the
+controller's outputs and the dout loads stay schematics, which is why signoff still reports the
+macro's read rows as met "on the schematic". The worst figure is over the five corners
+tt_27C_1v80, ss_n40C_1v62, ff_125C_1v98, sf_125C_1v62 and fs_n40C_1v62, unless the row names
+fewer. The datasheet (doc/datasheet.rst) gives every corner and the plots.
 
-| Row | Limit | Worst figure, CI 2026-12-24c | Status |
+| Row | Limit | Worst figure, CI 2026-12-25 | Status |
 |---|---|---|---|
 | function_typical: sweep bit errors | 0 | 0 at tt | met |
 | bit_errors: sweep bit errors | 0 | 0, every corner | met |
 | bit_errors_test: test_sweep bit errors | 0 | 0, every corner | met |
-| access_time: clock to dout, extracted column | at most 5 ns | 4.60 ns, ss (3.46 ns at tt) | met |
-| bitline_split at sae, extracted column | at least 100 mV | 1,007 mV, fs | met |
-| sa_offset, sigma of 30 samples, extracted column | at most 12 mV | 7.65 mV, ff | met |
+| access_time: clock to dout | at most 5 ns | 4.26 ns, ss (3.28 ns at tt) | met |
+| bitline_split at sae | at least 100 mV | 695 mV, fs | met |
+| sa_offset, sigma of 30 samples, extracted column | at most 12 mV | 6.88 mV, ff | met |
 | read_snm, mean minus 3 sigma of 100 samples (schematic bitcell) | at least 80 mV | 284 mV, sf | met |
-| supply_current at 50 MHz | at most 0.5 mA | 0.280 mA, tt | met |
-| hold_leakage per bit (stretch) | none | 15.8 nA, ff | measured |
-| model_agreement, model against transistors on access time | at most 15 % | 0.83 %, ff | met |
+| supply_current at 50 MHz | at most 0.5 mA | 0.277 mA, tt | met |
+| hold_leakage per bit (stretch, schematic cells) | none | 15.8 nA, ff | measured |
+| model_agreement, model against transistors on access time | at most 15 % | 2.00 %, fs | met |
 | logic_bench, failures of the controller's testbench | 0 | 0 | met |
 | logic_reset, unknown outputs after reset | 0 | 0 | met |
 | flow_violations | 0 | 0 | met |
 | setup_slack, slow and fast corners with 5 % derate | at least 0 | 3.156 ns | met |
 | hold_slack, slow and fast corners with 5 % derate | at least 0 | 0.132 ns | met |
 
-The extracted offset row of the column's own configuration, sa_offset_extracted at tt with 30
-samples, was met as well. The drawn column is 6.0 um wide, its pitch in the array, and 132.69 um
-high, 796.1 um2 in all or 49.8 um2 per bit.
+Every block has its own configuration of kind analog, which runs DRC (the kit's KLayout deck and
+Magic's full rules), LVS, the extraction and one row on the block alone at tt_27C_1v80,
+ss_n40C_1v62 and ff_125C_1v98. All five ended SIGNOFF PASS in CI 2026-12-25:
+
+| Block | Size | Area | Own row | Limit | Worst, CI 2026-12-25 |
+|---|---|---|---|---|---|
+| sram_column | 6.0 x 132.69 um | 796.1 um2, 16 in the core | sa_offset_extracted, sigma of 30 samples (tt only) | at most 12 mV | 5.82 mV |
+| sram_rowdec | 17.25 x 51.86 um | 894.6 um2 | wlen_to_wordline, into the 16 extracted columns | at most 0.5 ns | 0.345 ns, ss |
+| sram_replica | 12.0 x 73.115 um | 877.4 um2 | replica_wl_to_sae, into the sense enable of 16 extracted columns | at most 0.5 ns | 0.381 ns, ss |
+| sram_timing | 45.1 x 12.415 um | 559.9 um2 | tick_wlen, the worse edge | at most 0.44 ns | 0.386 ns, ss |
+| sram_ctrl_buf | 6.0 x 7.915 um | 47.5 um2, 4 in the core | ctrl_buf_delay, on the inv line of 16 columns | at most 0.3 ns | 0.270 ns, ss |
+
+The drawn blocks add up to 15,260 um2 (16 columns, four buffers and one of each other block),
+59.6 um2 a bit, before the assembly adds its feeds, supply rings and pins.
+
+![The drawn blocks at one scale: decoder, timing block, control buffer, column and replica column](doc/blocks_layout.png)
 
 ![Layout of sram_column](doc/column_layout.png)
 
-The layout plot is drawn by `scripts/plot_layout.py build/gds/sram_column.gds doc/column_layout.png
---detail 0,-4.2,6,9.3 --zoom 6.5` from the GDS that `make` writes at commit 370ac64.
+The plots are drawn by `scripts/plot_blocks.py doc/blocks_layout.png` with the five GDS files and
+by `scripts/plot_layout.py build/gds/sram_column.gds doc/column_layout.png --detail
+0,-4.2,6,9.3 --zoom 6.5`, from the GDS that `make` writes at commit 0c78264, whose layouts are
+those of commit 2e92d19.
 
-Project rows (our own, not in the specification's table), from CI 2026-12-24c:
+What the drawing costs, at ss_n40C_1v62, the slowest corner: every block schematic with the
+estimated wire loads of the plan (`signoff sim signoff/sram16x16.toml read --corner ss_n40C_1v62
+--schematic` on the build of CI 2026-12-25, commit 2e92d19, run after it), against every
+block extracted (CI 2026-12-25).
+
+| Read figure at ss_n40C_1v62 | Schematic | Extracted |
+|---|---|---|
+| t_access, clk to dout | 3.39 ns | 4.26 ns |
+| clk to tick (t_ctrl 1.55 ns and a kit buffer) | 1.802 ns | 1.811 ns |
+| tick to wlen | 0.308 ns | 0.396 ns |
+| wlen to wordline | 0.156 ns | 0.353 ns |
+| wordline to sae | 0.306 ns | 0.493 ns |
+| sae to dout | 0.859 ns | 1.343 ns |
+| least bitline split at sae | 1,125 mV | 720 mV |
+| ctrl_wlen_margin | 0.223 ns | 0.295 ns |
+| latch_margin | 0.107 ns | 0.323 ns |
+| write_window_ratio | 9.13 | 4.83 |
+
+Project rows (our own, not in the specification's table), from CI 2026-12-25:
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
 | read_errors | 0 | 0 | every corner | met |
 | dout_extra_crossings | 0 | 0 | every corner | met |
-| ctrl_wlen_margin, last control edge to wlen | at least 0 | 0.138 ns | ff_125C_1v98 | met |
-| write_window_ratio, write window over cell flip time | at least 3 | 3.69 | ss_n40C_1v62 | met |
+| latch_margin, a latch's inputs settled to its opening | at least 0 | 0.086 ns | ff_125C_1v98 | met |
+| ctrl_wlen_margin, last control edge to wlen | at least 0 | 0.146 ns | ff_125C_1v98 | met |
+| sa_offset_nominal, the extracted column's offset without mismatch | -3 to +3 mV | +0.60 to +1.09 mV | ss_n40C_1v62 highest | met |
+| write_window_ratio, write window over cell flip time | at least 3 | 4.83 | ss_n40C_1v62 | met |
 | write_margin, mean minus 3 sigma of 100 samples | at least 162 mV | 186 mV | fs_n40C_1v62 | met |
 | write_margin_fs_hot, the same at fs, 125 C, 1.62 V | at least 162 mV | 172 mV | fs_n40C_1v62 at 125 C | met |
 | startup_settle, supply at 98 % to every wordline, wen and pre_n low | at most 20 ns | 0 ns | every corner | met |
-| model_split, the model's bitline split at sae | at least 100 mV | 959 mV | fs_n40C_1v62 | met |
+| model_split, the model's bitline split at sae | at least 100 mV | 752 mV | fs_n40C_1v62 | met |
 | periodic_duty, 16 reads and 65 idle cycles a period | at most 0.01 | 0 | logic bench | met |
 | t_ctrl_margin, benches' t_ctrl over the routed slow clock-to-output | at least 0 | 0.040 ns | flow | met |
-| tick_skew_slow, latest control minus earliest tick | at most 0.23 ns | 0.157 ns | flow, slow corner | met |
-| tick_skew_fast | at most 0.138 ns | 0.051 ns | flow, fast corner | met |
+| tick_skew_slow, latest control minus earliest tick | at most 0.206 ns | 0.157 ns | flow, slow corner | met |
+| tick_skew_fast | at most 0.137 ns | 0.051 ns | flow, fast corner | met |
 | frame_duty_min and frame_duty_max (stretch) | 0.49 to 0.51 | 0.499981 to 0.500019 | logic bench | met |
-| stage_clk_tick (stretch, slow-corner budget) | 1.2 ns | 1.802 ns | ss_n40C_1v62 | missed, gates nothing |
-| stage_tick_wlen (stretch) | 0.3 ns | 0.309 ns | ss_n40C_1v62 | missed, gates nothing |
-| stage_wlen_wl (stretch) | 0.5 ns | 0.235 ns | ss_n40C_1v62 | met |
-| stage_wl_sae (stretch) | 0.5 ns | 0.650 ns | ss_n40C_1v62 | missed, gates nothing |
-| stage_sae_dout (stretch) | 1.05 ns | 1.650 ns | ss_n40C_1v62 | missed, gates nothing |
+| stage_clk_tick (stretch, slow-corner budget) | 1.2 ns | 1.811 ns | ss_n40C_1v62 | missed, gates nothing |
+| stage_tick_wlen (stretch) | 0.3 ns | 0.396 ns | ss_n40C_1v62 | missed, gates nothing |
+| stage_wlen_wl (stretch) | 0.5 ns | 0.353 ns | ss_n40C_1v62 | met |
+| stage_wl_sae (stretch) | 0.5 ns | 0.493 ns | ss_n40C_1v62 | met |
+| stage_sae_dout (stretch) | 1.05 ns | 1.343 ns | ss_n40C_1v62 | missed, gates nothing |
 
 clk to tick includes the benches' controller delay t_ctrl = 1.55 ns, which the flow's slowest
 routed clock-to-output (1.51 ns at ss_n40C_1v60 with the 5 % derate) sets, so the plan's 1.2 ns
-budget for that stage is out of reach with the stock flow. The drawn column misses two more of the
-plan's stage budgets at ss, because its sae line carries about 28 fF a column against the 6 fF
-that the sae driver was sized for, and raw carries 10.7 fF of extracted wiring. The access time
-still leaves 0.40 ns to 5 ns there.
+budget for that stage is out of reach with the stock flow. The drawn decoder and timing block are
+slower than their schematics (design notes, Sense enable far later than the sense amplifier
+needs), so tick to wlen and sae to dout miss the plan's stage budgets at ss as well. The access
+time there is 4.26 ns, over the 4.2 ns that the retune aimed for and 0.74 ns inside the limit.
 
 The planted faults of the macro's configuration are inclusive_end (the controller's range test
-takes in word end, caught by the logic bench) and wordline_driver_narrow (the wordline drivers'
-pull-ups at a seventh of their width, caught by the model's split). The column's own are
+takes in word end, caught by the logic bench) and wordline_driver_narrow (every wordline driver
+drawn and entered as one minimum inverter, caught by the model's split). The column's own are
 missing_bitline_contact (caught by LVS) and sense_latch_minimum_width (caught by the offset row).
-All four were caught in CI 2026-12-24c.
+All four were caught in CI 2026-12-25.
 
 ## Sign-off
 
@@ -130,7 +159,10 @@ Two commands do all the set-up on a fresh machine and then run:
 | `make test` | the same build, the Python tests, then the sign-off run (this is what CI runs) |
 | `make flow` | the controller alone through the stock OpenROAD flow, into build/flow, with its figures |
 
-The plot scripts in scripts/ need matplotlib, which CI does not install, so they run outside it.
+signoff/ holds six configurations: the macro's (kind models, every row of the specification and
+the project's own) and one of kind analog for each drawn block (sram_column, sram_rowdec,
+sram_replica, sram_timing and sram_ctrl_buf). The plot scripts in scripts/ need matplotlib, which
+CI does not install, so they run outside it.
 
 ## Pins
 
@@ -193,59 +225,74 @@ discards the polarity of the stored words, so the table must be written again af
 
 ## Run times
 
-CPU time of each bench at tt_27C_1v80 with the extracted column, as user plus system time of
-`signoff sim signoff/sram16x16.toml BENCH --corner tt_27C_1v80 -j 1` and all that it started,
-measured with `/usr/bin/time` on 2026-12-24 while other runs shared the machine. read, power,
-startup, snm, sa_offset, write_margin and leakage ran with the decks and cells of commit 7736a47
-and t_ctrl = 1 ns. sweep ran from a copy of commit bf502e3 with the reltol=3e-3 line that its deck
-now holds (design notes, Sweep tolerance), model at commit de1424f, logic, reset and flow at commit
-41151f4. test_sweep at reltol=3e-3 was timed at fs_n40C_1v62 only, and no bench was timed again after t_ctrl became 1.55 ns or the write driver's
-pull-ups grew.
+`make signoff` runs scripts/signoff_all.py, which gives every configuration as many jobs as the
+machine's cores and free memory hold, each counted at the peak memory of one of its runs (3.7 GB for
+the macro, 3.3 and 3.1 GB for the decoder's and the replica's configurations, 0.5 GB for the
+others; the script names the runs that measured them). The column's, timing block's and control
+buffer's configurations run one after another beside everything else, the decoder's and the
+replica's side by side, and the macro's after those two. On this machine (8 cores, 23.7 GB free)
+that is two jobs for the small ones, three each for the decoder and the replica, and six for the
+macro. On a machine with 2 cores every configuration runs with two jobs, or one each side by side,
+so the sign-off's wall time there is about half its CPU time. The script prints the sign-off's
+wall time and the CPU time of everything that it ran (user and system, summed over every run).
 
-| Bench | Runs at tt | CPU time |
-|---|---|---|
-| sweep | 1 | 995 s (1,447 s at the default reltol) |
-| test_sweep | 1 | 1,059 s at fs_n40C_1v62 (1,763 s at tt at the default reltol) |
-| read | 1 | 353 s |
-| power | 1 | 470 s |
-| model | 1 (three block runs, the model, one short macro read) | 144 s |
-| startup | 1 | 128 s |
-| sa_offset | 30 samples, 17 decisions each | 261 s |
-| write_margin | 100 samples | 131 s |
-| flow | 1, no corner | 83 s |
-| snm | 100 samples | 51 s |
-| logic | 1, no corner | 19 s |
-| leakage | 1 (its row is judged at ff_125C_1v98) | 2 s |
-| reset | 1, no corner | 1.3 s |
+CI 2026-12-25 took 3,481 s of wall time (58 minutes), of which the sign-off took 3,424 s, the build
+and the Python tests the rest. The sign-off spent 18,255 s of CPU (5.07 CPU-hours): user 17,904 s,
+system 351 s. The decoder's and the replica's configurations ran side by side for the first 6
+minutes, the small ones beside them, and the macro's from then on, with six jobs.
 
-The whole-macro benches use ngspice's KLU solver, and the two sweeps a relative tolerance of 3e-3,
-which gave the same bit errors, stored levels within 20 uV and access times within 29 ps of the
-default (design notes, Sweep tolerance). Each pair below ran side by side on 2026-12-24 with the
-schematic column, at commit 0637569 with and without `.options klu`:
+Wall time of each run in CI 2026-12-25, read from its run folder's file times (from its command
+file to its last file), and so about its CPU time on a machine whose every core is busy. A fault's
+time is that of the whole fault, whose runs went side by side:
+
+| Bench | Runs | Time of all runs | Runs at tt_27C_1v80 |
+|---|---|---|---|
+| sweep | 5 | 4,628 s | 939 s |
+| test_sweep | 5 | 4,529 s | 1,047 s |
+| read | 5 | 1,739 s | 365 s |
+| sa_offset | 155 (31 a corner: 30 samples and the mismatch-free column) | 1,648 s | 316 s |
+| model | 5 | 1,019 s | 211 s |
+| startup | 5 | 610 s | 120 s |
+| write_margin | 600 (100 samples at each of the five corners and at fs, 125 C) | 594 s | 99 s |
+| power | 1 | 402 s | 402 s |
+| snm | 500 | 162 s | 34 s |
+| flow | 1, no corner | 70 s | 70 s |
+| logic | 1, no corner | 14 s | 14 s |
+| leakage | 1, at ff_125C_1v98 | 1 s | - |
+| reset | 1, no corner | 0.1 s | 0.1 s |
+| fault wordline_driver_narrow (the model bench at five corners) | 1 | 414 s | - |
+| fault inclusive_end (the logic bench) | 1 | 16 s | - |
+
+The sweeps cost the most. A profile of one sweep (design notes, Profile of a sweep) found three
+quarters of its transient in loading the devices, four Newton iterations a time point, and 28
+forced steps in the quiet part of every cycle, which the print step of 500 ps capped. With a
+2 ns print step the sweep took 12 % fewer accepted points for the same stored levels, so both
+sweeps now print at 2 ns. A 5 ns step saved only 1 % more. With ngspice's device bypass a sweep
+took 746 s of CPU at tt against 900 s, with the same bit errors and stored levels within 1 uV, so
+both sweeps carry it; the read does not, because bypass moved its latch margin at ss by 34 ps, and
+neither does the power bench, which it did not speed up. A 2 ns print step in the read moved clk to
+tick by 50 ps and was dropped. Earlier attempts, recorded in the design notes, were KLU (which took
+the whole-macro runs to about 60 % of the Sparse solver's time and stays), reltol=3e-3 in the
+sweeps (about two thirds of the default's time, stays), reltol=1e-2 (written cells flipped back,
+dropped), and a larger trtol and gear integration (slower, dropped). The block configurations no
+longer run one at a time before the macro's, which had held the machine for 13 minutes at about
+two busy cores, and a whole-macro run is budgeted at its measured 3.3 GB and a tenth more instead
+of 4.2 GB, which gives the macro six jobs instead of five (design notes, Sign-off time with every
+block drawn). Nothing that a bench proves was shortened.
+
+CI needs 5.07 CPU-hours, over the 3.3 CPU-hours that would let it land on a 2-core machine
+inside CI's 120 minutes. Those CPU-hours were counted with six to eight runs sharing the machine's
+memory, where a run is slower than alone (the sweep at tt took 939 s in CI and 746 s of CPU alone).
+On 2 cores the sign-off would therefore take between about 121 minutes (every run a fifth faster
+than in CI) and 152 minutes, plus about a minute of build and tests, so CI would not land there.
+On this machine the memory, not the cores, bounds it: a whole-macro run holds 3.3 GB because every
+kit MOS instance carries its own copy of its model, so six of them fill the 23.7 GB.
+
+The whole-macro benches use ngspice's KLU solver, each pair below side by side on 2026-12-24 with
+the schematic column, at commit 0637569 with and without `.options klu`:
 
 | Bench | Corner | Sparse | KLU | Figures |
 |---|---|---|---|---|
 | read | tt_27C_1v80 | 584 s | 318 s | t_access 2.3696 against 2.3666 ns, every other figure equal |
 | test_sweep | tt_27C_1v80 | 2,417 s | 1,189 s | 0 and 0 bit errors |
 | test_sweep | ff_125C_1v98 | 2,111 s | 1,215 s | 0 and 0 bit errors |
-
-CI 2026-12-24c took 3,170 s of wall time (53 minutes) on this 8-core machine, against 3,585 s for
-CI 2026-12-24b before the sweeps' tolerance changed and before the model, logic, reset and flow
-benches and the macro's two faults were added. Its sign-off of the macro spent 2,793 s on the spec
-rows and 337 s on the faults (the model bench at five corners with the narrow wordline driver, and
-the logic bench). One whole-macro run holds 3.2 GB at its peak, so the macro runs six jobs in
-24 GB and the column's configuration takes the other two cores beside it. The ten sweep runs fill
-two rounds of the six jobs, and the rest fills the gaps. What stands between this and 30 minutes is
-still the sweeps' CPU time and the memory per run: with every sky130 MOS instance holding its own
-copy of the binned models, no more than six whole-macro runs fit. A 2-core machine would take over
-120 minutes.
-
-The same benches do not always take the same time. CI 2026-12-24c and the run on a4c0952 took
-3,170 s and 3,402 s on one machine; the run of 2026-12-25 on commit 8819617 took 3,735 s (62
-minutes, over the 60 minutes that this project aims to stay under) on another, with 3,342 s on the
-macro's spec rows and 341 s on its faults. Its schedule, read from the run folders' times: the ten
-sweep runs from the start to 41 minutes in, the five reads and then the offset samples beside
-them, then the SNM and write-margin samples, the model bench, power, flow and logic, and the
-start-up bench last. Counted from the same times, six runs or more were under way in every minute
-but the first and the last, so the longer time is the benches' CPU time on that machine, not slots
-left idle.
