@@ -1044,7 +1044,8 @@ block of the core drawn and extracted. The retune won back 0.58 ns at ss. Drawin
 block and the decoder gave 0.24 ns of it back: the drawn timing block's wlen is 0.09 ns slower
 than its schematic and the drawn decoder's wordline 0.12 ns slower, from the wiring of the wlen
 spine and of the predecode lines that the schematics held as estimates. The access time at ss is
-4.26 ns, 0.06 ns over the 4.2 ns that we aimed for and 0.74 ns inside the limit.
+4.26 ns, 0.06 ns over the 4.2 ns that we aimed for and 0.74 ns inside the limit. CI 2026-12-25
+(commit 2e92d19) gave every figure of the last column again at ss to the digits shown.
 
 Profile of a sweep
 ------------------
@@ -1115,6 +1116,36 @@ heavy, 0.20 ns more than at the corner), and the least write margin 172 mV (fs a
 against the project's 162 mV. The control-to-wlen margins set the skew limits of the flow: the
 least at 1.62 V and 1.80 V, 0.206 ns at ff, 125 C, 1.62 V, for the slow corner, and the least at
 1.98 V, 0.138 ns at ff, -40 C, for the fast one.
+
+The split column is the least split at sae over the reads of each run. Over these crossings it ran
+from 519 mV to 945 mV, the largest at ff, -40 C, 1.98 V, and over the five corners of CI 2026-12-25
+(commit 2e92d19) from 695 mV (fs_n40C_1v62) to 817 mV (ff_125C_1v98), against 773 to 1,408 mV
+at the crossings before the retune (section Sense enable far later than the sense amplifier needs).
+sae still waits for three to six times the 150 mV that the retune kept as its floor.
+
+Supply current by block
+-----------------------
+
+The power bench's supply current, 0.2767 mA at tt_27C_1v80 with reads and writes alternating at
+50 MHz, is 10.0 pJ a cycle at 1.8 V. ``scripts/power_by_block.py`` reran the power run of CI
+2026-12-25 (commit 2e92d19) at tt with each block of the core on a 0 V source of its own, averaged
+over the same twenty cycles:
+
+=================  ==========  ========
+Block              Current     Share
+=================  ==========  ========
+16 columns         0.1988 mA   71.8 %
+timing block       0.0432 mA   15.6 %
+replica column     0.0209 mA   7.6 %
+decoder            0.0109 mA   3.9 %
+control buffers    0.0030 mA   1.1 %
+core               0.2767 mA   100 %
+=================  ==========  ========
+
+The blocks add up to the core's current to four places. Each column draws 12.4 uA; the run does
+not split a column further, so how much of that restores the swung bitlines was not measured. The
+timing block, next, drives the wlen, pre_n and wen spines across the array. The breakdown was not
+run at the other corners.
 
 Sign-off out of memory
 ----------------------

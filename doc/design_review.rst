@@ -296,7 +296,8 @@ crossings, and by reading its netlists, benches and Makefile.
        fF (design notes, Sense enable far later than the sense amplifier needs).
      - read prints ``bl_split_mv`` and the stage times at every corner; the replica's own
        configuration holds replica_wl to sae at 0.5 ns; read at the crossings on the extracted
-       netlists (design notes).
+       netlists, and the supply current at tt split by block with scripts/power_by_block.py
+       (design notes, Crossings of the drawn core, and Supply current by block).
      - yes
    * - 22
      - The access time left 0.40 ns to 5 ns at ss_n40C_1v62 while the decoder, timing block,
