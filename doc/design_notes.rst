@@ -1267,3 +1267,7 @@ runs of 3.3 GB each, whose devices each carry their own model, share one memory 
 cache. 58 minutes is near the 60 that CI must stay under; the memory per run, which sets both the
 six jobs and the slowdown, comes from the kit's model files and signoff's ngspice settings, which
 the project does not change.
+
+A second run of ``.ci/run`` on a clean clone of commit f74be1f, whose changes since 2e92d19 leave
+the benches alone, took 3,393 s, with the decoder's and the replica's configurations done in 4
+minutes instead of 6, and every figure equal.

@@ -44,7 +44,11 @@ lists each of them as "extracted by the project". Only the kit's hd buffers that
 controller's outputs and the dout loads stay schematics, which is why signoff still reports the
 macro's read rows as met "on the schematic". The worst figure is over the five corners
 tt_27C_1v80, ss_n40C_1v62, ff_125C_1v98, sf_125C_1v62 and fs_n40C_1v62, unless the row names
-fewer. The datasheet (doc/datasheet.rst) gives every corner and the plots.
+fewer. The datasheet (doc/datasheet.rst) gives every corner and the plots. `.ci/run` was run once
+more the same way on commit f74be1f, whose changes since 2e92d19 are documents, plot labels, a
+docstring and the parse of the power-by-block script with its test: it passed in 3,393 s (57
+minutes), every configuration SIGNOFF PASS, with every figure of each configuration's values.csv
+equal to CI 2026-12-25's; its sign-off took 3,352 s of wall time and 18,652 s of CPU.
 
 | Row | Limit | Worst figure, CI 2026-12-25 | Status |
 |---|---|---|---|
