@@ -22,10 +22,10 @@ end
 * reltol=3e-3 takes about two thirds of the default's time with the same stored levels and bit
 * errors. reltol=1e-2 let written cells flip back as their wordline fell (see the design notes).
 option reltol=3e-3
-* Bypass skips a device's model evaluation while its terminal voltages stay within the tolerances,
-* as those of the cells in the rows that a cycle does not access mostly do. The sweep took 746 s of
-* CPU against 900 s at tt_27C_1v80, with the same bit errors and the stored levels within 1 uV. The
-* read and power benches run without it: it moved the read's latch margin at ss by 34 ps.
+* Bypass skips a device's model evaluation while its terminal voltages stay within the tolerances.
+* A cycle accesses one row of sixteen, so most cells sit still. At tt_27C_1v80 the sweep took 746 s
+* of CPU against 900 s, with the same bit errors and the stored levels within 1 uV (compared at tt
+* only). The read and power benches run without it: it moved the read's latch margin at ss by 34 ps.
 option bypass=1
 * The 2 ns print step lets the solver take 2 ns steps in the quiet part of each cycle, where
 * 500 ps held it to a quarter of that: 12 % fewer accepted points, the same stored levels.

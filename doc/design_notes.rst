@@ -1173,9 +1173,9 @@ schematic cells.
 Sign-off time with every block drawn
 ------------------------------------
 
-CI with every block drawn never finished on this machine: the first run ran out of memory (section
-Sign-off out of memory) and the second was cut off when the machine was shut down. The parts were
-therefore timed one by one on 2026-12-25, on a clean clone of commit 6d4c65b, with ``/usr/bin/time
+Until then CI with every block drawn had not finished: the first run ran out of memory (section
+Sign-off out of memory), and a second, started on commit 6d4c65b, left no log behind when the
+machine that ran it was shut down. The parts were therefore timed one by one on 2026-12-25, on a clean clone of commit 6d4c65b, with ``/usr/bin/time
 -v`` around each command, several at a time on the 8 cores.
 
 The block configurations, ``signoff run CONFIG -j 3`` each, one after another:
@@ -1243,7 +1243,8 @@ and not that of the saved waveforms. Three changes came of these figures.
    and 0 done errors; it was not run without bypass on this build. A 2 ns print step in the read,
    tried with bypass, moved clk to tick 50 ps later (1.7878 against 1.7378 ns) and t_access with
    it, so the read and power benches keep their 500 ps print step; only the sweeps, which measure
-   no edge, print at 2 ns.
+   no edge, print at 2 ns. With bypass the sweep still catches the two broken controllers of the
+   design review (section Broken controllers there): 336 and 168 bit errors at tt, as without it.
 2. A whole-macro run is budgeted at 3.7 GB, its measured peak and 12 % more, so the macro takes
    six jobs in the 23.7 GB free instead of five.
 3. scripts/signoff_all.py, which ``make signoff`` runs, no longer runs the block configurations

@@ -89,8 +89,8 @@ The drawn blocks add up to 15,260 um2 (16 columns, four buffers and one of each 
 
 The plots are drawn by `scripts/plot_blocks.py doc/blocks_layout.png` with the five GDS files and
 by `scripts/plot_layout.py build/gds/sram_column.gds doc/column_layout.png --detail
-0,-4.2,6,9.3 --zoom 6.5`, from the GDS that `make` writes at commit 0c78264, whose layouts are
-those of commit 2e92d19.
+0,-4.2,6,9.3 --zoom 6.5`, from the GDS that `make` writes at commit 0c78264. Its five layouts are those of commit 2e92d19:
+KLayout's LayoutDiff found each GDS written at the one commit equal to that written at the other.
 
 What the drawing costs, at ss_n40C_1v62, the slowest corner: every block schematic with the
 estimated wire loads of the plan (`signoff sim signoff/sram16x16.toml read --corner ss_n40C_1v62
