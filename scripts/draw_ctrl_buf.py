@@ -3,7 +3,6 @@
 
 
 from layout_kit import *
-from draw_column import PITCH, Row, inverter
 
 # device sizes, as in cells/sram_ctrl_buf.sp (the last stage in two fingers)
 MID_N = 0.75

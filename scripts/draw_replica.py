@@ -8,10 +8,6 @@ import pathlib
 import klayout.db as db
 
 from layout_kit import *
-from draw_column import (PITCH, BL_X, BLB_X, BITLINE_WIDTH, VSS_STRAPS, VDD_STRAP, VDD_RAIL_HALF,
-                         ROW_HEIGHT, ROWS, RAIL_HALF, WORDLINE_Y, QB_WIRE_Y, GATE_CONTACT_X, INVERTER_X,
-                         PULL_UP, PULL_UP_Y, PRECHARGE_HEIGHT, PRE_N_Y, PORT_LABELS, Row, column_x,
-                         draw_bitcell, draw_precharge, draw_periphery, wordline_y)
 
 # sizes, w in um at l = 0.15, as in cells/sram_replica.sp
 ACTIVE_CELLS = 8
@@ -274,11 +270,6 @@ def main():
     parser.add_argument("-o", "--output", default="build/gds/sram_replica.gds")
     arguments = parser.parse_args()
 
-    # height of the columns' sae line
-    scratch = new_layout()
-    periphery = draw_periphery(scratch)
-    sae_y = PORT_LABELS["sae"][2] - periphery.dbbox().top
-
     layout = new_layout()
     top = layout.create_cell("sram_replica")
     forced, held = draw_cells(layout)
@@ -304,7 +295,7 @@ def main():
     via1(top, LOAD_X + BLB_X, PRECHARGE_HEIGHT + ROW_HEIGHT)
 
     # periphery
-    sense = draw_sense(layout, sae_y)
+    sense = draw_sense(layout, COLUMN_SAE_Y)
     top.insert(db.DCellInstArray(sense.cell_index(), db.DTrans()))
     driver, row, rwl, line = draw_driver(layout)
     top.insert(db.DCellInstArray(driver.cell_index(), db.DTrans(db.DVector(LOAD_X, 0.0))))
@@ -325,7 +316,7 @@ def main():
     # ports
     label(top, "met2", "rwl", LOAD_X + rwl[0], rwl[1])
     label(top, "met1", "pre_n", 0.3, PRE_N_Y)
-    label(top, "met3", "sae", 0.3, sae_y)
+    label(top, "met3", "sae", 0.3, COLUMN_SAE_Y)
     label(top, "met1", "vdd", 0.3, PRECHARGE_HEIGHT + ROW_HEIGHT)
     label(top, "met1", "vss", 0.3, PRECHARGE_HEIGHT)
 

@@ -4,7 +4,6 @@
 import klayout.db as db
 
 from layout_kit import *
-from draw_column import ROW_HEIGHT, ROWS, WORDLINE_Y, fet, implants, wordline_y
 
 # Row frame, as in the array: vss boundary at y = 0, vdd boundary at ROW_HEIGHT, odd rows
 # mirrored. The nfets hang from N_TOP and the pfets stand on P_BOT. The gap between them holds

@@ -4,7 +4,6 @@
 import klayout.db as db
 
 from layout_kit import *
-from draw_column import fet, pad_stack
 
 # Device sizes (w, l), as in cells/sram_timing.sp. A resize is one line here and one there.
 TICK_DELAY1 = {"n": (0.84, 0.15), "p": (1.68, 0.15)}
