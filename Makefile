@@ -1,6 +1,10 @@
 PDK_ROOT ?= /opt/pdk
-PYTHON ?= python3
 export PDK_ROOT
+
+# python of the build, for every recipe and the sign-off's benches
+VENV := $(CURDIR)/build/venv
+export PATH := $(VENV)/bin:$(PATH)
+PYTHON := python3
 
 HD_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 KIT_CELLS := sky130_fd_sc_hd__buf_1 sky130_fd_sc_hd__buf_2
@@ -17,9 +21,12 @@ WIRING := $(patsubst build/gds/%.gds,build/wiring/$(WIRE_SCALE)/%.spice,$(DRAWN)
 all: build/cosim/flip_ctrl build/kit/hd_cells.sp cells/sram16x16_core.sp $(VECTORS) $(DRAWN) $(WIRING)
 
 # python packages the measurements and tests import
-build/setup.stamp:
-	$(PYTHON) -m pip install --no-cache-dir --quiet --disable-pip-version-check numpy pytest klayout
-	mkdir -p $(@D) && touch $@
+# A half-made environment is removed first, because its own python3 would otherwise come first on PATH.
+build/venv/setup.stamp:
+	rm -rf $(VENV)
+	python3 -m venv $(VENV)
+	$(VENV)/bin/python3 -m pip install --no-cache-dir --quiet --disable-pip-version-check numpy pytest klayout
+	touch $@
 
 # controller for d_cosim (simulation="ivlng")
 build/cosim/flip_ctrl: rtl/flip_ctrl_cosim.sv rtl/flip_ctrl.sv
@@ -27,42 +34,42 @@ build/cosim/flip_ctrl: rtl/flip_ctrl_cosim.sv rtl/flip_ctrl.sv
 	iverilog -g2012 -s flip_ctrl_cosim -o $@ $^
 
 # kit hd cells that the benches use
-build/kit/hd_cells.sp: scripts/kit_cells.py $(HD_SPICE)
+build/kit/hd_cells.sp: scripts/kit_cells.py $(HD_SPICE) | build/venv/setup.stamp
 	mkdir -p $(@D)
 	$(PYTHON) scripts/kit_cells.py $(HD_SPICE) $(KIT_CELLS) -o $@
 
-# layouts, one drawing script a block; the others take the array's geometry from the column's
-build/gds/sram_%.gds: scripts/draw_%.py scripts/draw_column.py scripts/layout_kit.py | build/setup.stamp
+# layouts, one drawing script a block, every one on the kit module
+build/gds/sram_%.gds: scripts/draw_%.py scripts/layout_kit.py | build/venv/setup.stamp
 	$(PYTHON) $< -o $@
 
 # extracted netlists that the macro's benches simulate, with the wiring scaled for the crossings
-build/wiring/$(WIRE_SCALE)/%.spice: build/gds/%.gds signoff/%.toml scripts/scale_wiring.py
+build/wiring/$(WIRE_SCALE)/%.spice: build/gds/%.gds signoff/%.toml scripts/scale_wiring.py | build/venv/setup.stamp
 	signoff extract signoff/$*.toml $* > /dev/null
 	$(PYTHON) scripts/scale_wiring.py build/extracted/$*.spice --scale $(WIRE_SCALE) -o $@
 
 wiring: $(WIRING)
 
 # structural core, typed out by its script
-cells/sram16x16_core.sp: scripts/gen_core.py
+cells/sram16x16_core.sp: scripts/gen_core.py | build/venv/setup.stamp
 	$(PYTHON) scripts/gen_core.py $@
 
 # bench stimulus
-build/vectors/%.vec: tests/cases/%.seq sram/sequence.py
+build/vectors/%.vec: tests/cases/%.seq sram/sequence.py | build/venv/setup.stamp
 	$(PYTHON) -m sram.sequence $< $@
 
 # sign-off of every configuration; SIGNOFF OPEN passes, SIGNOFF FAIL does not
 # The script gives each configuration as many jobs as the machine's cores and free memory hold,
 # counted at the peak memory of one of its runs, and prints the wall and CPU time of all runs.
-signoff: build/setup.stamp all
+signoff: build/venv/setup.stamp all
 	$(PYTHON) scripts/signoff_all.py
 
 # unit tests, then sign-off
-test: build/setup.stamp all
+test: build/venv/setup.stamp all
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) --no-print-directory signoff
 
 # controller through the kit's stock OpenROAD flow, figures on stdout
-flow:
+flow: | build/venv/setup.stamp
 	$(PYTHON) -m sram.flow build/flow
 
 clean:
