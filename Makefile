@@ -12,13 +12,15 @@ CASES := $(wildcard tests/cases/*.seq)
 VECTORS := $(patsubst tests/cases/%.seq,build/vectors/%.vec,$(CASES))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 DRAWN := $(patsubst scripts/draw_%.py,build/gds/sram_%.gds,$(wildcard scripts/draw_*.py))
+CORE := build/gds/sram16x16_core.gds
+CORE_LEF := build/lef/sram16x16_core.lef
 
 # The macro's benches simulate copies of the drawn blocks' extraction whose wiring is scaled for
 # the crossings: make wiring WIRE_SCALE=1.2, then signoff sim ... -D wiring=1.2 --at wire_scale=1.2
 WIRE_SCALE ?= 1.0
-WIRING := $(patsubst build/gds/%.gds,build/wiring/$(WIRE_SCALE)/%.spice,$(DRAWN))
+WIRING := $(patsubst build/gds/%.gds,build/wiring/$(WIRE_SCALE)/%.spice,$(DRAWN) $(CORE))
 
-all: build/cosim/flip_ctrl build/kit/hd_cells.sp cells/sram16x16_core.sp $(VECTORS) $(DRAWN) $(WIRING)
+all: build/cosim/flip_ctrl build/kit/hd_cells.sp cells/sram16x16_core.sp $(VECTORS) $(DRAWN) $(CORE) $(CORE_LEF) $(WIRING)
 
 # python packages the measurements and tests import
 # A half-made environment is removed first, because its own python3 would otherwise come first on PATH.
@@ -41,6 +43,15 @@ build/kit/hd_cells.sp: scripts/kit_cells.py $(HD_SPICE) | build/venv/setup.stamp
 # layouts, one drawing script a block, every one on the kit module
 build/gds/sram_%.gds: scripts/draw_%.py scripts/layout_kit.py | build/venv/setup.stamp
 	$(PYTHON) $< -o $@
+
+# the core, assembled from the drawn blocks, and its abstract for the flow
+$(CORE): scripts/assemble_core.py scripts/layout_kit.py $(DRAWN) | build/venv/setup.stamp
+	$(PYTHON) scripts/assemble_core.py --blocks build/gds -o $@
+
+$(CORE_LEF): $(CORE) scripts/write_lef.py cells/sram16x16_core.sp
+	mkdir -p $(@D)
+	$(PYTHON) scripts/write_lef.py $< -o $@ --outputs 'dout[0-9]+' \
+		--order "$$(sed -n 's/^\.subckt sram16x16_core //p' cells/sram16x16_core.sp | tr ' ' ',' | sed 's/vdd/VDD/;s/vss/VSS/')"
 
 # extracted netlists that the macro's benches simulate, with the wiring scaled for the crossings
 build/wiring/$(WIRE_SCALE)/%.spice: build/gds/%.gds signoff/%.toml scripts/scale_wiring.py | build/venv/setup.stamp

@@ -17,18 +17,19 @@ save xcore.wl0 xcore.wl1 xcore.wl2 xcore.wl3 xcore.wl4 xcore.wl5 xcore.wl6 xcore
 save xcore.wl8 xcore.wl9 xcore.wl10 xcore.wl11 xcore.wl12 xcore.wl13 xcore.wl14 xcore.wl15
 foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   save xcore.bl{$bit} xcore.blb{$bit}
-  save xcore.xcol{$bit}.raw xcore.xcol{$bit}.raw_n
+  save xcore.xcol{$bit}.raw xcore.xcol{$bit}.raw_n xcore.xcol{$bit}_raw xcore.xcol{$bit}_raw_n
   save xcore.xcol{$bit}.xdout.open xcore.xcol{$bit}.xdout_open xcore.xcol{$bit}.xwd.load xcore.xcol{$bit}.xwd_load
+  save xcore.xcol{$bit}_xdout_open xcore.xcol{$bit}_xwd_load
 end
 
 * cells of the written words, for the write window ratio
-* The schematic column names a cell node xb3.q and the extracted one xb3_q. Both are asked for,
-* and ngspice saves the one that exists. A word that tests/cases/read.seq starts to write must be
+* The schematic column names a cell node xb3.q, the extracted column xb3_q and the extracted core
+* xcol3_xb3_q. All are asked for, and ngspice saves the one that exists. A word that tests/cases/read.seq starts to write must be
 * added to the rows here, or the measurement stops on the missing node.
 save xcore.wen
 foreach column 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   foreach row 0 1 2 3 6
-    save xcore.xcol{$column}.xb{$row}.q xcore.xcol{$column}.xb{$row}_q
+    save xcore.xcol{$column}.xb{$row}.q xcore.xcol{$column}.xb{$row}_q xcore.xcol{$column}_xb{$row}_q
   end
 end
 

@@ -13,10 +13,10 @@ astimulus [rst_n en we test a3 a2 a1 a0 d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d
 set num_threads=1
 save clk done
 save dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15
-* every cell's q, named as in the extracted column (xb3_q for the schematic's xb3.q)
+* every cell's q, named as in the extracted core (xcol3_xb3_q for the schematic's xcol3.xb3.q)
 foreach column 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   foreach row 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-    save xcore.xcol{$column}.xb{$row}_q
+    save xcore.xcol{$column}_xb{$row}_q
   end
 end
 * reltol=3e-3 takes about two thirds of the default's time with the same stored levels and bit
@@ -36,7 +36,7 @@ let last = length(time) - 1
 echo > stored.txt
 foreach column 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   foreach row 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-    let cell = v(xcore.xcol{$column}.xb{$row}_q)[last]
+    let cell = v(xcore.xcol{$column}_xb{$row}_q)[last]
     echo "$column $row $&cell" >> stored.txt
   end
 end

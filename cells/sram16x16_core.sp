@@ -12,21 +12,6 @@ xbuf_inv inv inv_b vdd vss sram_ctrl_buf
 xbuf_load_dout load_dout load_dout_b vdd vss sram_ctrl_buf
 xbuf_load_flip load_flip load_flip_b vdd vss sram_ctrl_buf
 
-* feeds between the blocks, 20 um at 0.13 fF/um
-* Each drawn block carries its own wiring, the columns their crossing of every control,
-* so only the feeds from the timing block and buffers to the array and the decoder are
-* added here. Every estimated wire load scales with wire_scale, as the crossings ask.
-Cw_pre_n pre_n vss {2.6f*wire_scale}
-Cw_wen wen vss {2.6f*wire_scale}
-Cw_sae sae vss {2.6f*wire_scale}
-Cw_wb_b wb_b vss {2.6f*wire_scale}
-Cw_inv_b inv_b vss {2.6f*wire_scale}
-Cw_load_dout_b load_dout_b vss {2.6f*wire_scale}
-Cw_load_flip_b load_flip_b vss {2.6f*wire_scale}
-Cw_wlen wlen vss {2.6f*wire_scale}
-* rwl crosses the array to the replica column beside its last column, 116 um
-Cw_rwl rwl vss {15.1f*wire_scale}
-
 * columns
 xcol0 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 bl0 blb0 pre_n wen wb_b wdata0 sae inv_b load_dout_b load_flip_b dout0 vdd vss sram_column
 xcol1 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 bl1 blb1 pre_n wen wb_b wdata1 sae inv_b load_dout_b load_flip_b dout1 vdd vss sram_column

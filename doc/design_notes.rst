@@ -1272,3 +1272,113 @@ the project does not change.
 A second run of ``.ci/run`` on a clean clone of commit f74be1f, whose changes since 2e92d19 leave
 the benches alone, took 3,393 s, with the decoder's and the replica's configurations done in 4
 minutes instead of 6, and every figure equal.
+
+Floorplan of the assembled core
+-------------------------------
+
+The core is assembled from the drawn blocks by one klayout.db script, which places them by
+abutment and draws only straight feeds between them, the supply straps and bars, and a label on
+metal for every port at the core's edge. Coordinates below are in the plan's frame, with column
+0's lower left corner of the precharge at the origin. The GDS is shifted so that its own lower
+left corner is at (0, 0), as the LEF needs.
+
+================  ==========================  ===========================================
+Block             Outline (x, y in um)        Placement
+================  ==========================  ===========================================
+16 columns        0 to 96, -78.26 to 54.43    side by side at 6.0 um, column k at x = 6k
+sram_replica      96 to 108, -18.69 to 54.43  abuts column 15, in the columns' frame
+sram_rowdec       -18.55 to -1.30,            1.3 um left of column 0, its rows level with the
+                  2.57 to 54.43               array's
+sram_timing       -18.92 to -6.50,            turned 90 degrees clockwise, below the decoder,
+                  -47.40 to -2.30             its outputs facing the columns
+sram_ctrl_buf     -12.50 to -6.50,            four in a stack below the timing block, every
+(wb, inv,         -78.39 to -48.82            other one mirrored so that two share a rail
+load_dout,
+load_flip)
+================  ==========================  ===========================================
+
+The core's outline is 129.7 by 154.6 um (x from -21.1 to 108.6, y from -95.0 to 59.6), 20,052 um2
+or 78.3 um2 a bit, against 15,260 um2 for the blocks alone.
+
+The decoder stands 1.3 um clear of column 0, more than the 1.27 um that two separate nwells need,
+so that its wells and implants do not have to meet the array's. Its 16 wordlines and 17 rails
+cross the gap on met1 as drawn feeds.
+
+Spines and feeds
+~~~~~~~~~~~~~~~~
+
+The columns already carry every spine across the array by abutment: the wordlines and pre_n on
+met1, the bitlines and the supply straps on met2 (vss at every column edge, vdd at the middle), and
+wen, sae and the buffered controls inv_b, load_dout_b, load_flip_b and wb_b on met3 lines across
+the periphery at y = -6.28, -11.33, -44.04, -50.87, -65.52 and -73.83. sae enters the array from
+the replica's driver at the right, so the sae driver sees the columns' line itself, and the
+timing block picks sae up at column 0's left edge.
+
+Every feed that the script draws is a horizontal run on met3 (0.34 um wide, 0.7 um pitch) and a
+vertical run on met2 (0.28 um wide, 0.6 um pitch), joined by via2, so two feeds can cross but never
+touch. The channel between the timing block and column 0 is 6.5 um wide and holds nine vertical
+tracks: pre_n, rwl, wen, sae and wr for the timing block, and wb_b, inv_b, load_dout_b and
+load_flip_b from the buffers. pre_n turns onto met1 at y = 2.35, right below the decoder, to meet
+the columns' pre_n line. wlen leaves the timing block on its left side and reaches the decoder's
+wlen input from below, through a channel between the timing block and the decoder (y from -1.4
+to 2.1) that also holds the four row feeds.
+
+rwl runs from the timing block across the whole array to the replica's wordline driver on met3 at
+y = -3.0, between the precharge and the wen line, where the columns have no met3. It crosses the
+32 bitlines at right angles, about 108 um of wire in all, against the 116 um that the estimated
+feed of the block netlist assumed. The wordlines' far end is column 15's right edge at x = 96,
+beside the replica's own wordline driver. The replica's wordline carries 32 access gates, as a
+wordline of the array does (eight active cells and eight load cells), on a folded met3 trunk with
+33 fF of extracted wiring against 24.5 fF for an array wordline, and it starts from rwl, which the
+timing block passes from wlen in a read.
+
+Supply grid
+~~~~~~~~~~~
+
+The stock sky130hd grid reaches a macro only from its horizontal met5 straps (1.6 um wide at a
+27.2 um pitch) down to met4 pins named VDD or VSS. The core carries vertical met4 straps, 1.2 um
+wide, over every block, and every strap spans the core's full height of about 155 um, so it crosses
+at least five met5 straps wherever the core is placed. They are the core's VDD and VSS pins.
+
+=====================  ============================  ====================================
+Straps                 x (um)                        Joined down to
+=====================  ============================  ====================================
+VSS over the columns   0.17, 6, 12, ... 96, 102,     the columns' and the replica's met2
+and replica            107.83                        vss straps, by via2 and via3
+VDD over the columns   3, 9, ... 93, 99, 105         the met2 vdd straps
+and replica
+VSS, left              -19.19 to -17.94              the decoder's met2 vss strap and the
+                                                     timing block's vss rail (met1)
+VDD over the decoder   -17.57 to -16.37              the decoder's met2 vdd strap
+VSS and VDD over the   -12.33 and -9.50              the buffers' rails, through their
+buffers                                              met2 pads
+VDD over the timing    -6.89                         the timing block's vdd rail (met1)
+block
+=====================  ============================  ====================================
+
+A drop is a via2 and a via3 stacked on a met3 pad (and a via1 where the rail is met1), placed only
+where the met3 of the blocks and feeds leaves room. Over the array every strap drops about every
+3.2 um, because the array has no met3. Two met3 bars, 2 um wide, above the array (VSS at y = 55.0
+to 57.0, VDD at 57.6 to 59.6) and two below the data bus (VSS at -90.3 to -92.3, VDD at -92.9 to
+-94.9) join every strap of their net, so that the core is one VDD and one VSS net on its own and
+the blocks that have no strap of the array's (timing block, buffers) are tied to the rest.
+
+The SPICE ports vdd and vss of sram16x16_core are the LEF pins VDD and VSS.
+
+Pins
+~~~~
+
+The controller will stand on the left. Its outputs reach the core's left edge on met3 in the
+order of its ports, from the top: tick, row0 to row3, rd, wr, wb, inv, load_dout, load_flip and
+wdata0 to wdata15. wdata runs on a bus of 16 met3 tracks below the array (y from -79.0 to -89.5),
+each track turning down its column's wdata line, so no two wdata feeds cross. dout0 to dout15 leave
+each column straight down on met2 to the bottom edge, at x = 6k + 1.565, where an integrator
+reads them. dout k crosses the wdata tracks of columns k to 15 at right angles.
+
+Order and crossings on the left:
+
+* tick's pin is above the row pins, so its met2 run down to the timing block crosses the four
+  row feeds. The decoder's address inputs are at its bottom, above the timing block's tick input.
+* rwl's, pre_n's and sae's vertical runs cross other feeds' horizontal runs in the channel.
+* wr enters the timing block on its right side, so its feed passes below the timing block to
+  its track in the channel.

@@ -379,6 +379,86 @@ crossings, and by reading its netlists, benches and Makefile.
      - row sa_offset_nominal, the offset without mismatch between -3 and +3 mV at every corner.
      - yes
 
+Sixth round
+-----------
+
+These cases were found by a fresh reviewer who read only the specification, the plan and the
+floorplan of the assembled core (design notes, Floorplan of the assembled core), before the
+core was drawn. Figures that the reviewer estimated are marked as estimates.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 24 6
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Exists
+   * - 31
+     - The floorplan said that the replica's wordline sees the same wire and gate load as an
+       array wordline. A 12 um wide replica cannot hold 96 um of straight wire, and with eight
+       active cells it would see 16 access gates against 32, so sae would fire 50 to 80 ps early
+       at ss_n40C_1v62 (estimate).
+     - minor
+     - None needed in the circuit. The drawn replica already carries 32 access gates on
+       replica_wl (eight active cells and eight load cells in its second column) and a folded
+       met3 trunk, 33 fF of extracted wiring against 24.5 fF for an array wordline, so it is
+       slower, not faster. The floorplan now gives those figures.
+     - bitline_split at every corner and read at the crossings on the extracted core (design
+       notes, Crossings of the assembled core); the replica's own row replica_wl_to_sae.
+     - yes
+   * - 32
+     - The decoder's supply straps are at its left edge, 15 um from the wordline drivers, and a
+       wordline edge draws about 0.8 mA (estimate). On li1 rails that would add about 30 ps to
+       each wordline edge.
+     - minor
+     - The decoder's rails are met1, 0.34 um wide (3.7 ohm over 15 um, 3 mV at 0.8 mA). The
+       decoder now stands 1.3 um clear of column 0, and its 17 rails cross the gap as drawn met1
+       feeds, so the drivers also draw from column 0's straps, which drop to met4 every 3.2 um.
+     - the static drop by hand (design notes, Supply grid of the assembled core); the read on the
+       extracted core times the wordlines, but the extraction holds capacitance only, so no
+       simulation sees the rails' resistance.
+     - yes
+   * - 33
+     - The left edge carries the controller's outputs in its port order, not in the order of
+       their targets. tick crosses the four row feeds and wlen, wb's buffer feeds the lowest
+       spine from the top of the stack, and wr runs about 50 um under the timing block and up
+       the channel, about 7 fF more than a direct feed (estimate).
+     - minor
+     - Kept, so that the controller beside the core can reach its pins without crossing. A
+       crossing of a met3 and a met2 feed costs about 0.03 fF (estimate), and every feed's
+       capacitance is in the core's extraction.
+     - read at every corner on the extracted core: ctrl_wlen_margin, latch_margin and
+       write_window_ratio see the longer feeds.
+     - yes
+   * - 34
+     - In R90, R270, MXR90 or MYR90 the met4 straps run parallel to the stock met5 straps and
+       meet none of them, so the core would be placed unpowered.
+     - serious
+     - The macro's flow must place the core in R0, R180, MX or MY, and fail when a supply pin of
+       the core has no special-net connection.
+     - the flow of the macro with its controller, not built yet.
+     - no
+   * - 35
+     - The supply grid is in no simulation, because the extraction holds capacitance only, so a
+       missing drop would still pass LVS and every row.
+     - minor
+     - The worst static drop is worked out by hand from the sheet resistances and the grid's
+       lengths, from the power bench's peak current. A resistive extraction of the whole core
+       was not run.
+     - design notes, Supply grid of the assembled core.
+     - no
+
+The reviewer also asked for three things to be checked in the drawn core. The wordlines meet
+column 15's right edge beside the replica's own met1, pre_n runs 0.22 um below the decoder's
+lowest rail, and the LEF must obstruct every metal of the core. The first two are covered by the
+core's DRC (the kit's KLayout deck and Magic's full rules) and LVS in its own configuration, and
+the third by that configuration's LEF check. The nearest feed to column 0's bitline is pre_n's
+track, 2.1 um from bl0 with column 0's vss strap between them, so the channel was left in its
+order.
+
 Broken controllers
 ------------------
 

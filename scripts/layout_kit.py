@@ -24,8 +24,10 @@ LAYERS = {
     "met2": (69, 20),
     "via2": (69, 44),
     "met3": (70, 20),
+    "via3": (70, 44),
+    "met4": (71, 20),
 }
-LABELS = {"li1": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5)}
+LABELS = {"li1": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
 
 # design rules the primitives are built on (um)
 CUT = 0.17
@@ -52,6 +54,11 @@ VIA_PAD = (0.26, 0.32)
 VIA2 = 0.2
 VIA2_PAD = (0.28, 0.37)
 MET3_PAD = 0.49
+VIA3 = 0.2
+VIA3_MET4_ENCLOSURE = 0.065
+MET2_SPACE = 0.14
+MET3_SPACE = 0.3
+MET4_SPACE = 0.3
 
 # Half of each same-layer spacing: shapes not meant to join a neighbour keep this
 # far from the cell's edges.

@@ -5,8 +5,8 @@ the cores and the free memory that are left when it starts:
 
 * the configurations whose runs are small (under 1 GB) run one after another in a chain that starts
   at once, with the cores and memory that the macro's jobs leave over;
-* the decoder's and the replica's configurations, whose benches load their block with the 16
-  extracted columns, run side by side beside that chain;
+* the core's, the decoder's and the replica's configurations, whose runs hold the extracted core or
+  load their block with the 16 extracted columns, run side by side beside that chain;
 * the macro's configuration runs after them, beside the chain if it still runs.
 
 At every moment the jobs together use no more cores than the machine has, and no more memory than
@@ -39,6 +39,7 @@ PEAK_MB = {
     # 3,296 MB, test_sweep; read, power, sweep, startup and model 3,276 to 3,293 MB: every kit
     # MOS instance carries its own copy of its model, and the core has about 3,900 of them
     MACRO: 3700,
+    "signoff/sram16x16_core.toml": 3500,  # 3,130 MB: the extracted core's standby run
     "signoff/sram_rowdec.toml": 3300,  # 2,969 MB: the decoder loaded with 16 extracted columns
     "signoff/sram_replica.toml": 3100,  # 2,741 MB: the replica beside 16 extracted columns
     "signoff/sram_column.toml": 500,  # 413 MB: one column's offset bench
@@ -68,7 +69,7 @@ def plan(configs, cores, memory):
     if missing:
         raise SystemExit(f"signoff_all: no peak memory known for {', '.join(missing)}")
     chain = [c for c in configs if c != MACRO and PEAK_MB[c] < SMALL_MB]
-    # the decoder's configuration has the most CPU time, so it takes the odd job
+    # the largest first, so that it takes the odd job
     big = sorted((c for c in configs if c != MACRO and PEAK_MB[c] >= SMALL_MB),
                  key=lambda c: -PEAK_MB[c])
     chain_peak = max((PEAK_MB[c] for c in chain), default=0)

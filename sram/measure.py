@@ -207,14 +207,17 @@ def stage_times(run):
 
 
 def column_node(run, column, schematic, extracted):
-    """A node inside a column, as the schematic (xdout.open) or its extraction (xdout_open) names it."""
-    for name in (f"xcore.xcol{column}.{schematic}", f"xcore.xcol{column}.{extracted}"):
+    """A node inside a column, as the schematic (xdout.open), the column's extraction (xdout_open)
+    or the core's extraction (xcol3_xdout_open in the core) names it."""
+    names = (f"xcore.xcol{column}.{schematic}", f"xcore.xcol{column}.{extracted}",
+             f"xcore.xcol{column}_{extracted}")
+    for name in names:
         try:
             run.node(name)
             return name
         except rawfile.RawFileError:
             continue
-    raise MeasureError(f"column {column} has neither {schematic} nor {extracted}")
+    raise MeasureError(f"column {column} has none of {', '.join(names)}")
 
 
 def latch_margin(run):
@@ -237,7 +240,7 @@ def latch_margin(run):
         for column in range(16):
             settled = []
             for name in inputs:
-                signal = run.node(f"xcore.xcol{column}.{name}")
+                signal = run.node(column_node(run, column, name, name))
                 settled += list(waves.crossings(run.time, signal, 0.9 * run.vdd, "rise", start, stop))
                 settled += list(waves.crossings(run.time, signal, 0.1 * run.vdd, "fall", start, stop))
             if not settled:

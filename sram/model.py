@@ -18,7 +18,7 @@ BL_STEP = 0.2            # volts, the bitline step of column_loads.sp
 SPLIT_SMALL = 0.1        # shares of vdd for the two senses of column_sense.sp
 SPLIT_LARGE = 0.6
 FLOP_HALF_RAMP_NS = 0.025
-CORE_FEED_F = 2.6e-15    # feed of each control line across the core, as in sram16x16_core
+CORE_FEED_F = 2.6e-15    # estimated feed of each control line from the timing block to the array
 
 RESULT = re.compile(r"^(\w+) = (\S+)$")
 INCLUDE = re.compile(r"^\.include\s+(\S+)\s*$", re.IGNORECASE)
@@ -47,8 +47,19 @@ def parse_results(text, names):
     return values
 
 
-def flatten(path, header, netlist):
-    """The deck with the project's own includes inlined and the sign-off's files named in full."""
+def defined_cells(netlist):
+    """Names of the subcircuits that a netlist defines, in lower case."""
+    text = Path(netlist).read_text(errors="replace") if Path(netlist).is_file() else ""
+    return {name.lower() for name in re.findall(r"(?im)^\.subckt\s+(\S+)", text)}
+
+
+def flatten(path, header, netlist, given=None):
+    """The deck with the project's own includes inlined and the sign-off's files named in full.
+
+    A schematic under cells/ that the sign-off's netlist already defines is left out, so that the
+    extracted core, not its structural netlist, is simulated."""
+    if given is None:
+        given = defined_cells(netlist)
     lines = []
     for line in Path(path).read_text().splitlines():
         line = line.replace("$SIGNOFF_HEADER", str(header)).replace("$SIGNOFF_NETLIST", str(netlist))
@@ -61,8 +72,11 @@ def flatten(path, header, netlist):
                 target = Path(path).parent / target
             target = target.resolve()
             if target.exists() and ROOT in target.parents:
+                if target.parent == ROOT / "cells" and target.stem.lower() in given:
+                    lines.append(f"* {target.stem}: from the sign-off's netlist")
+                    continue
                 if target.suffix == ".inc":
-                    lines.append(flatten(target, header, netlist))
+                    lines.append(flatten(target, header, netlist, given))
                     continue
                 line = f".include {target}"
         lines.append(line)

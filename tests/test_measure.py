@@ -234,6 +234,14 @@ def test_extracted_cell_names_are_read(tmp_path, raw_writer):
     assert failed == [] and ratio == pytest.approx(4.0, rel=0.01)
 
 
+def test_core_extracted_cell_names_are_read(tmp_path, raw_writer):
+    run = write_run(tmp_path, raw_writer, (1.5e-9, 2e-9))
+    for column in range(16):
+        run.waves[f"v(xcore.xcol{column}_xb0_q)"] = run.waves.pop(f"v(xcore.xcol{column}.xb0.q)")
+    ratio, failed, _ = measure.write_ratios(run)
+    assert failed == [] and ratio == pytest.approx(4.0, rel=0.01)
+
+
 def test_case_with_a_reset_is_refused(tmp_path, raw_writer):
     raw_writer(tmp_path / "r.raw", {"time": TIME, "v(clk)": clock()})
     (tmp_path / "r.seq").write_text("reset\nwrite 0 0x1\n")
@@ -340,21 +348,24 @@ def test_short_run_or_low_supply_fails():
 
 
 def latch_case(tmp_path, raw_writer, raw_at, raw_n_at, open_at, column_changes=True, style="xdout_open"):
-    """Two user reads; in the second every column's raw rises and raw_n falls unless told otherwise."""
+    """Two user reads; in the second every column's raw rises and raw_n falls unless told otherwise.
+    A style of core_xdout_open names the nodes as the extracted core does (xcol3_raw)."""
     extra = {}
+    inner = "_" if style.startswith("core_") else "."
+    style = style.removeprefix("core_")
     for column in range(16):
         changes = column_changes if column == 5 else True
         raw = [(EDGE[3] + raw_at, 1)] if changes else []
         raw_n = [(EDGE[3] + raw_n_at, 0)] if changes else []
-        extra[f"v(xcore.xcol{column}.raw)"] = wave(raw)
-        extra[f"v(xcore.xcol{column}.raw_n)"] = wave(raw_n, start=1)
-        extra[f"v(xcore.xcol{column}.{style})"] = wave([(EDGE[1] + 3e-9, 1), (EDGE[1] + 5e-9, 0),
+        extra[f"v(xcore.xcol{column}{inner}raw)"] = wave(raw)
+        extra[f"v(xcore.xcol{column}{inner}raw_n)"] = wave(raw_n, start=1)
+        extra[f"v(xcore.xcol{column}{inner}{style})"] = wave([(EDGE[1] + 3e-9, 1), (EDGE[1] + 5e-9, 0),
                                                        (EDGE[3] + open_at, 1), (EDGE[3] + 5e-9, 0)])
     return make_run(tmp_path, raw_writer, [(EDGE[1] + 2e-9, 1), (EDGE[3] + 3e-9, 0)], extra)
 
 
 @pytest.mark.parametrize("raw_first", [True, False])
-@pytest.mark.parametrize("style", ["xdout_open", "xdout.open"])
+@pytest.mark.parametrize("style", ["xdout_open", "xdout.open", "core_xdout_open"])
 def test_latch_margin_counts_from_the_later_of_raw_and_raw_n(tmp_path, raw_writer, raw_first, style):
     early, late = 2.0e-9, 2.1e-9
     raw_at, raw_n_at = (early, late) if raw_first else (late, early)

@@ -121,3 +121,22 @@ def test_model_in_icarus(tmp_path):
     assert access == pytest.approx(2.8, abs=0.002)
     t_split = 0.6 - 0.1 - math.log(2) * 2.0 * 36.0e-3
     assert split == pytest.approx(1800 * (1 - math.exp(-t_split * 150 / (1.8 * 36))), rel=1e-3)
+
+
+def test_flatten_leaves_out_a_schematic_that_the_netlist_defines(tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("title\n.include $ROOT/cells/sram16x16_core.sp\n.include $ROOT/cells/sram_dout.sp\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* extracted\n.SUBCKT sram16x16_core a b\n.ends\n")
+    text = model.flatten(deck, tmp_path / "header.spice", netlist)
+    assert "sram16x16_core.sp" not in text
+    assert f".include {model.ROOT / 'cells' / 'sram_dout.sp'}" in text
+
+
+def test_flatten_keeps_a_schematic_that_the_netlist_lacks(tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("title\n.include $ROOT/cells/sram16x16_core.sp\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* extracted\n.subckt sram_column a b\n.ends\n")
+    text = model.flatten(deck, tmp_path / "header.spice", netlist)
+    assert f".include {model.ROOT / 'cells' / 'sram16x16_core.sp'}" in text
