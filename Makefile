@@ -15,8 +15,8 @@ DRAWN := $(patsubst scripts/draw_%.py,build/gds/sram_%.gds,$(wildcard scripts/dr
 CORE := build/gds/sram16x16_core.gds
 CORE_LEF := build/lef/sram16x16_core.lef
 
-# The macro's benches simulate copies of the drawn blocks' extraction whose wiring is scaled for
-# the crossings: make wiring WIRE_SCALE=1.2, then signoff sim ... -D wiring=1.2 --at wire_scale=1.2
+# The macro's benches simulate copies of the core's and the blocks' extraction whose wiring is scaled for
+# the crossings: make wiring WIRE_SCALE=1.2, then signoff sim ... -D wiring=1.2
 WIRE_SCALE ?= 1.0
 WIRING := $(patsubst build/gds/%.gds,build/wiring/$(WIRE_SCALE)/%.spice,$(DRAWN) $(CORE))
 

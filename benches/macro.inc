@@ -1,8 +1,5 @@
 * sram16x16 bench harness: clock, controller, core and pin loads
 
-* estimated wire loads at their nominal value; the crossings set 0.8 or 1.2
-.param wire_scale=1
-
 * KLU takes the macro's matrix in about 60 % of the Sparse solver's time, with the same figures
 .options klu
 

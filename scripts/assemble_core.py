@@ -329,14 +329,12 @@ def straps(core):
 
     # columns and replica: vss straps on the column edges, vdd in the middle
     column = core.box("sram_column")
-    array = (PRECHARGE_HEIGHT, column.top)
-    columns = (column.bottom, column.top)
+    replica = core.placed["replica"][1] * core.box("sram_replica")
     vss = [0.17] + [k * PITCH for k in range(1, BITS + 2)] + [(BITS + 2) * PITCH - 0.17]
     vdd = [k * PITCH + PITCH / 2 for k in range(BITS + 2)]
     for net, xs in (("VSS", vss), ("VDD", vdd)):
         for x in xs:
-            # the replica's periphery has other nets under those lines, so it drops in the array only
-            span = columns if x <= BITS * PITCH else array
+            span = (column.bottom, column.top) if x <= BITS * PITCH else (replica.bottom, replica.top)
             result.append((net, (x - STRAP / 2, x + STRAP / 2), [(x, "strap", span)]))
     return result
 

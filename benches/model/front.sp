@@ -6,7 +6,6 @@ sram16x16 model: controller buffer, timing block, row decoder and replica into t
 .include model_parameters.inc
 
 vdd vdd 0 {vdd}
-.param wire_scale=1
 
 * tick from a flop edge through the kit buffer, as in the macro; a read on each edge
 vtick_flop tick_flop 0 pwl(0 0 2n 0 2.05n {vdd} 22n {vdd} 22.05n 0)
