@@ -54,6 +54,12 @@ BARS = {"VSS": [(55.0, 57.0), (-92.3, -90.3)], "VDD": [(57.6, 59.6), (-94.9, -92
 STRAP = 1.2
 DROP_PITCH = 3.2
 
+# A drop has two cuts of every via, 0.4 um apart along its strap, which halves its resistance.
+CUTS = 2
+CUT_STEP = 0.4
+PAD2 = (VIA2_PAD[0], VIA2_PAD[1] + CUT_STEP)
+PAD3 = (MET3_PAD, MET3_PAD + CUT_STEP)
+
 
 def load_blocks(layout, folder):
     """Read each block's GDS into the core's layout, keep its port labels apart and remove them
@@ -349,14 +355,18 @@ def clear(region, box, space):
 
 
 def drop(cell, x, y, kind):
-    """Stacked vias from a block's supply up to met4."""
+    """Stacked vias from a block's supply up to met4, two cuts of each along the strap."""
+    span = (CUTS - 1) * CUT_STEP
+    for cut in range(CUTS):
+        cut_y = y - span / 2 + cut * CUT_STEP
+        if kind == "rail":
+            centred(cell, "via", x, cut_y, VIA, VIA)
+        centred(cell, "via2", x, cut_y, VIA2, VIA2)
+        centred(cell, "via3", x, cut_y, VIA3, VIA3)
     if kind == "rail":
-        centred(cell, "via", x, y, VIA, VIA)
-        centred(cell, "met1", x, y, 0.26, 0.32)
-    centred(cell, "met2", x, y, VIA2_PAD[0], VIA2_PAD[1])
-    centred(cell, "via2", x, y, VIA2, VIA2)
-    centred(cell, "met3", x, y, MET3_PAD, MET3_PAD)
-    centred(cell, "via3", x, y, VIA3, VIA3)
+        centred(cell, "met1", x, y, 0.26, 0.32 + span)
+    centred(cell, "met2", x, y, *PAD2)
+    centred(cell, "met3", x, y, *PAD3)
 
 
 def box_at(x, y, width, height):
@@ -383,10 +393,10 @@ def supply(core):
             near1, near2, near3 = met1 & window, met2 & window, met3 & window
             y, last = where[0] + 0.3, None
             while y < where[1] - 0.3:
-                pad2 = box_at(x, y, *VIA2_PAD)
-                pad3 = box_at(x, y, MET3_PAD, MET3_PAD)
+                pad2 = box_at(x, y, *PAD2)
+                pad3 = box_at(x, y, *PAD3)
                 if kind == "rail":
-                    fits = (inside(near1, box_at(x, y, 0.26, 0.32)) and clear(near2, pad2, MET2_SPACE)
+                    fits = (inside(near1, box_at(x, y, 0.26, 0.32 + CUT_STEP)) and clear(near2, pad2, MET2_SPACE)
                             and clear(near3, pad3, MET3_SPACE))
                 else:
                     fits = inside(near2, pad2) and clear(near3, pad3, MET3_SPACE)
