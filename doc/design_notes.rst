@@ -1382,3 +1382,83 @@ Order and crossings on the left:
 * rwl's, pre_n's and sae's vertical runs cross other feeds' horizontal runs in the channel.
 * wr enters the timing block on its right side, so its feed passes below the timing block to
   its track in the channel.
+
+The floorplan above is the one that was reviewed (design review, Sixth round), with the decoder's
+gap, the replica's wordline load and the straps' coordinates as drawn. Two changes came of the
+review and of the first drawing. The decoder's rails now cross its gap to column 0, so its
+wordline drivers draw from column 0's straps as well as from their own. And every drop has two
+cuts of each via, and the replica's straps drop over its periphery too, where the sae driver
+draws most of the replica's current.
+
+Assembly
+~~~~~~~~
+
+``scripts/assemble_core.py`` reads the five blocks' GDS that make writes, places them, and takes
+every port's position from the blocks' own labels, so a block that moves a port moves its feed
+with it. The labels inside the blocks are then removed, so that only the core's own labels name
+nets. The core's GDS takes about a second to write. Its DRC (the kit's KLayout deck and Magic's
+full rules), LVS, extraction and LEF check each take about 10 s in its own configuration. The
+extraction holds 3,854 devices and 13,993 capacitors, against 12,700 capacitors in the blocks'
+own extractions, and LVS matches the core's structural netlist, which holds devices only.
+
+The SPICE ports vdd and vss of sram16x16_core are the met4 pins VDD and VSS. The labels on the
+straps name those two nets, and LVS matches them to the schematic's vdd and vss, so the benches,
+which connect the core by position, need no change.
+
+Supply grid of the assembled core
+---------------------------------
+
+The grid was sized from the peak of the power bench's supply current at tt_27C_1v80. Its deck was
+run once more by hand with the current written out, on a working copy between commits 6c153fe
+and 9463b2f with the core extracted whole: the average was 0.284 mA, as the bench prints, and the
+peak 6.54 mA (5.95 mA over the worst 100 ps), 2.9 ns after the clock edge of every fourth cycle,
+where the precharge restores the bitlines. We take that peak as drawn evenly by the 16 columns,
+0.41 mA a column, and the sae driver's own edge (250 fF in a 0.10 ns 20 to 80 % rise at tt, about
+3.4 mA at its peak) as the largest load of any other block. Resistances are the kit's typical
+values from Magic's technology file: met1 and met2 0.125 ohm/sq, met3 and met4 0.047 ohm/sq, one
+via2 or via3 cut 3.41 ohm.
+
+======================================================  ==========  ==========
+Path of a column's vdd at the peak                      Resistance  Drop
+======================================================  ==========  ==========
+met4 strap to the nearest stock met5 strap (13.6 um)     0.53 ohm    0.2 mV
+two nearest drops in parallel, each two via2 and two     2.0 ohm     0.8 mV
+via3 cuts and up to 1.6 um of the 0.32 um met2 strap
+column's vdd rail to its farthest pull-up (3 um, met1)   0.78 ohm    0.3 mV
+total                                                    3.3 ohm     1.4 mV
+======================================================  ==========  ==========
+
+The vss side is the same, so the precharge sees about 2.7 mV of its 1.8 V collapse. The sae
+driver's 3.4 mA flows through the two drops nearest it on the replica's vdd strap and the met4
+strap above (about 2.5 ohm), about 9 mV for the 0.1 ns of its edge, which is the worst static
+drop of the core. The wlen driver of the timing block (64 fF) and a wordline driver (about 40 fF)
+draw under 1 mA each, within 1.6 um of a drop, about 2 mV. On its own, without the stock met5
+straps, the core's straps reach the met3 bars at its top and bottom edges, up to 75 um away, and
+a column's path grows by up to 2.9 ohm. These are estimates from the geometry, because the
+extraction holds capacitance only, and no simulation sees the grid's resistance (design review,
+finding 35).
+
+Netlists with the core extracted whole
+--------------------------------------
+
+sram16x16_core has its own layout key in signoff/sram16x16.toml and an ``extracted`` key that
+points at make's copy of its extraction in build/wiring, whose wiring the crossings scale. A
+listed parent hides its children's layouts, so every whole-macro bench (read, sweep, test_sweep,
+power, startup, leakage and the model bench's transistor read) simulates the core extracted
+whole: the cells.spice of a read run at ss_n40C_1v62 holds sram16x16_core, headed "extracted by
+the project", and only the kit's sky130_fd_sc_hd__buf_2 and buf_1 beside it. The model bench
+lists the core among its cells, and its deck leaves out the core's structural netlist when the
+sign-off's netlist defines the core.
+
+The blocks keep their own layout and extracted keys for the benches that place a block alone:
+sa_offset (the extracted column), the model bench's block runs (column, decoder, replica, timing
+block and control buffer), and write_margin and snm, which use the schematic cells. Inner nodes
+of the core now carry the extraction's flat names (xcol3_xb5_q, xcol3_raw), which the read and
+sweep decks and the measurements ask for.
+
+The locked rows access_time and bitline_split name sram_column as the block that their bench must
+hold. signoff counts only the cells that a deck instantiates, and the read instantiates the
+core, so both rows read as not measured although the core's extraction holds all 16 extracted
+columns. They stand in signoff/pending with a reason that starts with 'tool:', and two project
+rows, access_time_core and bitline_split_core, hold the same figures of the same run to the same
+limits.
