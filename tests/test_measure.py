@@ -226,18 +226,12 @@ def test_missing_cell_node_fails(tmp_path, raw_writer):
         measure.write_ratios(measure.Run(tmp_path / "m.raw", tmp_path / "m.seq", VDD))
 
 
-def test_extracted_cell_names_are_read(tmp_path, raw_writer):
+@pytest.mark.parametrize("name", ["xcore.xcol{}.xb0_q", "xcore.xcol{}_xb0_q"])
+def test_extracted_cell_names_are_read(tmp_path, raw_writer, name):
+    """As the extracted column and the extracted core name a cell's node."""
     run = write_run(tmp_path, raw_writer, (1.5e-9, 2e-9))
     for column in range(16):
-        run.waves[f"v(xcore.xcol{column}.xb0_q)"] = run.waves.pop(f"v(xcore.xcol{column}.xb0.q)")
-    ratio, failed, _ = measure.write_ratios(run)
-    assert failed == [] and ratio == pytest.approx(4.0, rel=0.01)
-
-
-def test_core_extracted_cell_names_are_read(tmp_path, raw_writer):
-    run = write_run(tmp_path, raw_writer, (1.5e-9, 2e-9))
-    for column in range(16):
-        run.waves[f"v(xcore.xcol{column}_xb0_q)"] = run.waves.pop(f"v(xcore.xcol{column}.xb0.q)")
+        run.waves[f"v({name.format(column)})"] = run.waves.pop(f"v(xcore.xcol{column}.xb0.q)")
     ratio, failed, _ = measure.write_ratios(run)
     assert failed == [] and ratio == pytest.approx(4.0, rel=0.01)
 

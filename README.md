@@ -163,10 +163,16 @@ Two commands do all the set-up on a fresh machine and then run:
 | `make test` | the same build, the Python tests, then the sign-off run (this is what CI runs) |
 | `make flow` | the controller alone through the stock OpenROAD flow, into build/flow, with its figures |
 
-signoff/ holds six configurations: the macro's (kind models, every row of the specification and
-the project's own) and one of kind analog for each drawn block (sram_column, sram_rowdec,
-sram_replica, sram_timing and sram_ctrl_buf). The plot scripts in scripts/ need matplotlib, which
-CI does not install, so they run outside it.
+make builds a virtual environment in build/venv with the Python packages that the project
+imports (numpy, pytest, klayout) and puts its python first on PATH for every script, test and
+sign-off bench, so both commands also work where the system Python is externally managed and
+refuses `pip install` (PEP 668). `.ci/run` installs python3-venv from Debian where a virtual
+environment cannot be made.
+
+signoff/ holds seven configurations: the macro's (kind models, every row of the specification and
+the project's own), the assembled core's (sram16x16_core) and one of kind analog for each drawn
+block (sram_column, sram_rowdec, sram_replica, sram_timing and sram_ctrl_buf). The plot scripts in
+scripts/ need matplotlib, which CI does not install, so they run outside it.
 
 ## Pins
 
@@ -218,13 +224,13 @@ discards the polarity of the stored words, so the table must be written again af
 | folder | contents |
 |---|---|
 | cells/ | one hand-written SPICE subcircuit a block; `sram16x16_core.sp` is typed out by `scripts/gen_core.py` |
-| scripts/ | `layout_kit.py`, the kit's layers and rules and the one transistor-drawing function; one klayout.db drawing script a block (`draw_column.py`, `draw_rowdec.py`, `draw_replica.py`, `draw_timing.py`, `draw_ctrl_buf.py`) that writes build/gds; the core's generator; `scale_wiring.py`, which scales an extraction's wiring for the crossings; `power_by_block.py`; the plots |
+| scripts/ | `layout_kit.py`, the kit's layers and rules, the one transistor-drawing function and the array cells and rows that the blocks share; one klayout.db drawing script a block (`draw_column.py`, `draw_rowdec.py`, `draw_replica.py`, `draw_timing.py`, `draw_ctrl_buf.py`) that writes build/gds; `assemble_core.py`, which places the drawn blocks into the core's layout; `write_lef.py`, which writes a LEF abstract from a GDS; the core's netlist generator; `scale_wiring.py`, which scales an extraction's wiring for the crossings; `power_by_block.py`; the plots |
 | rtl/ | `flip_ctrl.sv`, its co-simulation wrapper, and `sram16x16_model.sv`, the real-number model of the core |
 | benches/ | ngspice decks of the sign-off benches and the harness they share; benches/model holds the model bench's block decks and its Icarus testbench |
 | flow/ | the controller's configuration, constraints and timing script for the stock OpenROAD flow |
 | sram/ | Python measurements, bench sequences, a cycle model of the flipping, the model bench, the controller's testbench runner and the flow script |
 | tests/ | pytest tests, bench sequences and report snippets in tests/cases, the controller's testbench, reset test and directed cases in tests/rtl, review patches in tests/review, planted faults in tests/faults |
-| signoff/ | the macro's configuration (kind models), one configuration of kind analog for each drawn block, the project's copy of the locked limits, and the pending list |
+| signoff/ | the macro's configuration (kind models), one configuration of kind analog for the assembled core and one for each drawn block, the project's copy of the locked limits, and the pending list |
 | doc/ | datasheet, design review, design notes and the plots |
 
 ## Run times
