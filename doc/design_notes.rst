@@ -1462,3 +1462,41 @@ core, so both rows read as not measured although the core's extraction holds all
 columns. They stand in signoff/pending with a reason that starts with 'tool:', and two project
 rows, access_time_core and bitline_split_core, hold the same figures of the same run to the same
 limits.
+
+Crossings of the assembled core
+-------------------------------
+
+The read was run once at each crossing of the section Crossings of the drawn core, now on the core
+extracted whole, with ``signoff sim signoff/sram16x16.toml read --corner CORNER --at ...`` on the
+build of commit 4cf2bd1 on 2026-12-25. The wiring crossings scale every capacitor of the core's
+extraction (``make wiring WIRE_SCALE=1.2`` and ``-D wiring=1.2``), which now includes the wiring
+between the blocks. That build had one cut of each via in a supply drop, where the committed core
+has two, which changes no signal net's capacitance. Each run took 380 to 460 s of CPU, four at a
+time on the machine.
+
+=========================  ===============  ===============  ========  ========  =======
+Crossing                   Access (ns),     Split (mV),      Control   Latch     Write
+                           blocks / core    blocks / core    to wlen   margin    window
+                                                             (ns)      (ns)      ratio
+=========================  ===============  ===============  ========  ========  =======
+ss, 125 C, 1.62 V          4.05 / 4.17      550 / 607        0.293     0.231     7.45
+ss_n40C_1v62, wiring +20%  4.46 / 4.61      696 / 834        0.312     0.325     4.24
+sf, -40 C, 1.62 V          3.95 / 4.04      938 / 1,069      0.252     0.238     5.58
+fs, 125 C, 1.62 V          3.69 / 3.76      519 / 568        0.252     0.135     7.04
+ff, 125 C, 1.62 V          3.30 / 3.40      726 / 785        0.208     0.116     9.32
+ff, -40 C, 1.98 V          2.80 / 2.84      945 / 1,025      0.138     0.085     7.19
+tt, 27 C, 1.62 V           3.70 / 3.78      732 / 822        0.261     0.190     6.91
+tt, 27 C, 1.98 V           3.02 / 3.11      777 / 857        0.178     0.130     8.23
+ff_125C_1v98, wiring -20%  2.80 / 2.84      843 / 891        0.145     0.062     9.94
+=========================  ===============  ===============  ========  ========  =======
+
+The first figure of each pair is the blocks drawn and joined by estimated feeds (section
+Crossings of the drawn core), the second the core extracted whole, and the last three columns are
+the core's. Every run read right, with no extra dout crossing, and every row is met at every
+crossing. The core is 0.04 to 0.15 ns slower than the blocks with estimated feeds, the most at ss
+with its wiring 20 % heavy (4.61 ns, 0.39 ns inside the limit). Wordline to sae grew from 0.49 to
+0.61 ns there, because rwl now carries its drawn 108 um of met3 and its crossings of the 32
+bitlines and the channel, so sae waits for a larger split: the least split at the crossings is
+568 mV (fs at 125 C), against 519 mV before. The least control-to-wlen margins, 0.208 ns at 1.62 V
+(ff, 125 C) and 0.138 ns at 1.98 V (ff, -40 C), still hold the flow's skew limits of 0.206 and
+0.137 ns. The least latch margin is 0.062 ns (ff_125C_1v98 with the wiring 20 % light).
