@@ -1494,9 +1494,10 @@ The first figure of each pair is the blocks drawn and joined by estimated feeds 
 Crossings of the drawn core), the second the core extracted whole, and the last three columns are
 the core's. Every run read right, with no extra dout crossing, and every row is met at every
 crossing. The core is 0.04 to 0.15 ns slower than the blocks with estimated feeds, the most at ss
-with its wiring 20 % heavy (4.61 ns, 0.39 ns inside the limit). Wordline to sae grew from 0.49 to
-0.61 ns there, because rwl now carries its drawn 108 um of met3 and its crossings of the 32
-bitlines and the channel, so sae waits for a larger split: the least split at the crossings is
-568 mV (fs at 125 C), against 519 mV before. The least control-to-wlen margins, 0.208 ns at 1.62 V
+with its wiring 20 % heavy (4.61 ns, 0.39 ns inside the limit, with 0.61 ns from wordline to sae).
+In the core's extraction rwl carries 28 fF of wiring, against about 18 fF in the blocks' own
+extractions and the estimated feed, and sae 153 fF against 144 fF, so the replica fires later and
+sae waits for a larger split: the least split at the crossings is 568 mV (fs at 125 C), against
+519 mV before. The least control-to-wlen margins, 0.208 ns at 1.62 V
 (ff, 125 C) and 0.138 ns at 1.98 V (ff, -40 C), still hold the flow's skew limits of 0.206 and
 0.137 ns. The least latch margin is 0.062 ns (ff_125C_1v98 with the wiring 20 % light).
