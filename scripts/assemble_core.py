@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Layout of sram16x16_core: the drawn blocks placed by abutment, with their feeds, supply straps and pins."""
+"""Layout of sram16x16_core: the drawn blocks placed side by side, with their feeds, supply straps and pins."""
 
 import argparse
 import pathlib
