@@ -24,8 +24,9 @@ end
 
 * cells of the written words, for the write window ratio
 * The schematic column names a cell node xb3.q, the extracted column xb3_q and the extracted core
-* xcol3_xb3_q. All are asked for, and ngspice saves the one that exists. A word that tests/cases/read.seq starts to write must be
-* added to the rows here, or the measurement stops on the missing node.
+* xcol3_xb3_q. All are asked for, and ngspice saves the one that exists. A word that
+* tests/cases/read.seq starts to write must be added to the rows here, or the measurement stops on
+* the missing node.
 save xcore.wen
 foreach column 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   foreach row 0 1 2 3 6
