@@ -1501,3 +1501,15 @@ sae waits for a larger split: the least split at the crossings is 568 mV (fs at 
 519 mV before. The least control-to-wlen margins, 0.208 ns at 1.62 V
 (ff, 125 C) and 0.138 ns at 1.98 V (ff, -40 C), still hold the flow's skew limits of 0.206 and
 0.137 ns. The least latch margin is 0.062 ns (ff_125C_1v98 with the wiring 20 % light).
+
+Planted decoder fault left uncaught with the core extracted whole
+-----------------------------------------------------------------
+
+The first CI run with the core extracted whole (``.ci/run`` on a clean clone of commit 319408f,
+with the cut-down PATH) ended SIGNOFF FAIL on the fault wordline_driver_narrow: no run gave
+model_split. The fault's patch narrows the decoder's wordline drivers in the decoder's script and
+schematic, and its build rebuilt only the decoder's extraction. The core's extraction in the
+fault's copy was still the unpatched one, so signoff refused it as no extraction of the patched
+core's schematic, in every model run. The fault's build now rebuilds the core's extraction with
+the decoder's, so that the model's block runs and its transistor read both see the narrow
+drivers.

@@ -48,6 +48,15 @@ PEAK_MB = {
 }
 SMALL_MB = 1000  # a configuration whose runs hold less than this goes into the chain
 
+# CPU time of the configurations that run side by side, in s, from the same kind of runs: the
+# decoder's and the replica's (2026-12-25, -j 3) and the core's (2026-12-25, -j 1). Each job goes
+# to the configuration with the most CPU time left a job, so that they end about together.
+CPU_S = {
+    "signoff/sram_rowdec.toml": 635,
+    "signoff/sram_replica.toml": 239,
+    "signoff/sram16x16_core.toml": 155,
+}
+
 
 def free_mb():
     """Memory that the kernel counts as available, in MB."""
@@ -69,7 +78,6 @@ def plan(configs, cores, memory):
     if missing:
         raise SystemExit(f"signoff_all: no peak memory known for {', '.join(missing)}")
     chain = [c for c in configs if c != MACRO and PEAK_MB[c] < SMALL_MB]
-    # the largest first, so that it takes the odd job
     big = sorted((c for c in configs if c != MACRO and PEAK_MB[c] >= SMALL_MB),
                  key=lambda c: -PEAK_MB[c])
     chain_peak = max((PEAK_MB[c] for c in chain), default=0)
@@ -93,15 +101,14 @@ def plan(configs, cores, memory):
     if side_by_side:
         big_jobs = {c: 1 for c in big}
         used_cores, used_memory = len(big), sum(PEAK_MB[c] for c in big)
-        grown = True
-        while grown:
-            grown = False
-            for c in big:
-                if used_cores < cores_b and used_memory + PEAK_MB[c] <= memory_b:
-                    big_jobs[c] += 1
-                    used_cores += 1
-                    used_memory += PEAK_MB[c]
-                    grown = True
+        while used_cores < cores_b:
+            room = [c for c in big if used_memory + PEAK_MB[c] <= memory_b]
+            if not room:
+                break
+            c = max(room, key=lambda c: CPU_S.get(c, 0) / big_jobs[c])
+            big_jobs[c] += 1
+            used_cores += 1
+            used_memory += PEAK_MB[c]
     else:
         big_jobs = {c: fit(cores_b, memory_b, PEAK_MB[c]) for c in big}
 
