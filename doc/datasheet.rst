@@ -304,7 +304,13 @@ fs_n40C_1v62 was also run at 125 C, where it gave 172 mV.
 The leakage figure is the array's hold current per bit with every wordline low, so the 256 bits
 draw about 4 uA at ff_125C_1v98.
 
-Every block of the core is drawn. Their bounding boxes, from the GDS that ``make`` writes:
+The core is drawn whole. Its blocks are placed side by side by ``scripts/assemble_core.py``, with
+the feeds between them, met4 supply straps with the pins VDD and VSS, and every signal pin on the
+core's edge: the controller's outputs on met3 on the left edge, in the order of its ports from the
+top (tick, row0 to row3, rd, wr, wb, inv, load_dout, load_flip, wdata0 to wdata15), and dout0 to
+dout15 on met2 on the bottom edge. Its outline is 129.7 by 154.6 um, 20,052 um2 or 78.3 um2 a bit,
+and make writes its LEF abstract from the GDS (build/lef/sram16x16_core.lef). The blocks' bounding
+boxes, from the GDS that ``make`` writes:
 
 =====================  ===============  =============
 Block                  Size (um)        Area (um2)
@@ -316,8 +322,9 @@ sram_timing            45.1 x 12.415    559.9
 sram_ctrl_buf          6.0 x 7.915      47.5, x 4
 =====================  ===============  =============
 
-The blocks add up to 15,260 um2, 59.6 um2 a bit. They are not assembled yet, so the core's and the
-macro's outlines, with their feeds, supply rings and pins and the controller, are not given.
+The blocks add up to 15,260 um2, 59.6 um2 a bit. The rest of the core's outline holds the feeds,
+the data bus below the array, the supply bars and the channel between the timing block and the
+array. The macro with its controller is not drawn yet, so its outline is not given.
 
 Plots
 -----

@@ -161,7 +161,7 @@ def plot_read(folders, label, target, corner="tt_27C_1v80"):
     axes[-1].annotate(f"{access:.2f} ns", (access, vdd / 2), xytext=(6, -4), textcoords="offset points",
                       fontsize=8)
     axes[-1].set_xlabel("time from the clock edge (ns)")
-    figure.suptitle(f"read of word 3 after word 6, {corner}, every block extracted\n"
+    figure.suptitle(f"read of word 3 after word 6, {corner}, the core extracted whole\n"
                     f"{label}, t_ctrl {deck_t_ctrl(run):g} ns", fontsize=9)
     figure.tight_layout()
     figure.savefig(target, dpi=DPI)
@@ -268,7 +268,7 @@ def main():
                                      formatter_class=argparse.RawDescriptionHelpFormatter)
     parser.add_argument("output", type=Path, help="folder for the PNG files")
     parser.add_argument("--extracted", nargs="+", required=True, metavar=("NAME", "FOLDER"),
-                        help="name of a sign-off run with every block extracted, then its output folders")
+                        help="name of a sign-off run with the core extracted whole, then its output folders")
     parser.add_argument("--schematic", nargs="+", metavar=("NAME", "FOLDER"),
                         help="name of schematic read runs, then their output folders")
     parser.add_argument("--model", nargs="+", metavar=("NAME", "FOLDER"),
@@ -287,7 +287,7 @@ def main():
         access, t_ctrl = read_access(arguments.schematic[1:])
         series.append((f"every block schematic, {arguments.schematic[0]}, t_ctrl {t_ctrl:g} ns", access, "s"))
     access, t_ctrl = read_access(folders)
-    series.append((f"every block extracted, {label}, t_ctrl {t_ctrl:g} ns", access, "o"))
+    series.append((f"the core extracted whole, {label}, t_ctrl {t_ctrl:g} ns", access, "o"))
     if arguments.model:
         model, transistor, t_ctrl = model_access(arguments.model[1:])
         series.append((f"the model bench's transistor read, {arguments.model[0]}, "
