@@ -190,14 +190,17 @@ again afterwards, after the production test too.
 Electrical characteristics
 --------------------------
 
-The figures come from CI 2026-12-25, the CI run of commit 2e92d19 on 2026-12-25 (``signoff run
-signoff/sram16x16.toml`` in ``.ci/run`` on a clean clone), which ended SIGNOFF PASS, except the
-schematic access times, which come from ``signoff sim signoff/sram16x16.toml read --corner CORNER
---schematic`` runs on that CI run's build, made after it. In the CI run's transistor runs every
-block of the core is the netlist that Magic extracts from its drawn layout (capacitance only), and
-the feeds between the blocks are estimates. The testbenches stand for the controller's
-clock-to-output with a fixed delay, t_ctrl = 1.55 ns, the routed controller's slow-corner figure of
-1.51 ns rounded up, followed by a kit buffer into each core input. The limits are the
+The figures come from CI 2026-12-25b, the CI run of commit 002082d on 2026-12-25 (``signoff run
+signoff/sram16x16.toml`` in ``.ci/run`` on a clean clone), in which every row of the macro passed
+and the two locked read rows stand pending for a reason of the sign-off tool (see the README). In
+its whole-macro runs the core is the netlist that Magic extracts from the assembled core's layout
+(capacitance only), with the wiring between its blocks. Two rows come from earlier runs and say
+so: the access time with every block extracted and joined by estimated feeds (CI 2026-12-25,
+commit 2e92d19), and the schematic access times (``signoff sim signoff/sram16x16.toml read
+--corner CORNER --schematic`` runs on that CI run's build, made after it). The testbenches stand
+for the controller's clock-to-output with a fixed delay, t_ctrl = 1.55 ns, the routed
+controller's slow-corner figure of 1.51 ns rounded up, followed by a kit buffer into each core
+input. The limits are the
 specification's, except the write margin's and that of the offset without mismatch, which are the
 project's own.
 
@@ -215,12 +218,20 @@ project's own.
      - Source
    * - access time, clk to dout (ns)
      - at most 5
+     - 3.34
+     - 4.37
+     - 2.93
+     - 3.72
+     - 3.75
+     - the core extracted whole, read bench
+   * - access time (ns)
+     - at most 5
      - 3.28
      - 4.26
      - 2.90
      - 3.61
      - 3.69
-     - every block extracted, read bench
+     - every block extracted, joined by estimated feeds, CI 2026-12-25
    * - access time (ns)
      - at most 5
      - 2.77
@@ -236,15 +247,15 @@ project's own.
      - 2.83
      - 3.57
      - 3.60
-     - model, model bench (1.45 to 2.00 % from its own transistor read)
+     - model, model bench (2.95 to 4.20 % from its own transistor read on the core extracted whole)
    * - bitline split at sae, least (mV)
      - at least 100
-     - 756
-     - 720
-     - 817
-     - 715
-     - 695
-     - every block extracted, read bench
+     - 845
+     - 849
+     - 879
+     - 797
+     - 783
+     - the core extracted whole, read bench
    * - sense-amplifier offset, sigma of 30 samples (mV)
      - at most 12
      - 5.82
@@ -279,12 +290,20 @@ project's own.
      - schematic cell, precharge and write driver
    * - supply current at 50 MHz, reads and writes alternating (mA)
      - at most 0.5
-     - 0.277
+     - 0.284
      -
      -
      -
      -
-     - core (array and periphery), every block extracted
+     - core (array and periphery), extracted whole
+   * - core standby current after power-up, every input low (uA)
+     - 2 at tt and ss, 100 at ff (project)
+     - 0.247
+     - 0.135
+     - 70.1
+     -
+     -
+     - core extracted whole, its own configuration
    * - hold leakage per bit (nA)
      - none
      -
@@ -296,7 +315,7 @@ project's own.
 
 Access time runs from clk at 50 % to dout at 50 %, with each dout loaded by an hd buffer input and
 10 fF, and is the latest over every read and bit of the testbench. The least margin is at
-ss_n40C_1v62 with every block extracted, 4.26 ns against 5 ns.
+ss_n40C_1v62 with the core extracted whole, 4.37 ns against 5 ns.
 
 The write margin is the highest written-bitline level that still flips the cell. The write corner
 fs_n40C_1v62 was also run at 125 C, where it gave 172 mV.
@@ -331,27 +350,33 @@ Plots
 
 .. figure:: datasheet_read.png
 
-   One user read at tt_27C_1v80 with every block extracted, from the read bench of CI 2026-12-25
-   (commit 2e92d19): word 3 read after word 6, so dout0 rises 3.19 ns after the clock edge. The
-   3.28 ns in the table is the latest bit of every read.
+   One user read at tt_27C_1v80 with the core extracted whole, from the read bench of CI
+   2026-12-25b (commit 002082d): word 3 read after word 6, so dout0 rises 3.25 ns after the clock
+   edge. The 3.34 ns in the table is the latest bit of every read.
 
 .. figure:: datasheet_access.png
 
-   Access time at the five corners: the read runs of commit 2e92d19 with every block schematic,
-   and from CI 2026-12-25 (the same commit) the read bench with every block extracted, the model
-   bench's own transistor read and its model.
+   Access time at the five corners, from CI 2026-12-25b (commit 002082d): the read bench with the
+   core extracted whole, the model bench's own transistor read and its model.
 
 .. figure:: datasheet_snm.png
 
    Read butterfly of the bitcell schematic at sf_125C_1v62, the corner with the least mean minus
-   3 sigma, in its sample with the smallest SNM (CI 2026-12-25, commit 2e92d19). Each square is the
-   largest that fits in its lobe, and the read SNM is the smaller one.
+   3 sigma, in its sample with the smallest SNM (CI 2026-12-25b, commit 002082d). Each square is
+   the largest that fits in its lobe, and the read SNM is the smaller one.
 
 .. figure:: datasheet_offset.png
 
-   Sense-amplifier offset of the extracted column, 30 samples at each corner, from CI 2026-12-25
-   (commit 2e92d19). The bars span the mean plus and minus 3 sigma, and the figure beside each bar is
-   sigma.
+   Sense-amplifier offset of the extracted column, 30 samples at each corner, from CI 2026-12-25b
+   (commit 002082d). The bars span the mean plus and minus 3 sigma, and the figure beside each bar
+   is sigma.
+
+.. figure:: core_layout.png
+
+   Layout of the assembled core, drawn by ``scripts/plot_layout.py`` from the GDS that ``make``
+   writes at commit 002082d: the decoder at the top left, the timing block and the four control
+   buffers below it, the 16 columns, the replica column at the right, the data bus and the supply
+   bars along the bottom, and the met4 straps over everything.
 
 .. figure:: column_layout.png
 
@@ -360,16 +385,14 @@ Plots
    of the write driver magnified on the right.
 
 The first four plots are drawn by ``scripts/plot_datasheet.py``, which needs matplotlib. It takes
-the output folder, the name and folder of a sign-off run with every block extracted, and optionally
-the names and folders of schematic read runs and of model bench runs. It finds each bench's corners
-and samples in the folders, reads t_ctrl from the decks, and fails on any figure that is missing.
-The plots above came from this command, where ``CI_BUILD`` is the CI run's
-``build/signoff/sram16x16`` and each ``READ`` folder is the ``--out`` folder of one schematic
-``signoff sim`` read run:
+the output folder, the name and folder of a sign-off run with the core extracted whole, and
+optionally the names and folders of schematic read runs and of model bench runs. It finds each
+bench's corners and samples in the folders, reads t_ctrl from the decks, and fails on any figure
+that is missing. The plots above came from this command, where ``CI_BUILD`` is the CI run's
+``build/signoff/sram16x16``; no schematic read runs were given to it:
 
 .. code-block:: sh
 
    python3 scripts/plot_datasheet.py doc \
-       --extracted "CI 2026-12-25, commit 2e92d19" CI_BUILD \
-       --schematic "read runs of commit 2e92d19" READ_tt READ_ss READ_ff READ_sf READ_fs \
-       --model "CI 2026-12-25, commit 2e92d19" CI_BUILD
+       --extracted "CI 2026-12-25b, commit 002082d" CI_BUILD \
+       --model "CI 2026-12-25b, commit 002082d" CI_BUILD
