@@ -1513,3 +1513,39 @@ fault's copy was still the unpatched one, so signoff refused it as no extraction
 core's schematic, in every model run. The fault's build now rebuilds the core's extraction with
 the decoder's, so that the model's block runs and its transistor read both see the narrow
 drivers.
+
+Sign-off time with the core assembled
+-------------------------------------
+
+The core's own configuration was timed before it joined CI, with ``/usr/bin/time -v`` around
+``signoff run signoff/sram16x16_core.toml -j 1`` on the build of commit 99eb7e2 on 2026-12-25,
+beside four read runs of the crossings: 151 s of wall time, 155 s of CPU (user plus system), and
+3,132 MB at its peak, in its standby runs. Its DRC, LVS, extraction and LEF check take under a
+minute of that, the three standby runs and the LVS of its planted fault the rest.
+scripts/signoff_all.py budgets 3.5 GB for one of its runs.
+
+The first two CI runs with the core extracted whole, on clean clones with ``env -i``, an empty
+HOME and PATH cut down to the system's standard directories:
+
+=================  ==========  ===========  ===========  ============================================
+Commit             CI          Sign-off     Sign-off     Outcome
+                   wall time   wall time    CPU time
+=================  ==========  ===========  ===========  ============================================
+319408f            3,297 s     3,232 s      19,301 s     SIGNOFF FAIL on wordline_driver_narrow
+                                                         (section Planted decoder fault left uncaught
+                                                         with the core extracted whole)
+002082d            3,902 s     3,837 s      21,984 s     exit 0, CI 2026-12-25b in the README
+=================  ==========  ===========  ===========  ============================================
+
+Every figure of every configuration's values.csv was equal in the two runs. The decoder's fault
+took 441 s in the second run against 20 s in the first, where it stopped at once. The rest of the
+difference is that every bench ran 10 to 20 % longer in the second (test_sweep at tt 1,123 s
+against 1,080 s, read at tt 479 s against 412 s), on the same netlists and decks, with nothing
+else of the project's running beside it. We did not find why. Against CI 2026-12-25, with the
+blocks joined by estimated feeds, the core's own configuration and the extra wiring of the core
+add about 3 minutes, and the block configurations that run side by side before the macro's now
+share their jobs by their CPU time (the decoder's three, the replica's two and the core's one),
+which took that phase from about 4 to under 3 minutes. CI therefore stays near the 60 minutes and
+went 5 minutes over them in CI 2026-12-25b. After that run the startup row was moved first among
+the project rows, which lets its five whole-macro runs start about 3 minutes earlier, beside the
+write margin's short samples.
