@@ -1541,11 +1541,14 @@ Every figure of every configuration's values.csv was equal in the two runs. The 
 took 441 s in the second run against 20 s in the first, where it stopped at once. The rest of the
 difference is that every bench ran 10 to 20 % longer in the second (test_sweep at tt 1,123 s
 against 1,080 s, read at tt 479 s against 412 s), on the same netlists and decks, with nothing
-else of the project's running beside it. We did not find why. Against CI 2026-12-25, with the
-blocks joined by estimated feeds, the core's own configuration and the extra wiring of the core
-add about 3 minutes, and the block configurations that run side by side before the macro's now
-share their jobs by their CPU time (the decoder's three, the replica's two and the core's one),
-which took that phase from about 4 to under 3 minutes. CI therefore stays near the 60 minutes and
-went 5 minutes over them in CI 2026-12-25b. After that run the startup row was moved first among
+else of the project's running beside it. We did not find why. Against CI 2026-12-25 (58 minutes,
+the blocks joined by estimated feeds), CI 2026-12-25b took 7 minutes more. The phase before the
+macro's configuration got shorter (under 3 minutes against about 4), because the block
+configurations that run side by side there now share their jobs by their CPU time (the
+decoder's three, the replica's two and the core's one), so the difference lies in the macro's
+runs: the decoder's fault now rebuilds the core's extraction, and the benches ran slower. How
+much of that comes from the core's extra wiring (13,975 capacitors against about 12,700) was not
+measured apart. CI therefore stays near the 60 minutes and went 5 minutes over them in CI
+2026-12-25b. After that run the startup row was moved first among
 the project rows, which lets its five whole-macro runs start about 3 minutes earlier, beside the
 write margin's short samples.
