@@ -1539,9 +1539,9 @@ Commit             CI          Sign-off     Sign-off     Outcome
 
 Every figure of every configuration's values.csv was equal in the two runs. The decoder's fault
 took 441 s in the second run against 20 s in the first, where it stopped at once. The rest of the
-difference is that every bench ran 10 to 20 % longer in the second (test_sweep at tt 1,123 s
-against 1,080 s, read at tt 479 s against 412 s), on the same netlists and decks, with nothing
-else of the project's running beside it. We did not find why. Against CI 2026-12-25 (58 minutes,
+difference is that the benches ran longer in the second, on the same netlists and decks, with
+nothing else of the project's running beside it: each read run by 16 to 23 %, each test_sweep run
+by 4 to 20 % and each sweep run by 1 to 4 %. We did not find why. Against CI 2026-12-25 (58 minutes,
 the blocks joined by estimated feeds), CI 2026-12-25b took 7 minutes more. The phase before the
 macro's configuration got shorter (under 3 minutes against about 4), because the block
 configurations that run side by side there now share their jobs by their CPU time (the
