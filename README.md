@@ -283,7 +283,7 @@ build and the Python tests the rest. The sign-off spent 21,984 s of CPU (6.11 CP
 21,700 s, system 284 s. The core's, the decoder's and the replica's configurations ran side by side
 for the first 3 minutes, the small ones beside them, and the macro's from then on, with six jobs.
 The run of the same kind on commit 319408f took 3,297 s (55 minutes) with its decoder fault ending
-in 20 s instead of 441 s, and its runs were shorter than CI 2026-12-25b's on the same benches
+in 20 s instead of 441 s, and CI 2026-12-25b's runs were longer than its own on the same benches
 and netlists (each read by 16 to 23 %, each test_sweep by 4 to 20 %, each sweep by 1 to 4 %), with
 nothing else of the project's running beside either. The cause of that spread was not found. CI 2026-12-25, with the blocks joined by estimated
 feeds, took 58 minutes, so the core extracted whole keeps CI near the 60 minutes, and CI
