@@ -1551,4 +1551,7 @@ much of that comes from the core's extra wiring (13,975 capacitors against about
 measured apart. CI therefore stays near the 60 minutes and went 5 minutes over them in CI
 2026-12-25b. After that run the startup row was moved first among
 the project rows, which lets its five whole-macro runs start about 3 minutes earlier, beside the
-write margin's short samples.
+write margin's short samples. A third run, with the machine's own environment (its PATH, an empty
+HOME) on commit 31ee89c, which has that order, took 3,700 s of CI wall time, 3,631 s of sign-off
+wall time and 20,759 s of CPU, with every figure equal to CI 2026-12-25b's. How much of its 3.4
+minutes less came from the order and how much from the spread between runs was not measured.

@@ -45,7 +45,12 @@ because the two locked read rows stand in `signoff/pending` with a reason that s
 'tool:' (below), and its other rows, project rows and both faults passed. An earlier run of the
 same kind on commit 319408f gave every figure of every configuration's values.csv equal to CI
 2026-12-25b, and failed only on its planted decoder fault (design notes, Planted decoder fault
-left uncaught with the core extracted whole).
+left uncaught with the core extracted whole). `.ci/run` was also run with the machine's own
+environment (its PATH, pyenv's Python 3.11 first, an empty HOME, `CI=true`) on a clean clone of
+commit 31ee89c, whose changes since 002082d are the order of the project rows and documents: it
+exited 0 in 3,700 s (62 minutes), with the same verdicts, both macro faults caught, and every
+figure of every configuration's values.csv equal to CI 2026-12-25b's (the macro's in another row
+order); its sign-off took 3,631 s of wall time and 20,759 s of CPU.
 
 In `signoff run signoff/sram16x16.toml` every whole-macro bench (read, sweep, test_sweep, power,
 startup, leakage and the model bench's transistor read) simulates the core from a copy of its
