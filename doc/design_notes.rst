@@ -1463,6 +1463,13 @@ columns. They stand in signoff/pending with a reason that starts with 'tool:', a
 rows, access_time_core and bitline_split_core, hold the same figures of the same run to the same
 limits.
 
+The model's front end still adds an estimated 2.6 fF feed to each of sae, pre_n and wen beside the
+16 columns' own loads. In the core's extraction (make's build of commit 92244b7, capacitors on
+the net summed) the wiring beyond the columns', the timing block's and the replica's own is about
+12 fF on sae, 5 fF on pre_n and 13 fF on wen. The model still agreed with the transistors within
+2.9 to 4.2 % in CI 2026-12-25b, so the estimate was left as it is; reading those feeds from the
+core's extraction is open work of the model.
+
 Crossings of the assembled core
 -------------------------------
 

@@ -49,7 +49,9 @@ def parse_results(text, names):
 
 def defined_cells(netlist):
     """Names of the subcircuits that a netlist defines, in lower case."""
-    text = Path(netlist).read_text(errors="replace") if Path(netlist).is_file() else ""
+    if not Path(netlist).is_file():
+        raise ModelError(f"the sign-off's netlist {netlist} is missing")
+    text = Path(netlist).read_text(errors="replace")
     return {name.lower() for name in re.findall(r"(?im)^\.subckt\s+(\S+)", text)}
 
 

@@ -123,20 +123,19 @@ def test_model_in_icarus(tmp_path):
     assert split == pytest.approx(1800 * (1 - math.exp(-t_split * 150 / (1.8 * 36))), rel=1e-3)
 
 
-def test_flatten_leaves_out_a_schematic_that_the_netlist_defines(tmp_path):
+@pytest.mark.parametrize("defined, kept", [("sram16x16_core", False), ("sram_column", True)])
+def test_flatten_leaves_out_only_a_schematic_that_the_netlist_defines(tmp_path, defined, kept):
     deck = tmp_path / "deck.sp"
     deck.write_text("title\n.include $ROOT/cells/sram16x16_core.sp\n.include $ROOT/cells/sram_dout.sp\n")
     netlist = tmp_path / "cells.spice"
-    netlist.write_text("* extracted\n.SUBCKT sram16x16_core a b\n.ends\n")
+    netlist.write_text(f"* extracted\n.SUBCKT {defined} a b\n.ends\n")
     text = model.flatten(deck, tmp_path / "header.spice", netlist)
-    assert "sram16x16_core.sp" not in text
+    assert (f".include {model.ROOT / 'cells' / 'sram16x16_core.sp'}" in text) == kept
     assert f".include {model.ROOT / 'cells' / 'sram_dout.sp'}" in text
 
 
-def test_flatten_keeps_a_schematic_that_the_netlist_lacks(tmp_path):
+def test_flatten_fails_without_the_netlist(tmp_path):
     deck = tmp_path / "deck.sp"
     deck.write_text("title\n.include $ROOT/cells/sram16x16_core.sp\n")
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text("* extracted\n.subckt sram_column a b\n.ends\n")
-    text = model.flatten(deck, tmp_path / "header.spice", netlist)
-    assert f".include {model.ROOT / 'cells' / 'sram16x16_core.sp'}" in text
+    with pytest.raises(model.ModelError):
+        model.flatten(deck, tmp_path / "header.spice", tmp_path / "missing.spice")
