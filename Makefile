@@ -7,7 +7,7 @@ export PATH := $(VENV)/bin:$(PATH)
 PYTHON := python3
 
 HD_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-KIT_CELLS := sky130_fd_sc_hd__buf_1 sky130_fd_sc_hd__buf_2
+KIT_CELLS := sky130_fd_sc_hd__buf_1 sky130_fd_sc_hd__buf_2 sky130_fd_sc_hd__dfrtp_1 sky130_fd_sc_hd__clkbuf_16
 CASES := $(wildcard tests/cases/*.seq)
 VECTORS := $(patsubst tests/cases/%.seq,build/vectors/%.vec,$(CASES))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -36,7 +36,7 @@ build/cosim/flip_ctrl: rtl/flip_ctrl_cosim.sv rtl/flip_ctrl.sv
 	iverilog -g2012 -s flip_ctrl_cosim -o $@ $^
 
 # kit hd cells that the benches use
-build/kit/hd_cells.sp: scripts/kit_cells.py $(HD_SPICE) | build/venv/setup.stamp
+build/kit/hd_cells.sp: scripts/kit_cells.py $(HD_SPICE) Makefile | build/venv/setup.stamp
 	mkdir -p $(@D)
 	$(PYTHON) scripts/kit_cells.py $(HD_SPICE) $(KIT_CELLS) -o $@
 

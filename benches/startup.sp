@@ -2,7 +2,6 @@ sram16x16 startup: core state after the supply ramp, controller held in reset
 
 * supply from 0 V to its level in 1 us
 vdd vdd 0 pwl(0 0 1u {vdd})
-.param t_ctrl=1.55n
 
 * stimulus from tests/cases/startup.seq, rst_n low throughout
 astimulus [rst_n en we test a3 a2 a1 a0 d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0] stimulus

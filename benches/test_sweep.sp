@@ -1,7 +1,6 @@
 sram16x16 test_sweep: test mode, raw reads, forced sweep, read back
 
 vdd vdd 0 {vdd}
-.param t_ctrl=1.55n
 
 * stimulus from tests/cases/test_sweep.seq
 astimulus [rst_n en we test a3 a2 a1 a0 d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0] stimulus

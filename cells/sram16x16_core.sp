@@ -1,9 +1,19 @@
 * sram16x16_core: typed out by scripts/gen_core.py, do not edit by hand
 .subckt sram16x16_core tick row0 row1 row2 row3 rd wr wb inv load_dout load_flip wdata0 wdata1 wdata2 wdata3 wdata4 wdata5 wdata6 wdata7 wdata8 wdata9 wdata10 wdata11 wdata12 wdata13 wdata14 wdata15 dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 vdd vss
 
+* input buffers, and the tick delay that covers the decoder's buffer and predecode
+xin_tick tick tick_b vdd vss sram_ctrl_buf
+xin_row0 row0 row0_b vdd vss sram_ctrl_buf
+xin_row1 row1 row1_b vdd vss sram_ctrl_buf
+xin_row2 row2 row2_b vdd vss sram_ctrl_buf
+xin_row3 row3 row3_b vdd vss sram_ctrl_buf
+xtick_late1 tick_b tick_late1 vdd vss sram_ctrl_buf
+xtick_late2 tick_late1 tick_late2 vdd vss sram_ctrl_buf
+xtick_late3 tick_late2 tick_late3 vdd vss sram_ctrl_buf
+
 * timing, decoder, replica
-xtiming tick rd wr sae pre_n wlen wen rwl vdd vss sram_timing
-xrowdec row0 row1 row2 row3 wlen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd vss sram_rowdec
+xtiming tick_late3 rd wr sae pre_n wlen wen rwl vdd vss sram_timing
+xrowdec row0_b row1_b row2_b row3_b wlen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd vss sram_rowdec
 xreplica rwl pre_n sae vdd vss sram_replica
 
 * control buffers

@@ -197,10 +197,12 @@ its whole-macro runs the core is the netlist that Magic extracts from the assemb
 (capacitance only), with the wiring between its blocks. Two rows come from earlier runs and say
 so: the access time with every block extracted and joined by estimated feeds (CI 2026-12-25,
 commit 2e92d19), and the schematic access times (``signoff sim signoff/sram16x16.toml read
---corner CORNER --schematic`` runs on that CI run's build, made after it). The testbenches stand
-for the controller's clock-to-output with a fixed delay, t_ctrl = 1.55 ns, the routed
-controller's slow-corner figure of 1.51 ns rounded up, followed by a kit buffer into each core
-input. The limits are the
+--corner CORNER --schematic`` runs on that CI run's build, made after it). The testbenches
+drive every core input as the controller does: from its own kit dfrtp_1 at transistor level,
+clocked from clk through two clkbuf_16 (the depth and cells of the routed controller's clock tree)
+and through 3 fF of feed into the extracted core's pin. These are the kit's SPICE models at each
+corner. The hd Liberty gives the routed controller about 0.8 ns more from clk to its outputs at
+the slow corner (design notes, Decode race with the controller's own output flops). The limits are the
 specification's, except the write margin's and that of the offset without mismatch, which are the
 project's own.
 
@@ -325,9 +327,12 @@ draw about 4 uA at ff_125C_1v98.
 
 The core is drawn whole. Its blocks are placed side by side by ``scripts/assemble_core.py``, with
 the feeds between them, met4 supply straps with the pins VDD and VSS, and every signal pin on the
-core's edge: the controller's outputs on met3 on the left edge, in the order of its ports from the
-top (tick, row0 to row3, rd, wr, wb, inv, load_dout, load_flip, wdata0 to wdata15), and dout0 to
-dout15 on met2 on the bottom edge. Its outline is 129.7 by 154.6 um, 20,052 um2 or 78.3 um2 a bit,
+core's edge: the controls on met3 on the left edge (from the top row3 to row0 and tick, then rd,
+wr, wb, inv, load_dout and load_flip), and wdata0 to wdata15 and dout0 to dout15 on met2 on the
+bottom edge. tick and the row address enter through matched input buffers, so each of those five
+pins carries 3.75 fF, and tick passes three more buffers before the timing block, so that the
+decoder has settled when the wordline enable rises. Its outline is 140.4 by 143.3 um, 20,119 um2
+or 78.6 um2 a bit,
 and make writes its LEF abstract from the GDS (build/lef/sram16x16_core.lef). The blocks' bounding
 boxes, from the GDS that ``make`` writes:
 
@@ -338,12 +343,11 @@ sram_column            6.0 x 132.69     796.1, x 16
 sram_rowdec            17.25 x 51.86    894.6
 sram_replica           12.0 x 73.115    877.4
 sram_timing            45.1 x 12.415    559.9
-sram_ctrl_buf          6.0 x 7.915      47.5, x 4
+sram_ctrl_buf          6.0 x 7.915      47.5, x 12
 =====================  ===============  =============
 
-The blocks add up to 15,260 um2, 59.6 um2 a bit. The rest of the core's outline holds the feeds,
-the data bus below the array, the supply bars and the channel between the timing block and the
-array. The macro with its controller is not drawn yet, so its outline is not given.
+The blocks add up to 15,640 um2, 61.1 um2 a bit. The rest of the core's outline holds the feeds,
+the supply bars and the channel between the timing block and the array. The macro with its controller is not drawn yet, so its outline is not given.
 
 Plots
 -----
@@ -387,8 +391,7 @@ Plots
 The first four plots are drawn by ``scripts/plot_datasheet.py``, which needs matplotlib. It takes
 the output folder, the name and folder of a sign-off run with the core extracted whole, and
 optionally the names and folders of schematic read runs and of model bench runs. It finds each
-bench's corners and samples in the folders, reads t_ctrl from the decks, and fails on any figure
-that is missing. The plots above came from this command, where ``CI_BUILD`` is the CI run's
+bench's corners and samples in the folders, and fails on any figure that is missing. The plots above came from this command, where ``CI_BUILD`` is the CI run's
 ``build/signoff/sram16x16``; no schematic read runs were given to it:
 
 .. code-block:: sh

@@ -759,9 +759,10 @@ to 5 ns. The plan's 1.2 ns budget for this stage is not met by the stock flow.
 Real-number model
 -----------------
 
-The model (rtl/sram16x16_model.sv) follows one access stage by stage. The controller's clock-to-output is the
-benches' t_ctrl plus the kit buffer into tick. The timing block gives tick to wlen. The decoder
-and driver give t_decode plus ln 2 R C into the wordline's load C. The replica column and sae
+The model (rtl/sram16x16_model.sv) follows one access stage by stage. The controller's
+clock-to-output is the benches' clock tree and tick's output flop. The core's input buffer, its
+tick delay and the timing block give tick to wlen. The decoder and driver give t_decode plus
+ln 2 R C into the wordline's load C. The replica column and sae
 driver give wlen to sae. The cell discharges its bitline between the wordline and sae, as an RC
 with the cell as a resistor vdd / I_cell, and the sense amplifier with the output stage takes
 t_sense plus tau ln(v_ref / split) from sae to dout.
@@ -773,8 +774,9 @@ sign-off's header and netlist, so that the column is the extracted one:
   reads the cell current at bl = vdd and at vdd/2, steps bl by 200 mV with every wordline low for
   the bitline capacitance, and ramps wl1, sae, pre_n and wen in turn to read the charge that each
   pin takes.
-* front: the kit buffer, timing block, decoder and replica, with every wordline, sae, pre_n and
-  wen loaded by 16 times that charge over vdd plus the core's feed. Two more decoders on a long
+* front: the clock tree and tick's flop, the input buffer and tick delay, timing block, decoder
+  and replica, with every wordline, sae, pre_n and wen loaded by 16 times that charge over vdd
+  plus the core's feed. Two more decoders on a long
   wlen pulse drive one wordline at that load and one at twice it, and the difference gives R.
 * column_sense: the extracted column's sense amplifier and output stage into an hd buffer and
   10 fF, sae ramped with the edge that front measured, at splits of 0.1 and 0.6 of vdd in both
@@ -1295,10 +1297,15 @@ sram_ctrl_buf     -12.50 to -6.50,            four in a stack below the timing b
 (wb, inv,         -78.39 to -48.82            other one mirrored so that two share a rail
 load_dout,
 load_flip)
+sram_ctrl_buf     -30.60 to -24.60,           eight in a stack at the left edge, rows above
+(row3 to row0,    -5.99 to 52.39              tick; the first and third delay stages also
+tick, three                                   mirrored left to right
+tick delay
+stages)
 ================  ==========================  ===========================================
 
-The core's outline is 129.7 by 154.6 um (x from -21.1 to 108.6, y from -95.0 to 59.6), 20,052 um2
-or 78.3 um2 a bit, against 15,260 um2 for the blocks alone.
+The core's outline is 140.4 by 143.3 um (x from -31.8 to 108.6, y from -83.7 to 59.6), 20,119 um2
+or 78.6 um2 a bit, against 15,640 um2 for the blocks alone.
 
 The decoder stands 1.3 um clear of column 0, more than the 1.27 um that two separate nwells need,
 so that its wells and implants do not have to meet the array's. Its 16 wordlines and 17 rails
@@ -1321,7 +1328,9 @@ tracks: pre_n, rwl, wen, sae and wr for the timing block, and wb_b, inv_b, load_
 load_flip_b from the buffers. pre_n turns onto met1 at y = 2.35, right below the decoder, to meet
 the columns' pre_n line. wlen leaves the timing block on its left side and reaches the decoder's
 wlen input from below, through a channel between the timing block and the decoder (y from -1.4
-to 2.1) that also holds the four row feeds.
+to 2.1) that also holds the four buffered row feeds. The input stack's outputs come down five
+met2 tracks between the stack and the decoder (x from -23.4 to -21.0) into that channel, and the
+tick delay's links run on two more tracks beside the stack (x = -31.2 and -24.0).
 
 rwl runs from the timing block across the whole array to the replica's wordline driver on met3 at
 y = -3.0, between the precharge and the wen line, where the columns have no met3. It crosses the
@@ -1337,7 +1346,7 @@ Supply grid
 
 The stock sky130hd grid reaches a macro only from its horizontal met5 straps (1.6 um wide at a
 27.2 um pitch) down to met4 pins named VDD or VSS. The core carries vertical met4 straps, 1.2 um
-wide, over every block, and every strap spans the core's full height of about 155 um, so it crosses
+wide, over every block, and every strap spans the core's full height of about 143 um, so it crosses
 at least five met5 straps wherever the core is placed. They are the core's VDD and VSS pins.
 
 =====================  ============================  ====================================
@@ -1352,6 +1361,8 @@ VSS, left              -19.19 to -17.94              the decoder's met2 vss stra
 VDD over the decoder   -17.57 to -16.37              the decoder's met2 vdd strap
 VSS and VDD over the   -12.33 and -9.50              the buffers' rails, through their
 buffers                                              met2 pads
+VSS and VDD over the   -30.43 and -27.60             the same, for the input stack
+input stack
 VDD over the timing    -6.89                         the timing block's vdd rail (met1)
 block
 =====================  ============================  ====================================
@@ -1359,8 +1370,8 @@ block
 A drop is a via2 and a via3 stacked on a met3 pad (and a via1 where the rail is met1), placed only
 where the met3 of the blocks and feeds leaves room. Over the array every strap drops about every
 3.2 um, because the array has no met3. Two met3 bars, 2 um wide, above the array (VSS at y = 55.0
-to 57.0, VDD at 57.6 to 59.6) and two below the data bus (VSS at -90.3 to -92.3, VDD at -92.9 to
--94.9) join every strap of their net, so that the core is one VDD and one VSS net on its own and
+to 57.0, VDD at 57.6 to 59.6) and two below it (VSS at -79.0 to -81.0, VDD at -81.6 to -83.6)
+join every strap of their net, so that the core is one VDD and one VSS net on its own and
 the blocks that have no strap of the array's (timing block, buffers) are tied to the rest.
 
 The SPICE ports vdd and vss of sram16x16_core are the LEF pins VDD and VSS.
@@ -1368,17 +1379,16 @@ The SPICE ports vdd and vss of sram16x16_core are the LEF pins VDD and VSS.
 Pins
 ~~~~
 
-The controller will stand on the left. Its outputs reach the core's left edge on met3 in the
-order of its ports, from the top: tick, row0 to row3, rd, wr, wb, inv, load_dout, load_flip and
-wdata0 to wdata15. wdata runs on a bus of 16 met3 tracks below the array (y from -79.0 to -89.5),
-each track turning down its column's wdata line, so no two wdata feeds cross. dout0 to dout15 leave
-each column straight down on met2 to the bottom edge, at x = 6k + 1.565, where an integrator
-reads them. dout k crosses the wdata tracks of columns k to 15 at right angles.
+The controller will stand on the left. The controls reach the core's left edge on met3, from the
+top: row3 to row0 and tick at their input buffers, then rd, wr, wb, inv, load_dout and load_flip.
+wdata0 to wdata15 and dout0 to dout15 leave each column straight down on met2 to the bottom edge,
+wdata k at x = 6k + 5.3 and dout k at x = 6k + 1.565, so no two data feeds cross.
 
 Order and crossings on the left:
 
-* tick's pin is above the row pins, so its met2 run down to the timing block crosses the four
-  row feeds. The decoder's address inputs are at its bottom, above the timing block's tick input.
+* Buffered tick runs down its track to the channel and then on met2 down to the timing block,
+  crossing the row feeds. The decoder's address inputs are at its bottom, above the timing
+  block's tick input.
 * rwl's, pre_n's and sae's vertical runs cross other feeds' horizontal runs in the channel.
 * wr enters the timing block on its right side, so its feed passes below the timing block to
   its track in the channel.
@@ -1398,7 +1408,7 @@ every port's position from the blocks' own labels, so a block that moves a port 
 with it. The labels inside the blocks are then removed, so that only the core's own labels name
 nets. The core's GDS takes about a second to write. Its DRC (the kit's KLayout deck and Magic's
 full rules), LVS, extraction and LEF check each take about 10 s in its own configuration. The
-extraction holds 3,854 devices and 13,993 capacitors, against 12,700 capacitors in the blocks'
+extraction holds 3,902 devices and 13,919 capacitors, against 12,700 capacitors in the blocks'
 own extractions, and LVS matches the core's structural netlist, which holds devices only.
 
 The SPICE ports vdd and vss of sram16x16_core are the met4 pins VDD and VSS. The labels on the
@@ -1446,7 +1456,8 @@ points at make's copy of its extraction in build/wiring, whose wiring the crossi
 listed parent hides its children's layouts, so every whole-macro bench (read, sweep, test_sweep,
 power, startup, leakage and the model bench's transistor read) simulates the core extracted
 whole: the cells.spice of a read run at ss_n40C_1v62 holds sram16x16_core, headed "extracted by
-the project", and only the kit's sky130_fd_sc_hd__buf_2 and buf_1 beside it. The model bench
+the project", and beside it only the kit's hd cells of the controller's outputs
+(sky130_fd_sc_hd__dfrtp_1 and clkbuf_16) and of the dout loads (buf_1), as schematics. The model bench
 lists the core among its cells, and its deck leaves out the core's structural netlist when the
 sign-off's netlist defines the core.
 
@@ -1456,12 +1467,11 @@ block and control buffer), and write_margin and snm, which use the schematic cel
 of the core now carry the extraction's flat names (xcol3_xb5_q, xcol3_raw), which the read and
 sweep decks and the measurements ask for.
 
-The locked rows access_time and bitline_split name sram_column as the block that their bench must
-hold. signoff counts only the cells that a deck instantiates, and the read instantiates the
-core, so both rows read as not measured although the core's extraction holds all 16 extracted
-columns. They stand in signoff/pending with a reason that starts with 'tool:', and two project
-rows, access_time_core and bitline_split_core, hold the same figures of the same run to the same
-limits.
+The locked rows access_time and bitline_split name sram16x16_core as the block that their bench
+must hold, and signoff measures them on the read of the core extracted whole. They first named
+sram_column, which the read no longer instantiates, so they read as not measured and stood in
+signoff/pending, with two project rows holding the same figures, until the locked limits named
+the core.
 
 The model's front end still adds an estimated 2.6 fF feed to each of sae, pre_n and wen beside the
 16 columns' own loads. In the core's extraction (make's build of commit 92244b7, capacitors on
@@ -1562,3 +1572,122 @@ write margin's short samples. A third run, with the machine's own environment (i
 HOME) on commit 31ee89c, which has that order, took 3,700 s of CI wall time, 3,631 s of sign-off
 wall time and 20,759 s of CPU, with every figure equal to CI 2026-12-25b's. How much of its 3.4
 minutes less came from the order and how much from the spread between runs was not measured.
+
+Decode race with the controller's own output flops
+--------------------------------------------------
+
+Until this change every bench drove the core from the co-simulated controller through a fixed
+delay (t_ctrl, 1.55 ns) and a kit buf_2 on each output, so every core input switched at the same
+instant with the same edge. The routed controller drives each output from its own dfrtp_1, and the
+core's pins were far from alike. Charge into each pin of the core of commit 4ff60c5 on a 1 ns ramp
+at tt_27C_1v80 (benches/core_pins.sp) gave 10.1 fF on tick against 26.2 to 31.4 fF on the four row
+pins, because each row pin fed its address inverter, two predecode NAND gates with 2 um pull-ups
+and a line up the decoder. The flow's constraint file had given the rows 16 fF.
+
+The macro benches now clock the logic 3 ns ahead of clk and put the next value of every output
+on the D input of its own dfrtp_1 at transistor level, clocked through a root and a leaf
+clkbuf_16 (the routed tree's depth and cells) and reset by rst_n. Each flop drives its pin through
+3 fF of feed. The read case gained reads across a change of every row bit, 5 to 10 and back, and 0
+to 15 and back, with every dout bit changing. The read bench also prints decode_wlen_margin, the
+time from the last of the decoder's eight predecode lines settling (within 10 % of its rail) to
+wlen, which holds the controller's edges, the pin loads and the decoder's own delay from its pins.
+On the core of commit 4ff60c5 that bench gave (``signoff sim signoff/sram16x16.toml read --corner
+CORNER``, 2026-12-26):
+
+=================  ===========  ==========  ==================  ===========
+Corner             Read errors  Split (mV)  decode_wlen_margin  Access (ns)
+=================  ===========  ==========  ==================  ===========
+ss_n40C_1v62       4 bits       21          -0.568 ns           none
+fs_n40C_1v62       0            6           -0.377 ns           4.49
+ff_125C_1v98       0            232         -0.229 ns           1.78
+=================  ===========  ==========  ==================  ===========
+
+At ss the rising row edges reached the pins 0.2 ns after tick with 10 to 90 % times near 0.9 ns,
+and wlen rose 0.41 ns after tick, so wordlines of intermediate codes rose beside the addressed one
+and both bitlines of a column fell. Even the falling row edges, which came with tick, left their
+predecode lines settling 0.1 to 0.2 ns after wlen, so the timing block's start delay had never
+covered the decoder from its pins. The old benches passed because their rows switched with tick
+through strong buffers, and because ctrl_wlen_margin stopped at the pins.
+
+The fix is in the core. Each of tick and row0 to row3 now enters through its own sram_ctrl_buf,
+the drawn two-stage buffer of the column controls, at the left edge, so the five pins carry the
+same 3.75 fF and the controller's identical flops deliver them together (the core's rows
+address_pin_load and address_pin_spread hold this). The buffered rows drive the decoder with
+sharp edges. Tick then passes three more sram_ctrl_buf before the timing block, which gives the
+decoder's predecode time to settle before wlen and tracks it over the corners, because both are
+chains of ordinary gates. We chose the number of stages on the core's extraction with the buffers
+typed into its netlist, at ss_n40C_1v62:
+
+=====================  ==================  ===========
+Tick delay stages      decode_wlen_margin  Access (ns)
+=====================  ==================  ===========
+0 (input buffers only) -0.112 ns           3.48
+2                      +0.148 ns           3.73
+3                      +0.263 ns           3.87
+=====================  ==================  ===========
+
+Three stages leave more margin than the routed controller's skew between tick and a row pin at
+its slow corner. The stack of eight buffers stands left of the old edge, with its five output
+tracks, and widens the core by 10.7 um. The delay stages alternate sides, so each link is a short
+met2 run beside the stack, and the last one sends tick under the stack to its track.
+
+Correcting the constraint file's loads showed one more problem. The wdata pins sat on the left
+edge too, each on a met3 track of a bus under the array, up to 31 fF for bit 15, and the flow's
+data skew at its slow corner came to 0.50 ns. In the read bench at ss, writing 0xa5a5 after
+0x5a5a, wdata13 rose 1.03 ns after tick, slowed by both its neighbours falling along the bus,
+and settled 0.40 ns before wen. The wdata pins now leave each column straight down on met2 to the
+bottom edge, beside dout, at 2.9 fF, and the bus is gone, which also took 11.3 um off the core's
+height. The flow's data skew at the slow corner is now 0.177 ns.
+
+The benches' clock-to-output is now the kit's transistors at each corner, not the flow's Liberty
+figure. The two disagree. At ss_n40C_1v62 the bench gives 0.68 ns from clk to tick (0.28 ns in
+the two clkbuf_16, the rest in the flop), where the flow times the routed tick at 1.47 ns at
+ss_n40C_1v60 with its 5 % derate, and the hd Liberty at that corner gives 0.75 ns from CLK to Q of
+a dfrtp_1 into 12 fF alone. So the simulated access times are about 0.8 ns shorter than they
+would be with the Liberty's delays; 3.86 ns at ss would be about 4.6 ns (estimate). We did not
+find which of the two views is nearer the silicon. The clock_tree_depth row holds the routed tree
+to the benches' two levels, in place of the t_ctrl_margin row, which compared the old fixed delay
+with the routed clock-to-output.
+
+The flow's skew rows now take each group of outputs against the margin that the read bench
+measures for it: the row address against decode_wlen_margin (tick_skew), rd and wr against
+ctrl_wlen_margin (control_skew), and wdata, wb, inv, load_dout and load_flip against
+data_wen_margin (data_skew), at the slow corner against the least margin of the corners and
+crossings at 1.62 V and 1.80 V and at the fast corner against the least at 1.98 V. The bench's own
+skew is already inside its margins, so each comparison counts that skew twice.
+
+Crossings with the controller's own flops
+-----------------------------------------
+
+The read was run at the four corners other than fs_n40C_1v62 and at the nine crossings of the
+section Crossings of the assembled core, on the build of the fix with
+``signoff sim signoff/sram16x16.toml read --corner CORNER [--at ...] [-D wiring=...]`` on
+2026-12-26, each run taking 16 to 19 minutes, five at a time. The fix's first read at
+fs_n40C_1v62 ran before the wdata pins moved to the bottom edge, so that corner's figures are CI's.
+
+=========================  ======  =====  ======  =======  ======  ======
+Run                        Access  Split  Decode  Control  Data    Latch
+                           (ns)    (mV)   margin  margin   margin  margin
+                                          (ns)    (ns)     (ns)    (ns)
+=========================  ======  =====  ======  =======  ======  ======
+tt_27C_1v80                2.43    906    0.207   0.567    0.921   0.152
+ss_n40C_1v62               3.86    968    0.234   0.793    1.322   0.289
+ff_125C_1v98               1.87    901    0.180   0.437    0.713   0.086
+sf_125C_1v62               2.92    850    0.240   0.678    1.103   0.179
+ss, 125 C, 1.62 V          3.59    674    0.292   0.807    1.306   0.231
+ss_n40C_1v62, wiring +20%  4.09    972    0.213   0.813    1.368   0.325
+sf, -40 C, 1.62 V          3.38    1,188  0.181   0.653    1.110   0.272
+fs, 125 C, 1.62 V          3.03    628    0.234   0.685    1.105   0.134
+ff, 125 C, 1.62 V          2.47    815    0.240   0.587    0.946   0.098
+ff, -40 C, 1.98 V          1.75    1,069  0.144   0.397    0.657   0.104
+tt, 27 C, 1.62 V           3.00    882    0.250   0.685    1.109   0.189
+tt, 27 C, 1.98 V           2.08    926    0.183   0.491    0.799   0.129
+ff_125C_1v98, wiring -20%  1.77    911    0.187   0.426    0.691   0.074
+=========================  ======  =====  ======  =======  ======  ======
+
+Every run read right, with no extra dout crossing. The least margins set the flow's skew limits:
+0.180, 0.567 and 0.921 ns at 1.62 V and 1.80 V (decode at sf, -40 C, 1.62 V, control and data at
+tt_27C_1v80), and 0.143, 0.397 and 0.657 ns at 1.98 V (all three at ff, -40 C, 1.98 V). The
+routed controller's skews are 0.130, 0.193 and 0.177 ns at its slow corner and 0.036, 0.063 and
+0.055 ns at its fast one (``python3 -m sram.flow`` on the same build). The access time is longest
+at ss with the wiring 20 % heavy, 4.09 ns, and the least split is 628 mV (fs, 125 C).

@@ -127,12 +127,12 @@ These cases were found by reading the plan after the first round.
        0.8 ns, row[2] at 1.2 ns at the slow corner) is never seen. wlen would
        rise before the row settles, and a write could hit the previous word.
      - serious
-     - The flow will print each output's delay at both corners, and a project
-       row will hold the latest control minus the earliest tick below the
-       control-to-wlen margin that read measures at that corner.
-     - The flow prints the skew at both corners, and the project rows
-       tick_skew_slow and tick_skew_fast hold it below the read bench's
-       margin at ss and ff (0.157 and 0.051 ns against 0.23 and 0.138 ns).
+     - Project rows hold each group of outputs, after the earliest tick in
+       the routed controller, below the margin that read measures for it.
+     - The flow prints each output's delay at both corners. tick_skew holds
+       the latest row pin minus the earliest tick below the read bench's
+       decode_wlen_margin, control_skew holds rd and wr below ctrl_wlen_margin,
+       and data_skew holds the data pins below data_wen_margin.
      - yes
    * - 11
      - A periodic workload whose idle cycles per period are a multiple of 64
@@ -458,6 +458,27 @@ core's DRC (the kit's KLayout deck and Magic's full rules) and LVS in its own co
 the third by that configuration's LEF check. The nearest feed to column 0's bitline is pre_n's
 track, 2.1 um from bl0 with column 0's vss strap between them, so the channel was left in its
 order.
+
+Seventh round
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 24 6
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Exists
+   * - 36
+     - Driven by the controller's own dfrtp_1 outputs, the heavy row pins settle after wlen at
+       ss_n40C_1v62, and reads fail.
+     - fatal
+     - Tick and rows enter through matched buffers; three more delay tick.
+     - read's decode_wlen_margin at every corner.
+     - yes
 
 Broken controllers
 ------------------

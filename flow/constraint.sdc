@@ -18,18 +18,17 @@ set_input_delay -clock clk -min 0 $inputs
 # so sram.flow reports each clock-to-output and holds it against the benches' t_ctrl and tick.
 
 # core input loads
-# Gate at 1.4 fF/um of width (the hd inv_1 input) plus a 20 um feed at 0.13 fF/um (2.6 fF).
-# tick: timing block inverters, 2.5 um at L 0.15, 1.7 um at 0.2 and 0.4 um at 0.3
-set_load 0.010 [get_ports tick]
-# row: address inverter and two predecode NANDs, 9.9 um
-set_load 0.016 [get_ports {row[*]}]
-# rd: inverter and the replica wordline pass gate, 4.5 um
-set_load 0.009 [get_ports rd]
-# wr: write-enable NAND, 5 um
-set_load 0.010 [get_ports wr]
-# wb, inv, load_dout, load_flip: sram_ctrl_buf input, 2.25 um
-set_load 0.006 [get_ports {wb inv load_dout load_flip}]
-# wdata: data-select diffusion and 1.4 fF of extracted column wire
-set_load 0.005 [get_ports {wdata[*]}]
+# Charge into each pin of the extracted core on a 1 ns ramp at tt_27C_1v80 (benches/core_pins.sp),
+# plus 3 fF of feed from the controller to the core.
+# tick and row: the core's input buffers, 3.75 fF
+set_load 0.007 [get_ports {tick row[*]}]
+# rd: inverter and the replica wordline pass gate, 10.1 fF
+set_load 0.013 [get_ports rd]
+# wr: write-enable NAND, 12.5 fF
+set_load 0.016 [get_ports wr]
+# wb, inv, load_dout, load_flip: sram_ctrl_buf input and its feed, 5.9 fF
+set_load 0.009 [get_ports {wb inv load_dout load_flip}]
+# wdata: a column's data select from its pin on the bottom edge, 2.9 fF
+set_load 0.006 [get_ports {wdata[*]}]
 # done: macro pin, an hd buffer input and 10 fF as on dout
 set_load 0.012 [get_ports done]

@@ -55,6 +55,47 @@ foreach bterm [$block getBTerms] {
   }
 }
 
+# clock buffers between clk and each output's flop
+proc clock_depth { iterm } {
+  set depth 0
+  while { 1 } {
+    set net [$iterm getNet]
+    if { [llength [$net getBTerms]] } {
+      return $depth
+    }
+    set driver ""
+    foreach other [$net getITerms] {
+      if { [$other isOutputSignal] } {
+        set driver $other
+      }
+    }
+    if { $driver eq "" || $depth > 20 } {
+      error "[$iterm getName]: no way back to the clock pin"
+    }
+    incr depth
+    set iterm ""
+    foreach other [[$driver getInst] getITerms] {
+      if { [$other isInputSignal] } {
+        set iterm $other
+      }
+    }
+  }
+}
+
+foreach bterm [$block getBTerms] {
+  if { [$bterm getIoType] ne "OUTPUT" } {
+    continue
+  }
+  foreach iterm [[$bterm getNet] getITerms] {
+    if { [$iterm isOutputSignal] } {
+      set clock [[$iterm getInst] findITerm CLK]
+      if { $clock ne "NULL" } {
+        puts "clock_buffers [$bterm getName] [clock_depth $clock]"
+      }
+    }
+  }
+}
+
 # unrouted nets
 set unrouted 0
 foreach net [$block getNets] {

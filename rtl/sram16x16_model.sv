@@ -21,9 +21,8 @@ module sram16x16_model (
 
   // block figures, typical defaults
   real vdd             = 1.8;
-  real t_ctrl_ns       = 1.55;   // controller clock-to-output, the benches' t_ctrl
-  real t_buffer_ns     = 0.13;   // flop edge to tick 50 % through the kit buffer
-  real t_tick_wlen_ns  = 0.22;   // timing block, tick 50 % to wlen 50 %
+  real t_clock_tick_ns = 0.55;   // clk to tick 50 %, the controller's clock tree and output flop
+  real t_tick_wlen_ns  = 0.55;   // tick 50 % to wlen 50 %, input buffer, tick delay and timing block
   real t_decode_ns     = 0.10;   // row decoder and wordline driver with no load
   real r_wordline_kohm = 0.6;    // wordline driver's output resistance
   real c_wordline_ff   = 60.0;   // 16 cells, wire and the driver's own drain
@@ -36,8 +35,7 @@ module sram16x16_model (
 
   initial begin
     void'($value$plusargs("vdd=%f", vdd));
-    void'($value$plusargs("t_ctrl_ns=%f", t_ctrl_ns));
-    void'($value$plusargs("t_buffer_ns=%f", t_buffer_ns));
+    void'($value$plusargs("t_clock_tick_ns=%f", t_clock_tick_ns));
     void'($value$plusargs("t_tick_wlen_ns=%f", t_tick_wlen_ns));
     void'($value$plusargs("t_decode_ns=%f", t_decode_ns));
     void'($value$plusargs("r_wordline_kohm=%f", r_wordline_kohm));
@@ -56,7 +54,7 @@ module sram16x16_model (
   real t_start_ns, t_wordline_ns, t_split_ns, split_mv, t_dout_ns;
 
   always @* begin
-    t_start_ns    = t_ctrl_ns + t_buffer_ns + t_tick_wlen_ns;
+    t_start_ns    = t_clock_tick_ns + t_tick_wlen_ns;
     t_wordline_ns = t_start_ns + t_decode_ns + $ln(2.0) * r_wordline_kohm * c_wordline_ff * 1e-3;
     t_split_ns    = t_start_ns + t_replica_ns - t_wordline_ns;
     if (t_split_ns > 0.0)

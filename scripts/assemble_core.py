@@ -10,11 +10,13 @@ from layout_kit import *
 
 BITS = 16
 BLOCKS = ["sram_column", "sram_replica", "sram_rowdec", "sram_timing", "sram_ctrl_buf"]
+INPUTS = ["row3", "row2", "row1", "row0", "tick"]
+TICK_DELAY = 3
 
 # Plan frame: column 0's precharge corner at the origin. The GDS is shifted at the end so that
 # its lower left corner is (0, 0), where the LEF puts the macro's origin.
-LEFT, RIGHT = -21.1, 108.6
-BOTTOM, TOP = -95.0, 59.6
+LEFT, RIGHT = -31.8, 108.6
+BOTTOM, TOP = -83.7, 59.6
 
 # The decoder stands clear of column 0 by more than the nwell spacing, and its wordlines and rails
 # cross the gap as drawn feeds.
@@ -28,6 +30,14 @@ TIMING_TOP = -2.3
 BUFFERS = ["wb", "inv", "load_dout", "load_flip"]
 BUFFER_LEFT = -12.5
 BUFFER_RAIL = -49.2
+
+# Input buffers of tick and the row address, stacked at the left edge, and the tick delay below
+# them. The delay stages alternate sides, so that each link is one short met2 run beside the stack.
+INPUT_LEFT = -30.6
+INPUT_RAIL = 52.0
+INPUT_TRACKS = {"tick": -23.4, "row0": -22.8, "row1": -22.2, "row2": -21.6, "row3": -21.0}
+CHAIN_TRACKS = (-31.2, -24.0)
+TICK_CROSSING = -6.6
 
 # feeds: met3 runs across, met2 runs up and down
 RUN_WIDTH = {"met3": 0.34, "met2": 0.28}
@@ -45,12 +55,8 @@ ADDRESS_Y = {"tick": 2.1, "row0": 1.4, "row1": 0.7, "row2": 0.0, "row3": -0.7, "
 RWL_Y = -3.0
 WR_Y = -48.0
 
-# data bus below the array, one track a bit
-BUS_TOP = -79.0
-BUS_PITCH = 0.7
-
 # supply bars on met3, joined to every strap of their net
-BARS = {"VSS": [(55.0, 57.0), (-92.3, -90.3)], "VDD": [(57.6, 59.6), (-94.9, -92.9)]}
+BARS = {"VSS": [(55.0, 57.0), (-81.0, -79.0)], "VDD": [(57.6, 59.6), (-83.6, -81.6)]}
 STRAP = 1.2
 DROP_PITCH = 3.2
 
@@ -175,6 +181,21 @@ def place_blocks(core):
         else:
             trans = db.DTrans(db.DTrans.M0, db.DVector(BUFFER_LEFT - buffer.left, upper + vss_y))
         core.place("sram_ctrl_buf", f"buffer_{name}", trans)
+
+    # input stack: odd places mirrored top to bottom, and every other tick delay stage left to
+    # right, so that tick's input buffer loads its pin exactly as a row's does
+    stack = INPUTS + [f"tick_late{stage}" for stage in range(1, TICK_DELAY + 1)]
+    for index, name in enumerate(stack):
+        upper = INPUT_RAIL - index * pitch
+        flipped = name.startswith("tick_late") and int(name[9:]) % 2 == 1
+        if index % 2 == 0:
+            trans = db.DTrans(db.DVector(0, upper - vdd_y))
+        else:
+            trans = db.DTrans(db.DTrans.M0, db.DVector(0, upper + vss_y))
+        if flipped:
+            trans = db.DTrans(db.DTrans.M90, db.DVector(buffer.left + buffer.right, 0)) * trans
+        trans = db.DTrans(db.DVector(INPUT_LEFT - buffer.left, 0)) * trans
+        core.place("sram_ctrl_buf", f"input_{name}", trans)
     return column
 
 
@@ -215,8 +236,7 @@ def timing_feeds(core):
     stub = left - PORT_STUB - 0.15
     port = core.port("timing", "tick")
     metal(cell, "met2", [(left + 0.1, port.y), (TICK_X, port.y)], 0.26)
-    run(cell, [(TICK_X, port.y), (TICK_X, ADDRESS_Y["tick"]), (EDGE, ADDRESS_Y["tick"])])
-    pin(cell, "tick", ADDRESS_Y["tick"])
+    run(cell, [(TICK_X, port.y), (TICK_X, ADDRESS_Y["tick"]), (INPUT_TRACKS["tick"], ADDRESS_Y["tick"])])
 
     port = core.port("timing", "rd")
     metal(cell, "met2", [(left + 0.1, port.y), (stub, port.y)], 0.26)
@@ -257,9 +277,8 @@ def decoder_feeds(core):
         net = f"row{index}"
         port = core.port("decoder", f"a{index}")
         y = ADDRESS_Y[net]
-        run(cell, [(EDGE, y), (port.x, y), (port.x, y + 0.5)])
+        run(cell, [(INPUT_TRACKS[net], y), (port.x, y), (port.x, y + 0.5)])
         address_line(cell, port, y + 0.5)
-        pin(cell, net, y)
 
 
 def buffer_feeds(core):
@@ -283,18 +302,54 @@ def buffer_feeds(core):
         run(cell, [(x, out.y), (track, out.y), (track, target), (0.1, target)])
 
 
+def input_feeds(core):
+    """Each input from its pin into its buffer, the tick delay from stage to stage, and each buffer
+    out to the track that takes it down to the address channel."""
+    cell = core.top
+    for name in INPUTS:
+        into = core.port(f"input_{name}", "in")
+        x = into.x + (0.4 if into.x < core.port(f"input_{name}", "out").x else -0.4)
+        metal(cell, "met3", [(EDGE, into.y), (x, into.y)], RUN_WIDTH["met3"])
+        step(cell, (x, into.y), "met3", "met1")
+        pin(cell, name, into.y)
+
+    # tick delay, a link on the side where one stage's out meets the next one's in
+    chain = ["tick"] + [f"tick_late{stage}" for stage in range(1, TICK_DELAY + 1)]
+    for source, target in zip(chain, chain[1:]):
+        out = core.port(f"input_{source}", "out")
+        into = core.port(f"input_{target}", "in")
+        inward = 1 if into.x < core.port(f"input_{target}", "out").x else -1
+        track = CHAIN_TRACKS[0] if inward > 0 else CHAIN_TRACKS[1]
+        start = (out.x + 0.3 * inward, out.y)
+        end = (into.x + 0.4 * inward, into.y)
+        step(cell, start, "met1", "met3")
+        run(cell, [start, (track, out.y), (track, into.y), end], ends=(None, "met1"))
+
+    # buffered tick and rows down to the address channel; a last delay stage that faces left
+    # sends tick under the stack
+    for name in INPUTS:
+        source = chain[-1] if name == "tick" else name
+        out = core.port(f"input_{source}", "out")
+        track = INPUT_TRACKS[name]
+        if out.x < core.port(f"input_{source}", "in").x:
+            x = out.x + 0.3
+            points = [(x, out.y), (CHAIN_TRACKS[0], out.y), (CHAIN_TRACKS[0], TICK_CROSSING),
+                      (track, TICK_CROSSING), (track, ADDRESS_Y[name])]
+        else:
+            x = out.x - 0.3
+            points = [(x, out.y), (track, out.y), (track, ADDRESS_Y[name])]
+        step(cell, (x, out.y), "met1", "met3")
+        run(cell, points)
+        turn(cell, track, ADDRESS_Y[name])
+
+
 def data_feeds(core, column):
     cell = core.top
     for bit in range(BITS):
-        wdata = core.port(f"column{bit}", "wdata")
-        dout = core.port(f"column{bit}", "dout")
-        y = BUS_TOP - bit * BUS_PITCH
-        metal(cell, "met3", [(EDGE, y), (wdata.x, y)], RUN_WIDTH["met3"])
-        turn(cell, wdata.x, y)
-        metal(cell, "met2", [(wdata.x, y), (wdata.x, column.bottom + 0.2)], 0.14)
-        pin(cell, f"wdata{bit}", y)
-        metal(cell, "met2", [(dout.x, column.bottom + 0.2), (dout.x, BOTTOM + 0.07)], 0.14)
-        label(cell, "met2", f"dout{bit}", dout.x, BOTTOM + 0.1)
+        for name in ("wdata", "dout"):
+            port = core.port(f"column{bit}", name)
+            metal(cell, "met2", [(port.x, column.bottom + 0.2), (port.x, BOTTOM + 0.07)], 0.14)
+            label(cell, "met2", f"{name}{bit}", port.x, BOTTOM + 0.1)
 
 
 def pin(cell, net, y):
@@ -322,6 +377,13 @@ def straps(core):
         buffer_vss.append(trans * db.DPoint(0.17, core.ports["sram_ctrl_buf"]["vss"][0][1].y))
         buffer_vdd.append(trans * db.DPoint(PITCH / 2, core.ports["sram_ctrl_buf"]["vdd"][0][1].y))
     vss_x, vdd_x = buffer_vss[0].x, buffer_vdd[0].x
+    input_vss, input_vdd = [], []
+    for instance, (name, trans) in core.placed.items():
+        if instance.startswith("input_"):
+            input_vss.append(trans * db.DPoint(0.17, core.ports["sram_ctrl_buf"]["vss"][0][1].y))
+            input_vdd.append(trans * db.DPoint(PITCH / 2, core.ports["sram_ctrl_buf"]["vdd"][0][1].y))
+    input_vss_x = INPUT_LEFT + 0.17
+    input_vdd_x = INPUT_LEFT + PITCH / 2
 
     enclosed = VIA3 / 2 + VIA3_MET4_ENCLOSURE
     result = [
@@ -331,6 +393,10 @@ def straps(core):
         ("VSS", (vss_x - STRAP / 2, vss_x + STRAP / 2), [(vss_x, "pad", sorted({p.y for p in buffer_vss}))]),
         ("VDD", (vdd_x - STRAP / 2, vdd_x + STRAP / 2), [(vdd_x, "pad", sorted({p.y for p in buffer_vdd}))]),
         ("VDD", (vdd_rail - STRAP / 2, vdd_rail + STRAP / 2), [(vdd_rail, "rail", timing_span)]),
+        ("VSS", (input_vss_x - STRAP / 2, input_vss_x + STRAP / 2),
+         [(input_vss_x, "pad", sorted({round(p.y, 3) for p in input_vss}))]),
+        ("VDD", (input_vdd_x - STRAP / 2, input_vdd_x + STRAP / 2),
+         [(input_vdd_x, "pad", sorted({round(p.y, 3) for p in input_vdd}))]),
     ]
 
     # columns and replica: vss straps on the column edges, vdd in the middle
@@ -439,6 +505,7 @@ def draw(layout, folder):
     wordline_feeds(core)
     decoder_feeds(core)
     buffer_feeds(core)
+    input_feeds(core)
     data_feeds(core, column)
     drops = supply(core)
     core.top.transform(db.DTrans(db.DVector(-LEFT, -BOTTOM)))

@@ -9,6 +9,8 @@ BITS = 16
 WORDS = 16
 
 BUFFERED = ["wb", "inv", "load_dout", "load_flip"]
+INPUTS = ["tick", "row0", "row1", "row2", "row3"]
+TICK_DELAY = 3
 
 
 def netlist():
@@ -17,13 +19,21 @@ def netlist():
     ports += [f"wdata{bit}" for bit in range(BITS)] + [f"dout{bit}" for bit in range(BITS)]
     ports += ["vdd", "vss"]
 
+    tick = [f"tick_late{stage}" for stage in range(1, TICK_DELAY + 1)]
     lines = [
         "* sram16x16_core: typed out by scripts/gen_core.py, do not edit by hand",
         f".subckt sram16x16_core {' '.join(ports)}",
         "",
+        "* input buffers, and the tick delay that covers the decoder's buffer and predecode",
+    ]
+    lines += [f"xin_{name} {name} {name}_b vdd vss sram_ctrl_buf" for name in INPUTS]
+    chain = ["tick_b"] + tick
+    lines += [f"x{net} {source} {net} vdd vss sram_ctrl_buf" for source, net in zip(chain, tick)]
+    lines += [
+        "",
         "* timing, decoder, replica",
-        "xtiming tick rd wr sae pre_n wlen wen rwl vdd vss sram_timing",
-        f"xrowdec row0 row1 row2 row3 wlen {wordlines} vdd vss sram_rowdec",
+        f"xtiming {chain[-1]} rd wr sae pre_n wlen wen rwl vdd vss sram_timing",
+        f"xrowdec row0_b row1_b row2_b row3_b wlen {wordlines} vdd vss sram_rowdec",
         "xreplica rwl pre_n sae vdd vss sram_replica",
         "",
         "* control buffers",

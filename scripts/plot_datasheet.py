@@ -22,8 +22,6 @@ from sram import rawfile, snm, waves  # noqa: E402
 
 CORNERS = ("tt_27C_1v80", "ss_n40C_1v62", "ff_125C_1v98", "sf_125C_1v62", "fs_n40C_1v62")
 RUN_NAME = re.compile(r"(?P<corner>[a-z]{2}_n?\d+C_\d+v\d+)(?:_sample_(?P<sample>\d+))?")
-T_CTRL = re.compile(r"^\.param\s+t_ctrl\s*=\s*([0-9.]+(?:e-?\d+)?)([pnu]?)\s*$", re.M | re.I)
-SCALE_NS = {"": 1e9, "u": 1e3, "n": 1.0, "p": 1e-3}
 LIMIT_NS = 5.0
 DPI = 80
 
@@ -72,27 +70,12 @@ def ordered(corners):
     return [corner for corner in CORNERS if corner in corners] + sorted(set(corners) - set(CORNERS))
 
 
-def deck_t_ctrl(run):
-    found = T_CTRL.findall((run / "run.sp").read_text())
-    if len(found) != 1:
-        raise PlotError(f"{run / 'run.sp'}: {len(found)} lines of .param t_ctrl")
-    value, unit = found[0]
-    return float(value) * SCALE_NS[unit.lower()]
-
-
-def one_value(values, what):
-    values = set(round(value, 4) for value in values)
-    if len(values) != 1:
-        raise PlotError(f"{what} differs between runs: {sorted(values)}")
-    return values.pop()
-
-
 # access time per corner
 
 def read_access(folders):
     runs = bench_runs(folders, "read")
     access = {corner: figure_of(run / "post.log", "t_access_ns") for (corner, _), run in runs.items()}
-    return access, one_value([deck_t_ctrl(run) for run in runs.values()], "t_ctrl")
+    return access
 
 
 def model_access(folders):
@@ -102,8 +85,7 @@ def model_access(folders):
         log = run / "command.log"
         model[corner] = figure_of(log, "t_access_model_ns")
         transistor[corner] = figure_of(log, "t_access_ns")
-    notes = [figure_of(run / "command.log", "note: t_ctrl_ns", " ") for run in runs.values()]
-    return model, transistor, one_value(notes, "t_ctrl")
+    return model, transistor
 
 
 def plot_access(series, target):
@@ -162,7 +144,7 @@ def plot_read(folders, label, target, corner="tt_27C_1v80"):
                       fontsize=8)
     axes[-1].set_xlabel("time from the clock edge (ns)")
     figure.suptitle(f"read of word 3 after word 6, {corner}, the core extracted whole\n"
-                    f"{label}, t_ctrl {deck_t_ctrl(run):g} ns", fontsize=9)
+                    f"{label}", fontsize=9)
     figure.tight_layout()
     figure.savefig(target, dpi=DPI)
     plt.close(figure)
@@ -284,15 +266,12 @@ def main():
 
     series = []
     if arguments.schematic:
-        access, t_ctrl = read_access(arguments.schematic[1:])
-        series.append((f"every block schematic, {arguments.schematic[0]}, t_ctrl {t_ctrl:g} ns", access, "s"))
-    access, t_ctrl = read_access(folders)
-    series.append((f"the core extracted whole, {label}, t_ctrl {t_ctrl:g} ns", access, "o"))
+        series.append((f"every block schematic, {arguments.schematic[0]}", read_access(arguments.schematic[1:]), "s"))
+    series.append((f"the core extracted whole, {label}", read_access(folders), "o"))
     if arguments.model:
-        model, transistor, t_ctrl = model_access(arguments.model[1:])
-        series.append((f"the model bench's transistor read, {arguments.model[0]}, "
-                       f"t_ctrl {t_ctrl:g} ns", transistor, "D"))
-        series.append((f"model, {arguments.model[0]}, t_ctrl {t_ctrl:g} ns", model, "x"))
+        model, transistor = model_access(arguments.model[1:])
+        series.append((f"the model bench's transistor read, {arguments.model[0]}", transistor, "D"))
+        series.append((f"model, {arguments.model[0]}", model, "x"))
 
     plot_access(series, arguments.output / "datasheet_access.png")
     plot_read(folders, label, arguments.output / "datasheet_read.png")

@@ -36,10 +36,12 @@ MACRO = "signoff/sram16x16.toml"
 # signoff/sram16x16.toml BENCH --corner tt_27C_1v80` for every bench of the macro (2026-12-25, every
 # block drawn), and rounded up by 10 % or more.
 PEAK_MB = {
-    # 3,296 MB, test_sweep; read, power, sweep, startup and model 3,276 to 3,293 MB: every kit
-    # MOS instance carries its own copy of its model, and the core has about 3,900 of them
+    # 3,593 MB, the read at ss_n40C_1v62 with the controller's 28 output flops (2026-12-26,
+    # resident set of the run in ps): every kit MOS instance carries its own copy of its model, and
+    # the core and the flops have about 4,600 of them. 3,700 keeps six runs inside this machine's
+    # memory, 3 % over the measured figure.
     MACRO: 3700,
-    "signoff/sram16x16_core.toml": 3500,  # 3,130 MB: the extracted core's standby run
+    "signoff/sram16x16_core.toml": 3500,  # 3,170 MB: the extracted core's standby and pin runs
     "signoff/sram_rowdec.toml": 3300,  # 2,969 MB: the decoder loaded with 16 extracted columns
     "signoff/sram_replica.toml": 3100,  # 2,741 MB: the replica beside 16 extracted columns
     "signoff/sram_column.toml": 500,  # 413 MB: one column's offset bench
@@ -49,12 +51,13 @@ PEAK_MB = {
 SMALL_MB = 1000  # a configuration whose runs hold less than this goes into the chain
 
 # CPU time of the configurations that run side by side, in s, from the same kind of runs: the
-# decoder's and the replica's (2026-12-25, -j 3) and the core's (2026-12-25, -j 1). Each job goes
+# decoder's and the replica's (2026-12-25, -j 3) and the core's (2026-12-26, -j 1, beside three
+# read runs). Each job goes
 # to the configuration with the most CPU time left a job, so that they end about together.
 CPU_S = {
     "signoff/sram_rowdec.toml": 635,
     "signoff/sram_replica.toml": 239,
-    "signoff/sram16x16_core.toml": 155,
+    "signoff/sram16x16_core.toml": 297,
 }
 
 

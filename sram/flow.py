@@ -18,15 +18,20 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "flow" / "config.mk"
 TIMING_SCRIPT = ROOT / "flow" / "timing.tcl"
-READ_DECK = ROOT / "benches" / "read.sp"
 CORNERS = ("slow", "fast")
 THREADS = 1
 
 OUTPUTS = (["tick"] + [f"row[{bit}]" for bit in range(4)]
            + ["rd", "wr", "wb", "inv", "load_dout", "load_flip"]
            + [f"wdata[{bit}]" for bit in range(16)] + ["done"])
-# Controls must settle before tick starts the core. done goes to the macro pin only.
-CONTROLS = [port for port in OUTPUTS if port not in ("tick", "done")]
+# Each group must settle a margin after tick that the read bench measures: the row address
+# through the decoder before wlen, rd and wr before wlen, the data pins before wen. done goes to
+# the macro pin only.
+GROUPS = {
+    "tick_skew": [f"row[{bit}]" for bit in range(4)],
+    "control_skew": ["rd", "wr"],
+    "data_skew": ["wb", "inv", "load_dout", "load_flip"] + [f"wdata[{bit}]" for bit in range(16)],
+}
 
 
 class FlowError(RuntimeError):
@@ -42,6 +47,8 @@ class Corner:
     arrivals: dict = field(default_factory=dict)
     # port: (cell, sequential)
     drivers: dict = field(default_factory=dict)
+    # port: clock buffers between clk and its flop
+    clock_buffers: dict = field(default_factory=dict)
     unrouted: int = None
 
     def latest(self, port):
@@ -102,9 +109,11 @@ def timing_log(text):
                 corner.arrivals[words[1]] = tuple(number(word) for word in words[2:])
             elif words[0] == "output_driver" and len(words) == 4 and words[3] in ("0", "1"):
                 corner.drivers[words[1]] = (words[2], words[3] == "1")
+            elif words[0] == "clock_buffers" and len(words) == 3:
+                corner.clock_buffers[words[1]] = int(words[2])
             elif words[0] == "unrouted_nets" and len(words) == 2:
                 corner.unrouted = int(words[1])
-            elif words[0] in ("slack", "clock_to_output", "output_driver", "unrouted_nets"):
+            elif words[0] in ("slack", "clock_to_output", "output_driver", "clock_buffers", "unrouted_nets"):
                 raise FlowError(f"timing log: unread line {line!r}")
         except ValueError:
             raise FlowError(f"timing log: unread line {line!r}") from None
@@ -118,16 +127,10 @@ def timing_log(text):
     extra = set(corner.arrivals) - set(OUTPUTS)
     if extra:
         raise FlowError(f"timing log: outputs that the core does not take: {', '.join(sorted(extra))}")
+    unclocked = [port for port in OUTPUTS if corner.drivers[port][1] and port not in corner.clock_buffers]
+    if unclocked:
+        raise FlowError(f"timing log: no clock buffer count for {', '.join(unclocked)}")
     return corner
-
-
-def control_delay_ns(deck_text):
-    """The benches' t_ctrl, from the deck's .param line."""
-    found = re.findall(r"^\.param\s+t_ctrl\s*=\s*([0-9.]+(?:e-?\d+)?)([pnu]?)\s*$", deck_text, re.M | re.I)
-    if len(found) != 1:
-        raise FlowError(f"read deck: {len(found)} lines of .param t_ctrl")
-    number, prefix = found[0]
-    return float(number) * {"p": 1e-3, "n": 1.0, "u": 1e3, "": 1e9}[prefix.lower()]
 
 
 # figures
@@ -136,7 +139,7 @@ def figure_name(port):
     return port.replace("[", "").replace("]", "")
 
 
-def figures(corners, drc, antennas, t_ctrl):
+def figures(corners, drc, antennas):
     if sorted(corners) != sorted(CORNERS):
         raise FlowError(f"corners {sorted(corners)}, expected {list(CORNERS)}")
     unrouted = max(corner.unrouted for corner in corners.values())
@@ -148,10 +151,14 @@ def figures(corners, drc, antennas, t_ctrl):
     for name in CORNERS:
         for port in OUTPUTS:
             result[f"c2o_{name}_{figure_name(port)}_ns"] = corners[name].latest(port)
-    result["t_ctrl_margin_ns"] = t_ctrl - max(corners["slow"].latest(port) for port in OUTPUTS)
+    depths = [depth for corner in corners.values() for depth in corner.clock_buffers.values()]
+    if not depths:
+        raise FlowError("no output comes from a flop, so the clock tree has no depth")
+    result["clock_tree_depth"] = max(depths)
     for name in CORNERS:
         corner = corners[name]
-        result[f"tick_skew_{name}_ns"] = max(corner.latest(port) for port in CONTROLS) - corner.earliest("tick")
+        for group, ports in GROUPS.items():
+            result[f"{group}_{name}_ns"] = max(corner.latest(port) for port in ports) - corner.earliest("tick")
     result["unregistered_outputs"] = sum(not corners["slow"].drivers[port][1] for port in OUTPUTS)
     return result
 
@@ -210,7 +217,6 @@ def main(argv):
         shutil.rmtree(work)
     work.mkdir(parents=True)
     make = make_command(work)
-    t_ctrl = control_delay_ns(read(READ_DECK))
 
     start, before = time.monotonic(), resource.getrusage(resource.RUSAGE_CHILDREN)
     run(make + ["check-yosys", "check-openroad", "finish"], work / "flow.log", folder)
@@ -233,7 +239,7 @@ def main(argv):
                    work / f"timing_{name}.log", folder, {"TIMING_CORNER": name})
         corners[name] = timing_log(text)
 
-    for name, value in figures(corners, drc, antennas, t_ctrl).items():
+    for name, value in figures(corners, drc, antennas).items():
         print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
 
 

@@ -206,6 +206,72 @@ def stage_times(run):
     return worst, min(margins) * 1e9
 
 
+PREDECODE_LINES = [f"{group}{line}" for group in ("low", "high") for line in range(4)]
+
+
+def decoder_node(run, name):
+    """A node inside the decoder, as the core's schematic (xrowdec.low0) or extraction
+    (xrowdec_low0) names it."""
+    for node in (f"xcore.xrowdec.{name}", f"xcore.xrowdec_{name}"):
+        try:
+            run.node(node)
+            return node
+        except rawfile.RawFileError:
+            continue
+    raise MeasureError(f"the decoder has no node {name}")
+
+
+def decode_margin(run):
+    """Least time from the decoder's predecode lines settling to wlen rising, over all accesses.
+
+    The predecode lines are the decoder's outputs into its row gates, so this margin holds the
+    controller's row outputs, their pin loads and the decoder's own delay from its pins. A line
+    counts as settled within 10 % of the rail it goes to. An access whose row leaves every line
+    where it was has no settling edge and is passed over.
+    """
+    least = None
+    for index, item in enumerate(run.accesses):
+        if item.kind == "none":
+            continue
+        start, stop = run.window(index, ACCESS_WINDOW_NS)
+        tick = first_after(run, "tick", start, stop, "both")
+        wlen = first_after(run, "xcore.wlen", tick, stop)
+        settled = []
+        for name in PREDECODE_LINES:
+            signal = run.node(decoder_node(run, name))
+            settled += list(waves.crossings(run.time, signal, 0.9 * run.vdd, "rise", start, stop))
+            settled += list(waves.crossings(run.time, signal, 0.1 * run.vdd, "fall", start, stop))
+        if settled:
+            margin = wlen - max(settled)
+            least = margin if least is None else min(least, margin)
+    if least is None:
+        raise MeasureError("no predecode line settles in any access of the case")
+    return least
+
+
+DATA_PINS = [f"wdata{bit}" for bit in range(16)] + ["wb", "inv"]
+
+
+def data_margin(run):
+    """Least time from the core's data pins (wdata, wb and inv) settling to wen rising, over the
+    writes. A pin counts as settled at its last vdd/2 crossing of the cycle."""
+    least = None
+    for index, item in enumerate(run.accesses):
+        if item.kind not in ("write", "flip_write"):
+            continue
+        start, stop = run.window(index, ACCESS_WINDOW_NS)
+        tick = first_after(run, "tick", start, stop, "both")
+        wen = first_after(run, "xcore.wen", tick, stop)
+        settled = [t for name in DATA_PINS
+                   for t in waves.crossings(run.time, run.node(name), run.half, "both", start, stop)]
+        if settled:
+            margin = wen - max(settled)
+            least = margin if least is None else min(least, margin)
+    if least is None:
+        raise MeasureError("no data pin moves in any write of the case")
+    return least
+
+
 def column_node(run, column, schematic, extracted):
     """A node inside a column, as the schematic (xdout.open), the column's extraction (xdout_open)
     or the core's extraction (xcol3_xdout_open in the core) names it."""
@@ -447,7 +513,9 @@ def bench_read(folder, vdd):
     stages, margin = stage_times(run)
     figures = {"read_errors": errors, "dout_extra_crossings": extra,
                "bl_split_mv": bitline_split(run) * 1e3, "ctrl_wlen_margin_ns": margin,
-               "latch_margin_ns": latch_margin(run) * 1e9}
+               "latch_margin_ns": latch_margin(run) * 1e9,
+               "decode_wlen_margin_ns": decode_margin(run) * 1e9,
+               "data_wen_margin_ns": data_margin(run) * 1e9}
     figures.update(stages)
     ratio, failed, worst = write_ratios(run)
     if failed:

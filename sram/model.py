@@ -17,7 +17,6 @@ COLUMNS = 16
 BL_STEP = 0.2            # volts, the bitline step of column_loads.sp
 SPLIT_SMALL = 0.1        # shares of vdd for the two senses of column_sense.sp
 SPLIT_LARGE = 0.6
-FLOP_HALF_RAMP_NS = 0.025
 CORE_FEED_F = 2.6e-15    # estimated feed of each control line from the timing block to the array
 
 RESULT = re.compile(r"^(\w+) = (\S+)$")
@@ -129,7 +128,7 @@ def front_loads(column):
     }
 
 
-def model_parameters(column, front, sense, vdd, t_ctrl):
+def model_parameters(column, front, sense, vdd):
     """The model's plusargs, in ns, kohm, fF, uA and mV."""
     c_wordline = COLUMNS * column["c_wordline"]
     slope = front["wordline_double"] - front["wordline_single"]
@@ -141,8 +140,7 @@ def model_parameters(column, front, sense, vdd, t_ctrl):
     large = max(sense["sense_large_fall"], sense["sense_large_rise"])
     return {
         "vdd": vdd,
-        "t_ctrl_ns": t_ctrl * 1e9,
-        "t_buffer_ns": max(front["buffer_rise"], front["buffer_fall"]) * 1e9 + FLOP_HALF_RAMP_NS,
+        "t_clock_tick_ns": max(front["clock_tick_rise"], front["clock_tick_fall"]) * 1e9,
         "t_tick_wlen_ns": max(front["tick_wlen_rise"], front["tick_wlen_fall"]) * 1e9,
         "t_decode_ns": (wordline - math.log(2) * resistance * c_wordline) * 1e9,
         "r_wordline_kohm": resistance * 1e-3,
@@ -248,13 +246,6 @@ def run_model(folder, parameters, cycles):
     return model_access(cycles, changes), split
 
 
-def deck_parameter(path, name):
-    match = re.search(rf"^\.param\s+{name}\s*=\s*([0-9.]+)n\s*$", Path(path).read_text(), re.MULTILINE)
-    if not match:
-        raise ModelError(f"{path} sets no {name} in ns")
-    return float(match.group(1)) * 1e-9
-
-
 def transistor_access(folder, vdd):
     """Wrong bits of the transistor read, and its access time when there are none."""
     run = measure.Run(folder / "model_read.raw", CASE, vdd)
@@ -275,13 +266,12 @@ def main():
         if not os.environ.get(name):
             raise ModelError(f"{name} is not set")
     cycles = sequence.load(CASE)
-    t_ctrl = deck_parameter(DECKS / "read.sp", "t_ctrl")
 
     # blocks at the corner
     loads = run_deck("column_loads", folder, ["i_cell_full", "i_cell_half", "q_bitline", "q_wordline",
                                               "q_sae", "q_pre_n", "q_wen"])
     column = column_figures(loads, vdd)
-    front = run_deck("front", folder, ["buffer_rise", "buffer_fall", "tick_wlen_rise", "tick_wlen_fall",
+    front = run_deck("front", folder, ["clock_tick_rise", "clock_tick_fall", "tick_wlen_rise", "tick_wlen_fall",
                                        "wlen_wl_rise", "wlen_wl_fall", "wlen_sae_rise", "wlen_sae_fall",
                                        "sae_rise_2080", "wordline_single", "wordline_double"],
                      front_loads(column))
@@ -292,7 +282,7 @@ def main():
                      {"split_small": SPLIT_SMALL * vdd, "split_large": SPLIT_LARGE * vdd,
                       "sae_rise_2080": front["sae_rise_2080"]})
     check_sense_levels(sense, vdd)
-    parameters = model_parameters(column, front, sense, vdd, t_ctrl)
+    parameters = model_parameters(column, front, sense, vdd)
     for key, value in parameters.items():
         print(f"note: {key} {value:.4g}", file=sys.stderr)
 

@@ -81,40 +81,28 @@ def test_missing_unrouted_count_raises():
         flow.timing_log(text)
 
 
+def test_registered_output_without_clock_buffers_raises():
+    text = "\n".join(line for line in case("flow_timing_slow.log").splitlines()
+                     if not line.startswith("clock_buffers rd "))
+    with pytest.raises(flow.FlowError, match="rd"):
+        flow.timing_log(text)
+
+
+def test_unregistered_output_needs_no_clock_buffers():
+    corner = flow.timing_log(case("flow_timing_slow.log"))
+    assert "wdata[3]" not in corner.clock_buffers
+    assert corner.clock_buffers["row[2]"] == 3
+
+
 def test_empty_timing_log_raises():
     with pytest.raises(flow.FlowError):
         flow.timing_log("")
 
 
-# t_ctrl
-
-def test_t_ctrl_is_read_with_its_prefix():
-    assert flow.control_delay_ns("title\n.param t_ctrl=1n\n") == pytest.approx(1.0)
-    assert flow.control_delay_ns(".param t_ctrl = 1200p\n") == pytest.approx(1.2)
-    assert flow.control_delay_ns(".param t_ctrl=1.5e-9\n") == pytest.approx(1.5)
-
-
-def test_every_cosimulating_deck_has_the_read_bench_t_ctrl():
-    # the flow's margin row reads read.sp alone, so the other decks must agree with it
-    decks = [path for path in (ROOT / "benches").rglob("*.sp") if "controller.inc" in path.read_text()
-             or "macro.inc" in path.read_text()]
-    assert len(decks) >= 6
-    expected = flow.control_delay_ns((ROOT / "benches" / "read.sp").read_text())
-    for deck in decks:
-        assert flow.control_delay_ns(deck.read_text()) == pytest.approx(expected), deck.name
-
-
-def test_missing_or_repeated_t_ctrl_raises():
-    with pytest.raises(flow.FlowError):
-        flow.control_delay_ns(".param t_other=1n\n")
-    with pytest.raises(flow.FlowError):
-        flow.control_delay_ns(".param t_ctrl=1n\n.param t_ctrl=2n\n")
-
-
 # figures
 
 def test_figures_known_answer():
-    result = flow.figures(corners(), drc=2, antennas=3, t_ctrl=1.0)
+    result = flow.figures(corners(), drc=2, antennas=3)
     assert result["violations"] == 5
     assert result["setup_slack_ns"] == pytest.approx(3.1)
     assert result["hold_slack_ns"] == pytest.approx(0.12)
@@ -122,30 +110,34 @@ def test_figures_known_answer():
     assert result["c2o_fast_wdata7_ns"] == pytest.approx(0.55)
     assert result["c2o_slow_tick_ns"] == pytest.approx(1.45)
     assert result["c2o_fast_done_ns"] == pytest.approx(0.52)
-    # done is the slowest output, and counts for t_ctrl but not for the skew
-    assert result["t_ctrl_margin_ns"] == pytest.approx(1.0 - 1.60)
+    # done is the slowest output, and does not count for the skew
+    assert result["clock_tree_depth"] == 3
+    # the row address, rd and wr, and the data pins (wdata, wb, inv, load_dout, load_flip) apart
     assert result["tick_skew_slow_ns"] == pytest.approx(1.52 - 1.30)
-    assert result["tick_skew_fast_ns"] == pytest.approx(0.55 - 0.46)
+    assert result["tick_skew_fast_ns"] == pytest.approx(0.45 - 0.46)
+    assert result["control_skew_slow_ns"] == pytest.approx(1.35 - 1.30)
+    assert result["control_skew_fast_ns"] == pytest.approx(0.45 - 0.46)
+    assert result["data_skew_slow_ns"] == pytest.approx(1.35 - 1.30)
+    assert result["data_skew_fast_ns"] == pytest.approx(0.55 - 0.46)
     assert result["unregistered_outputs"] == 1
     assert len([name for name in result if name.startswith("c2o_")]) == 2 * 28
 
 
 def test_worst_slack_in_both_orders():
-    straight = flow.figures(corners(), 0, 0, 1.0)
-    swapped = flow.figures(corners(slow="flow_timing_fast.log", fast="flow_timing_slow.log"), 0, 0, 1.0)
+    straight = flow.figures(corners(), 0, 0)
+    swapped = flow.figures(corners(slow="flow_timing_fast.log", fast="flow_timing_slow.log"), 0, 0)
     for result in (straight, swapped):
         assert result["setup_slack_ns"] == pytest.approx(3.1)
         assert result["hold_slack_ns"] == pytest.approx(0.12)
     assert swapped["c2o_fast_row2_ns"] == pytest.approx(1.52)
-    assert swapped["t_ctrl_margin_ns"] == pytest.approx(1.0 - 0.55)
 
 
 def test_unrouted_nets_count_as_violations():
     both = corners()
     both["fast"].unrouted = 4
-    assert flow.figures(both, 0, 0, 1.0)["violations"] == 4
+    assert flow.figures(both, 0, 0)["violations"] == 4
 
 
 def test_missing_corner_raises():
     with pytest.raises(flow.FlowError):
-        flow.figures({"slow": corners()["slow"]}, 0, 0, 1.0)
+        flow.figures({"slow": corners()["slow"]}, 0, 0)

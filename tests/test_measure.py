@@ -411,3 +411,53 @@ def test_latch_margin_without_any_settling_fails(tmp_path, raw_writer):
     run = make_run(tmp_path, raw_writer, [(EDGE[1] + 2e-9, 1), (EDGE[3] + 3e-9, 0)], extra)
     with pytest.raises(measure.MeasureError):
         measure.latch_margin(run)
+
+
+def start_case(tmp_path, raw_writer, lines, data, inner="_"):
+    """Every access starts with tick toggling 0.5 ns after its edge, wlen rising 1 ns after it and
+    wen 2 ns after it; lines and data map node names to their events."""
+    tick, wlen, wen = [], [], []
+    for index, edge in enumerate(EDGE[:4]):
+        tick.append((edge + 0.5e-9, (index + 1) % 2))
+        wlen += [(edge + 1e-9, 1), (edge + 4e-9, 0)]
+        wen += [(edge + 2e-9, 1), (edge + 3e-9, 0)]
+    extra = {"v(tick)": wave(tick), "v(xcore.wlen)": wave(wlen), "v(xcore.wen)": wave(wen)}
+    for name in measure.PREDECODE_LINES:
+        extra[f"v(xcore.xrowdec{inner}{name})"] = wave(lines.get(name, []), start=1)
+    for name in measure.DATA_PINS:
+        extra[f"v({name})"] = wave(data.get(name, []))
+    return make_run(tmp_path, raw_writer, [(EDGE[1] + 2e-9, 1), (EDGE[3] + 3e-9, 0)], extra)
+
+
+@pytest.mark.parametrize("inner", ["_", "."])
+def test_decode_margin_counts_from_the_last_predecode_line(tmp_path, raw_writer, inner):
+    lines = {"low1": [(EDGE[1] + 0.6e-9, 0)], "high2": [(EDGE[1] + 0.7e-9, 0)]}
+    run = start_case(tmp_path, raw_writer, lines, {}, inner)
+    # settled at 10 % of the 20 ps ramp, 8 ps after its middle
+    assert measure.decode_margin(run) == pytest.approx(0.3e-9 - 8e-12, abs=2e-12)
+
+
+def test_a_predecode_line_settling_after_wlen_is_negative(tmp_path, raw_writer):
+    lines = {"low1": [(EDGE[2] + 1.2e-9, 0)]}
+    run = start_case(tmp_path, raw_writer, lines, {})
+    assert measure.decode_margin(run) == pytest.approx(-0.2e-9 - 8e-12, abs=2e-12)
+
+
+def test_decode_margin_without_any_settling_fails(tmp_path, raw_writer):
+    run = start_case(tmp_path, raw_writer, {}, {})
+    with pytest.raises(measure.MeasureError):
+        measure.decode_margin(run)
+
+
+def test_data_margin_counts_the_writes_alone(tmp_path, raw_writer):
+    # the writes are accesses 0 and 2; a data pin that moves in a read does not count
+    data = {"wdata0": [(EDGE[0] + 0.9e-9, 1)], "inv": [(EDGE[2] + 1.5e-9, 1)],
+            "wdata7": [(EDGE[3] + 1.9e-9, 1)]}
+    run = start_case(tmp_path, raw_writer, {}, data)
+    assert measure.data_margin(run) == pytest.approx(0.5e-9, abs=2e-12)
+
+
+def test_data_margin_without_any_data_edge_fails(tmp_path, raw_writer):
+    run = start_case(tmp_path, raw_writer, {}, {})
+    with pytest.raises(measure.MeasureError):
+        measure.data_margin(run)

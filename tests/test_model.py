@@ -30,7 +30,7 @@ def test_column_figures_from_charges():
 
 
 def front(rise, double, fall=None):
-    return {"buffer_rise": 0.1e-9, "buffer_fall": 0.12e-9, "tick_wlen_rise": 0.2e-9,
+    return {"clock_tick_rise": 0.7e-9, "clock_tick_fall": 0.72e-9, "tick_wlen_rise": 0.2e-9,
             "tick_wlen_fall": 0.25e-9, "wlen_wl_rise": rise, "wlen_wl_fall": fall or rise,
             "wordline_single": rise - 0.05e-9, "wordline_double": double - 0.05e-9,
             "wlen_sae_rise": 0.6e-9, "wlen_sae_fall": 0.5e-9}
@@ -45,7 +45,7 @@ def test_wordline_resistance_from_two_loads():
     c_wordline = 16 * column["c_wordline"]
     # 1 kohm into 32 fF adds 22.2 ps each time the load doubles
     step = math.log(2) * 1e3 * c_wordline
-    parameters = model.model_parameters(column, front(0.1e-9 + step, 0.1e-9 + 2 * step), SENSE, 2.0, 1e-9)
+    parameters = model.model_parameters(column, front(0.1e-9 + step, 0.1e-9 + 2 * step), SENSE, 2.0)
     assert parameters["r_wordline_kohm"] == pytest.approx(1.0)
     assert parameters["t_decode_ns"] == pytest.approx(0.1)
     assert parameters["c_wordline_ff"] == pytest.approx(32)
@@ -53,21 +53,21 @@ def test_wordline_resistance_from_two_loads():
 
 def test_worst_edge_is_taken_in_both_orders():
     column = model.column_figures(TT_LOADS, 2.0)
-    first = model.model_parameters(column, front(0.2e-9, 0.3e-9), SENSE, 2.0, 1e-9)
+    first = model.model_parameters(column, front(0.2e-9, 0.3e-9), SENSE, 2.0)
     assert first["t_tick_wlen_ns"] == pytest.approx(0.25)
     assert first["t_replica_ns"] == pytest.approx(0.6)
-    assert first["t_buffer_ns"] == pytest.approx(0.12 + model.FLOP_HALF_RAMP_NS)
+    assert first["t_clock_tick_ns"] == pytest.approx(0.72)
     assert first["t_sense_ns"] == pytest.approx(0.8)
     assert first["tau_sense_ns"] == pytest.approx(0.2 / math.log(6))
     swapped = dict(SENSE, sense_large_fall=0.7e-9, sense_large_rise=0.8e-9)
-    second = model.model_parameters(column, front(0.2e-9, 0.3e-9), swapped, 2.0, 1e-9)
+    second = model.model_parameters(column, front(0.2e-9, 0.3e-9), swapped, 2.0)
     assert second["t_sense_ns"] == pytest.approx(0.8)
 
 
 def test_a_wordline_no_slower_into_twice_the_load_fails():
     column = model.column_figures(TT_LOADS, 2.0)
     with pytest.raises(model.ModelError):
-        model.model_parameters(column, front(0.2e-9, 0.2e-9), SENSE, 2.0, 1e-9)
+        model.model_parameters(column, front(0.2e-9, 0.2e-9), SENSE, 2.0)
 
 
 def test_sense_levels_must_follow_the_split():
@@ -112,12 +112,12 @@ def test_wrong_or_missing_model_read_raises():
 def test_model_in_icarus(tmp_path):
     assert shutil.which("iverilog") and shutil.which("vvp"), "iverilog and vvp are needed"
     cycles = sequence.load(model.CASE)
-    parameters = {"vdd": 1.8, "t_ctrl_ns": 1.0, "t_buffer_ns": 0.1, "t_tick_wlen_ns": 0.2,
+    parameters = {"vdd": 1.8, "t_clock_tick_ns": 1.1, "t_tick_wlen_ns": 0.2,
                   "t_decode_ns": 0.1, "r_wordline_kohm": 2.0, "c_wordline_ff": 36.0,
                   "t_replica_ns": 0.6, "i_cell_ua": 150.0, "c_bitline_ff": 36.0,
                   "t_sense_ns": 0.9, "tau_sense_ns": 0.0, "v_sense_ref_mv": 1080.0}
     access, split = model.run_model(tmp_path, parameters, cycles)
-    # 1.0 + 0.1 + 0.2 + 0.6 + 0.9, and the cell discharging its bitline for 0.6 - 0.1 - 0.0499 ns
+    # 1.1 + 0.2 + 0.6 + 0.9, and the cell discharging its bitline for 0.6 - 0.1 - 0.0499 ns
     assert access == pytest.approx(2.8, abs=0.002)
     t_split = 0.6 - 0.1 - math.log(2) * 2.0 * 36.0e-3
     assert split == pytest.approx(1800 * (1 - math.exp(-t_split * 150 / (1.8 * 36))), rel=1e-3)

@@ -53,12 +53,12 @@ def test_every_configuration_has_a_peak():
 
 
 def test_the_most_work_a_job_takes_the_next_job():
-    # 8 cores, two for the chain: the decoder's 635 s of CPU takes three jobs, the replica's two
-    # and the core's one, where an even share would leave the decoder last by a whole wave
+    # 8 cores, two for the chain: the decoder's 635 s of CPU takes three jobs, the core's 297 s two
+    # and the replica's 239 s one, where an even share would leave the decoder last by a whole wave
     _, _, _, big, big_jobs, side_by_side, _ = signoff_all.plan(CONFIGS, 8, 23700)
     assert side_by_side
-    assert big_jobs == {"signoff/sram_rowdec.toml": 3, "signoff/sram_replica.toml": 2,
-                        "signoff/sram16x16_core.toml": 1}
+    assert big_jobs == {"signoff/sram_rowdec.toml": 3, "signoff/sram_replica.toml": 1,
+                        "signoff/sram16x16_core.toml": 2}
 
 
 def test_the_next_job_follows_the_cpu_time_not_the_order(monkeypatch):

@@ -1,4 +1,4 @@
-sram16x16 model: controller buffer, timing block, row decoder and replica into the array's loads
+sram16x16 model: controller clock-to-output, input buffers, timing block, row decoder and replica into the array's loads
 
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
@@ -7,9 +7,52 @@ sram16x16 model: controller buffer, timing block, row decoder and replica into t
 
 vdd vdd 0 {vdd}
 
-* tick from a flop edge through the kit buffer, as in the macro; a read on each edge
-vtick_flop tick_flop 0 pwl(0 0 2n 0 2.05n {vdd} 22n {vdd} 22.05n 0)
-xtick_buffer tick_flop 0 0 vdd vdd tick sky130_fd_sc_hd__buf_2
+* tick from the controller's clock tree and output flop, as in the macro's benches; a read on
+* each edge
+vclk clk_source 0 pulse(0 {vdd} 2n 100p 100p 9.9n 20n)
+rclk clk_source clk 50
+xclock_root clk 0 0 vdd vdd clock_trunk sky130_fd_sc_hd__clkbuf_16
+cclock_trunk clock_trunk 0 5f
+xclock_leaf clock_trunk 0 0 vdd vdd flop_clk sky130_fd_sc_hd__clkbuf_16
+cclock_leaf flop_clk 0 9f
+vtick_next tick_next 0 pwl(0 {vdd} 12n {vdd} 12.05n 0)
+xflop_tick flop_clk tick_next vdd 0 0 vdd vdd tick sky130_fd_sc_hd__dfrtp_1
+cfeed_tick tick 0 3f
+
+* the other 27 output flops on the leaf
+xflop1 flop_clk 0 vdd 0 0 vdd vdd idle1 sky130_fd_sc_hd__dfrtp_1
+xflop2 flop_clk 0 vdd 0 0 vdd vdd idle2 sky130_fd_sc_hd__dfrtp_1
+xflop3 flop_clk 0 vdd 0 0 vdd vdd idle3 sky130_fd_sc_hd__dfrtp_1
+xflop4 flop_clk 0 vdd 0 0 vdd vdd idle4 sky130_fd_sc_hd__dfrtp_1
+xflop5 flop_clk 0 vdd 0 0 vdd vdd idle5 sky130_fd_sc_hd__dfrtp_1
+xflop6 flop_clk 0 vdd 0 0 vdd vdd idle6 sky130_fd_sc_hd__dfrtp_1
+xflop7 flop_clk 0 vdd 0 0 vdd vdd idle7 sky130_fd_sc_hd__dfrtp_1
+xflop8 flop_clk 0 vdd 0 0 vdd vdd idle8 sky130_fd_sc_hd__dfrtp_1
+xflop9 flop_clk 0 vdd 0 0 vdd vdd idle9 sky130_fd_sc_hd__dfrtp_1
+xflop10 flop_clk 0 vdd 0 0 vdd vdd idle10 sky130_fd_sc_hd__dfrtp_1
+xflop11 flop_clk 0 vdd 0 0 vdd vdd idle11 sky130_fd_sc_hd__dfrtp_1
+xflop12 flop_clk 0 vdd 0 0 vdd vdd idle12 sky130_fd_sc_hd__dfrtp_1
+xflop13 flop_clk 0 vdd 0 0 vdd vdd idle13 sky130_fd_sc_hd__dfrtp_1
+xflop14 flop_clk 0 vdd 0 0 vdd vdd idle14 sky130_fd_sc_hd__dfrtp_1
+xflop15 flop_clk 0 vdd 0 0 vdd vdd idle15 sky130_fd_sc_hd__dfrtp_1
+xflop16 flop_clk 0 vdd 0 0 vdd vdd idle16 sky130_fd_sc_hd__dfrtp_1
+xflop17 flop_clk 0 vdd 0 0 vdd vdd idle17 sky130_fd_sc_hd__dfrtp_1
+xflop18 flop_clk 0 vdd 0 0 vdd vdd idle18 sky130_fd_sc_hd__dfrtp_1
+xflop19 flop_clk 0 vdd 0 0 vdd vdd idle19 sky130_fd_sc_hd__dfrtp_1
+xflop20 flop_clk 0 vdd 0 0 vdd vdd idle20 sky130_fd_sc_hd__dfrtp_1
+xflop21 flop_clk 0 vdd 0 0 vdd vdd idle21 sky130_fd_sc_hd__dfrtp_1
+xflop22 flop_clk 0 vdd 0 0 vdd vdd idle22 sky130_fd_sc_hd__dfrtp_1
+xflop23 flop_clk 0 vdd 0 0 vdd vdd idle23 sky130_fd_sc_hd__dfrtp_1
+xflop24 flop_clk 0 vdd 0 0 vdd vdd idle24 sky130_fd_sc_hd__dfrtp_1
+xflop25 flop_clk 0 vdd 0 0 vdd vdd idle25 sky130_fd_sc_hd__dfrtp_1
+xflop26 flop_clk 0 vdd 0 0 vdd vdd idle26 sky130_fd_sc_hd__dfrtp_1
+xflop27 flop_clk 0 vdd 0 0 vdd vdd idle27 sky130_fd_sc_hd__dfrtp_1
+
+* the core's input buffer and tick delay
+xin_tick tick tick_b vdd 0 sram_ctrl_buf
+xtick_late1 tick_b tick_late1 vdd 0 sram_ctrl_buf
+xtick_late2 tick_late1 tick_late2 vdd 0 sram_ctrl_buf
+xtick_late3 tick_late2 tick_late3 vdd 0 sram_ctrl_buf
 vrd rd_source 0 {vdd}
 rrd rd_source rd 1k
 vwr wr_source 0 0
@@ -22,7 +65,7 @@ ra1 address_source a1 1k
 ra2 address_source a2 1k
 ra3 address_source a3 1k
 
-xtiming tick rd wr sae pre_n wlen wen rwl vdd 0 sram_timing
+xtiming tick_late3 rd wr sae pre_n wlen wen rwl vdd 0 sram_timing
 xrowdec a0 a1 a2 a3 wlen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 + vdd 0 sram_rowdec
 xreplica rwl pre_n sae vdd 0 sram_replica
@@ -70,8 +113,8 @@ tran 5p 40n
 let half = v(vdd)[0]/2
 let low = v(vdd)[0]*0.2
 let high = v(vdd)[0]*0.8
-meas tran buffer_rise trig v(tick_flop) val=$&half rise=1 targ v(tick) val=$&half rise=1
-meas tran buffer_fall trig v(tick_flop) val=$&half fall=1 targ v(tick) val=$&half fall=1
+meas tran clock_tick_rise trig v(clk) val=$&half rise=1 targ v(tick) val=$&half rise=1
+meas tran clock_tick_fall trig v(clk) val=$&half rise=2 targ v(tick) val=$&half fall=1
 meas tran tick_wlen_rise trig v(tick) val=$&half rise=1 targ v(wlen) val=$&half rise=1
 meas tran tick_wlen_fall trig v(tick) val=$&half fall=1 targ v(wlen) val=$&half rise=2
 meas tran wlen_wl_rise trig v(wlen) val=$&half rise=1 targ v(wl0) val=$&half rise=1
@@ -81,8 +124,8 @@ meas tran wlen_sae_fall trig v(wlen) val=$&half rise=2 targ v(sae) val=$&half ri
 meas tran sae_edge trig v(sae) val=$&low rise=1 targ v(sae) val=$&high rise=1
 meas tran wordline_single trig v(wlen_long) val=$&half rise=1 targ v(single0) val=$&half rise=1
 meas tran wordline_double trig v(wlen_long) val=$&half rise=1 targ v(double0) val=$&half rise=1
-echo "buffer_rise = $&buffer_rise" > front.txt
-echo "buffer_fall = $&buffer_fall" >> front.txt
+echo "clock_tick_rise = $&clock_tick_rise" > front.txt
+echo "clock_tick_fall = $&clock_tick_fall" >> front.txt
 echo "tick_wlen_rise = $&tick_wlen_rise" >> front.txt
 echo "tick_wlen_fall = $&tick_wlen_fall" >> front.txt
 echo "wlen_wl_rise = $&wlen_wl_rise" >> front.txt
