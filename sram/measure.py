@@ -209,16 +209,47 @@ def stage_times(run):
 PREDECODE_LINES = [f"{group}{line}" for group in ("low", "high") for line in range(4)]
 
 
+def existing_node(run, names, what):
+    """The first of names that the run saved."""
+    for name in names:
+        try:
+            run.node(name)
+            return name
+        except rawfile.RawFileError:
+            continue
+    raise MeasureError(f"{what} has none of {', '.join(names)}")
+
+
+def settling(run, signal, start, stop):
+    """Times at which a signal comes within 10 % of the rail it goes to."""
+    return (list(waves.crossings(run.time, signal, 0.9 * run.vdd, "rise", start, stop))
+            + list(waves.crossings(run.time, signal, 0.1 * run.vdd, "fall", start, stop)))
+
+
 def decoder_node(run, name):
     """A node inside the decoder, as the core's schematic (xrowdec.low0) or extraction
     (xrowdec_low0) names it."""
-    for node in (f"xcore.xrowdec.{name}", f"xcore.xrowdec_{name}"):
-        try:
-            run.node(node)
-            return node
-        except rawfile.RawFileError:
+    return existing_node(run, (f"xcore.xrowdec.{name}", f"xcore.xrowdec_{name}"), "the decoder")
+
+
+ACCESSES = ("read", "write", "flip_read", "flip_write")
+
+
+def least_margin(run, kinds, event, settled_times):
+    """Least time from the last of settled_times(start, stop) to the first rise of event after
+    tick, over the accesses of the kinds given; None when nothing settles in any of them."""
+    least = None
+    for index, item in enumerate(run.accesses):
+        if item.kind not in kinds:
             continue
-    raise MeasureError(f"the decoder has no node {name}")
+        start, stop = run.window(index, ACCESS_WINDOW_NS)
+        tick = first_after(run, "tick", start, stop, "both")
+        at = first_after(run, event, tick, stop)
+        settled = settled_times(start, stop)
+        if settled:
+            margin = at - max(settled)
+            least = margin if least is None else min(least, margin)
+    return least
 
 
 def decode_margin(run):
@@ -229,21 +260,9 @@ def decode_margin(run):
     counts as settled within 10 % of the rail it goes to. An access whose row leaves every line
     where it was has no settling edge and is passed over.
     """
-    least = None
-    for index, item in enumerate(run.accesses):
-        if item.kind == "none":
-            continue
-        start, stop = run.window(index, ACCESS_WINDOW_NS)
-        tick = first_after(run, "tick", start, stop, "both")
-        wlen = first_after(run, "xcore.wlen", tick, stop)
-        settled = []
-        for name in PREDECODE_LINES:
-            signal = run.node(decoder_node(run, name))
-            settled += list(waves.crossings(run.time, signal, 0.9 * run.vdd, "rise", start, stop))
-            settled += list(waves.crossings(run.time, signal, 0.1 * run.vdd, "fall", start, stop))
-        if settled:
-            margin = wlen - max(settled)
-            least = margin if least is None else min(least, margin)
+    lines = [run.node(decoder_node(run, name)) for name in PREDECODE_LINES]
+    least = least_margin(run, ACCESSES, "xcore.wlen",
+                         lambda start, stop: [t for line in lines for t in settling(run, line, start, stop)])
     if least is None:
         raise MeasureError("no predecode line settles in any access of the case")
     return least
@@ -255,18 +274,10 @@ DATA_PINS = [f"wdata{bit}" for bit in range(16)] + ["wb", "inv"]
 def data_margin(run):
     """Least time from the core's data pins (wdata, wb and inv) settling to wen rising, over the
     writes. A pin counts as settled at its last vdd/2 crossing of the cycle."""
-    least = None
-    for index, item in enumerate(run.accesses):
-        if item.kind not in ("write", "flip_write"):
-            continue
-        start, stop = run.window(index, ACCESS_WINDOW_NS)
-        tick = first_after(run, "tick", start, stop, "both")
-        wen = first_after(run, "xcore.wen", tick, stop)
-        settled = [t for name in DATA_PINS
-                   for t in waves.crossings(run.time, run.node(name), run.half, "both", start, stop)]
-        if settled:
-            margin = wen - max(settled)
-            least = margin if least is None else min(least, margin)
+    pins = [run.node(name) for name in DATA_PINS]
+    least = least_margin(run, ("write", "flip_write"), "xcore.wen",
+                         lambda start, stop: [t for pin in pins for t in
+                                              waves.crossings(run.time, pin, run.half, "both", start, stop)])
     if least is None:
         raise MeasureError("no data pin moves in any write of the case")
     return least
@@ -277,13 +288,7 @@ def column_node(run, column, schematic, extracted):
     or the core's extraction (xcol3_xdout_open in the core) names it."""
     names = (f"xcore.xcol{column}.{schematic}", f"xcore.xcol{column}.{extracted}",
              f"xcore.xcol{column}_{extracted}")
-    for name in names:
-        try:
-            run.node(name)
-            return name
-        except rawfile.RawFileError:
-            continue
-    raise MeasureError(f"column {column} has none of {', '.join(names)}")
+    return existing_node(run, names, f"column {column}")
 
 
 def latch_margin(run):
@@ -304,11 +309,8 @@ def latch_margin(run):
             continue
         start, stop = run.window(index, ACCESS_WINDOW_NS)
         for column in range(16):
-            settled = []
-            for name in inputs:
-                signal = run.node(column_node(run, column, name, name))
-                settled += list(waves.crossings(run.time, signal, 0.9 * run.vdd, "rise", start, stop))
-                settled += list(waves.crossings(run.time, signal, 0.1 * run.vdd, "fall", start, stop))
+            settled = [t for name in inputs
+                       for t in settling(run, run.node(column_node(run, column, name, name)), start, stop)]
             if not settled:
                 continue
             opened = first_after(run, column_node(run, column, *latch), start, stop)
