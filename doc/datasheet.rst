@@ -190,21 +190,16 @@ again afterwards, after the production test too.
 Electrical characteristics
 --------------------------
 
-The figures come from CI 2026-12-25b, the CI run of commit 002082d on 2026-12-25 (``signoff run
-signoff/sram16x16.toml`` in ``.ci/run`` on a clean clone), in which every row of the macro passed
-and the two locked read rows stand pending for a reason of the sign-off tool (see the README). In
-its whole-macro runs the core is the netlist that Magic extracts from the assembled core's layout
-(capacitance only), with the wiring between its blocks. Two rows come from earlier runs and say
-so: the access time with every block extracted and joined by estimated feeds (CI 2026-12-25,
-commit 2e92d19), and the schematic access times (``signoff sim signoff/sram16x16.toml read
---corner CORNER --schematic`` runs on that CI run's build, made after it). The testbenches
-drive every core input as the controller does: from its own kit dfrtp_1 at transistor level,
-clocked from clk through two clkbuf_16 (the depth and cells of the routed controller's clock tree)
-and through 3 fF of feed into the extracted core's pin. These are the kit's SPICE models at each
-corner. The hd Liberty gives the routed controller about 0.8 ns more from clk to its outputs at
-the slow corner (design notes, Decode race with the controller's own output flops). The limits are the
-specification's, except the write margin's and that of the offset without mismatch, which are the
-project's own.
+The figures come from CI 2026-12-26, the CI run of commit 7cefc3f on 2026-12-26 (``signoff run
+signoff/sram16x16.toml`` in ``.ci/run`` on a clean clone). Every configuration ended SIGNOFF PASS, with no row pending. In its whole-macro runs
+the core is the netlist that Magic extracts from the assembled core's layout (capacitance only),
+with the wiring between its blocks. The testbenches drive every core input as the controller
+does: from its own kit dfrtp_1 at transistor level, clocked from clk through two clkbuf_16 (the
+depth and cells of the routed controller's clock tree) and through 3 fF of feed into the
+extracted core's pin. These are the kit's SPICE models at each corner. The hd Liberty gives the
+routed controller about 0.8 ns more from clk to its outputs at the slow corner (design notes,
+Decode race with the controller's own output flops). The limits are the specification's, except
+the write margin's and that of the offset without mismatch, which are the project's own.
 
 .. list-table::
    :header-rows: 1
@@ -220,43 +215,27 @@ project's own.
      - Source
    * - access time, clk to dout (ns)
      - at most 5
-     - 3.34
-     - 4.37
-     - 2.93
-     - 3.72
-     - 3.75
+     - 2.43
+     - 3.85
+     - 1.87
+     - 2.92
+     - 2.99
      - the core extracted whole, read bench
    * - access time (ns)
-     - at most 5
-     - 3.28
-     - 4.26
-     - 2.90
-     - 3.61
-     - 3.69
-     - every block extracted, joined by estimated feeds, CI 2026-12-25
-   * - access time (ns)
-     - at most 5
-     - 2.77
-     - 3.39
-     - 2.53
-     - 3.01
-     - 3.02
-     - every block schematic with the plan's estimated wire loads, read runs of commit 2e92d19
-   * - access time (ns)
      - within 15 % of the transistors
-     - 3.24
-     - 4.20
-     - 2.83
-     - 3.57
-     - 3.60
-     - model, model bench (2.95 to 4.20 % from its own transistor read on the core extracted whole)
+     - 2.33
+     - 3.67
+     - 1.79
+     - 2.79
+     - 2.84
+     - model, model bench (4.09 to 4.72 % from its own transistor read on the core extracted whole)
    * - bitline split at sae, least (mV)
      - at least 100
-     - 845
-     - 849
-     - 879
-     - 797
-     - 783
+     - 906
+     - 968
+     - 901
+     - 850
+     - 842
      - the core extracted whole, read bench
    * - sense-amplifier offset, sigma of 30 samples (mV)
      - at most 12
@@ -292,7 +271,7 @@ project's own.
      - schematic cell, precharge and write driver
    * - supply current at 50 MHz, reads and writes alternating (mA)
      - at most 0.5
-     - 0.284
+     - 0.294
      -
      -
      -
@@ -300,9 +279,9 @@ project's own.
      - core (array and periphery), extracted whole
    * - core standby current after power-up, every input low (uA)
      - 2 at tt and ss, 100 at ff (project)
-     - 0.247
-     - 0.135
-     - 70.1
+     - 0.256
+     - 0.144
+     - 78.7
      -
      -
      - core extracted whole, its own configuration
@@ -317,7 +296,10 @@ project's own.
 
 Access time runs from clk at 50 % to dout at 50 %, with each dout loaded by an hd buffer input and
 10 fF, and is the latest over every read and bit of the testbench. The least margin is at
-ss_n40C_1v62 with the core extracted whole, 4.37 ns against 5 ns.
+ss_n40C_1v62 with the core extracted whole, 3.85 ns against 5 ns, and 4.09 ns with the core's
+wiring 20 % heavy (design notes, Crossings with the controller's own flops). The controller's
+clock-to-output in these figures is the kit's SPICE models; with the hd Liberty's slow-corner
+delay the access at ss would be about 4.6 ns (estimate).
 
 The write margin is the highest written-bitline level that still flips the cell. The write corner
 fs_n40C_1v62 was also run at 125 C, where it gave 172 mV.
@@ -355,32 +337,33 @@ Plots
 .. figure:: datasheet_read.png
 
    One user read at tt_27C_1v80 with the core extracted whole, from the read bench of CI
-   2026-12-25b (commit 002082d): word 3 read after word 6, so dout0 rises 3.25 ns after the clock
-   edge. The 3.34 ns in the table is the latest bit of every read.
+   2026-12-26 (commit 7cefc3f): word 3 read after word 6, so dout0 rises 2.36 ns after the clock
+   edge. The 2.43 ns in the table is the latest bit of every read.
 
 .. figure:: datasheet_access.png
 
-   Access time at the five corners, from CI 2026-12-25b (commit 002082d): the read bench with the
+   Access time at the five corners, from CI 2026-12-26 (commit 7cefc3f): the read bench with the
    core extracted whole, the model bench's own transistor read and its model.
 
 .. figure:: datasheet_snm.png
 
    Read butterfly of the bitcell schematic at sf_125C_1v62, the corner with the least mean minus
-   3 sigma, in its sample with the smallest SNM (CI 2026-12-25b, commit 002082d). Each square is
+   3 sigma, in its sample with the smallest SNM (CI 2026-12-26, commit 7cefc3f). Each square is
    the largest that fits in its lobe, and the read SNM is the smaller one.
 
 .. figure:: datasheet_offset.png
 
-   Sense-amplifier offset of the extracted column, 30 samples at each corner, from CI 2026-12-25b
-   (commit 002082d). The bars span the mean plus and minus 3 sigma, and the figure beside each bar
+   Sense-amplifier offset of the extracted column, 30 samples at each corner, from CI 2026-12-26
+   (commit 7cefc3f). The bars span the mean plus and minus 3 sigma, and the figure beside each bar
    is sigma.
 
 .. figure:: core_layout.png
 
    Layout of the assembled core, drawn by ``scripts/plot_layout.py`` from the GDS that ``make``
-   writes at commit 002082d: the decoder at the top left, the timing block and the four control
-   buffers below it, the 16 columns, the replica column at the right, the data bus and the supply
-   bars along the bottom, and the met4 straps over everything.
+   writes at commit 7cefc3f: the input buffers and tick delay at the left edge, the decoder at the
+   top left, the timing block and the four control buffers below it, the 16 columns, the replica
+   column at the right, the supply bars along the top and bottom, and the met4 straps over
+   everything.
 
 .. figure:: column_layout.png
 
@@ -397,5 +380,5 @@ bench's corners and samples in the folders, and fails on any figure that is miss
 .. code-block:: sh
 
    python3 scripts/plot_datasheet.py doc \
-       --extracted "CI 2026-12-25b, commit 002082d" CI_BUILD \
-       --model "CI 2026-12-25b, commit 002082d" CI_BUILD
+       --extracted "CI 2026-12-26, commit 7cefc3f" CI_BUILD \
+       --model "CI 2026-12-26, commit 7cefc3f" CI_BUILD

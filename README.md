@@ -36,153 +36,151 @@ starts on an edge of `tick`, a controller output, and is self-timed from there.
 
 The core is drawn and extracted whole: `scripts/assemble_core.py` places the drawn blocks side by
 side with straight feeds, met4 supply straps and the pins on its edge, and make writes its LEF
-from the GDS. The figures come from one run, called **CI 2026-12-25b** here: `.ci/run` on a clean
-clone of commit 002082d on 2026-12-25, run with `env -i`, an empty HOME, `CI=true` and PATH cut
-down to the system's standard directories (so its Python was the system's externally managed
-3.13 and make's own virtual environment), which exited 0 in 3,902 s (65 minutes) on this 8-core
-machine. Every configuration but the macro's ended SIGNOFF PASS. The macro's ended SIGNOFF OPEN,
-because the two locked read rows stand in `signoff/pending` with a reason that starts with
-'tool:' (below), and its other rows, project rows and both faults passed. An earlier run of the
-same kind on commit 319408f gave every figure of every configuration's values.csv equal to CI
-2026-12-25b, and failed only on its planted decoder fault (design notes, Planted decoder fault
-left uncaught with the core extracted whole). `.ci/run` was also run with the machine's own
-environment (its PATH, pyenv's Python 3.11 first, an empty HOME, `CI=true`) on a clean clone of
-commit 31ee89c, whose changes since 002082d are the order of the project rows and documents: it
-exited 0 in 3,700 s (62 minutes), with the same verdicts, both macro faults caught, and every
-figure of every configuration's values.csv equal to CI 2026-12-25b's (the macro's in another row
-order); its sign-off took 3,631 s of wall time and 20,759 s of CPU.
+from the GDS. The figures come from one run, called **CI 2026-12-26** here: `.ci/run` on a clean
+clone of commit 7cefc3f on 2026-12-26, with the machine's own PATH, an empty HOME and `CI=true`,
+which exited 0 in 7,040 s (117 minutes) on this 8-core machine. Every one of the seven
+configurations ended SIGNOFF PASS, the macro's included, and every planted fault was caught.
+signoff/pending holds no row.
 
-In `signoff run signoff/sram16x16.toml` every whole-macro bench (read, sweep, test_sweep, power,
-startup, leakage and the model bench's transistor read) simulates the core from a copy of its
-extraction (Magic, capacitance only) that make writes, with the wiring between the blocks, and a
-run folder's cells.spice lists sram16x16_core as "extracted by the project". The block benches
-(sa_offset, and the model bench's block runs) keep the blocks' own extractions. Only the kit's hd
-buffers that stand for the controller's outputs stay schematics, which is why signoff reports the
-read rows as met "on the schematic". The worst figure is over the five corners tt_27C_1v80,
-ss_n40C_1v62, ff_125C_1v98, sf_125C_1v62 and fs_n40C_1v62, unless the row names fewer. The middle
-column is CI 2026-12-25 (commit 2e92d19), where the drawn blocks were joined by estimated feeds.
-The datasheet (doc/datasheet.rst) gives every corner and the plots.
+Every whole-macro bench (read, sweep, test_sweep, power, startup, leakage and the model bench's
+transistor read) simulates the core from make's copy of its extraction (Magic, capacitance only)
+and drives every core input as the controller does: the co-simulated logic sets the D input of
+the output's own kit dfrtp_1, clocked from clk through two clkbuf_16 as in the routed controller,
+and each flop reaches its pin through 3 fF of feed (design notes, Decode race with the
+controller's own output flops). Those kit cells and the dout loads stay schematics, which is why
+signoff reports the read rows as met "on the schematic". The block benches (sa_offset, and the
+model bench's block runs) keep the blocks' own extractions. The worst figure is over the five
+corners tt_27C_1v80, ss_n40C_1v62, ff_125C_1v98, sf_125C_1v62 and fs_n40C_1v62, unless the row
+names fewer. The datasheet (doc/datasheet.rst) gives every corner and the plots.
 
-| Row | Limit | Blocks drawn, CI 2026-12-25 | Core extracted whole, CI 2026-12-25b | Status |
-|---|---|---|---|---|
-| function_typical: sweep bit errors | 0 | 0 at tt | 0 at tt | met |
-| bit_errors: sweep bit errors | 0 | 0, every corner | 0, every corner | met |
-| bit_errors_test: test_sweep bit errors | 0 | 0, every corner | 0, every corner | met |
-| access_time: clock to dout | at most 5 ns | 4.26 ns, ss (3.28 ns at tt) | 4.37 ns, ss (3.34 ns at tt) | met, as access_time_core; the locked row is pending (tool) |
-| bitline_split at sae | at least 100 mV | 695 mV, fs | 783 mV, fs | met, as bitline_split_core; the locked row is pending (tool) |
-| sa_offset, sigma of 30 samples, extracted column | at most 12 mV | 6.88 mV, ff | 6.88 mV, ff | met |
-| read_snm, mean minus 3 sigma of 100 samples (schematic bitcell) | at least 80 mV | 284 mV, sf | 284 mV, sf | met |
-| supply_current at 50 MHz | at most 0.5 mA | 0.277 mA, tt | 0.284 mA, tt | met |
-| hold_leakage per bit (stretch, schematic cells) | none | 15.8 nA, ff | 15.8 nA, ff | measured |
-| model_agreement, model against transistors on access time | at most 15 % | 2.00 %, fs | 4.20 %, ss | met |
-| logic_bench, failures of the controller's testbench | 0 | 0 | 0 | met |
-| logic_reset, unknown outputs after reset | 0 | 0 | 0 | met |
-| flow_violations | 0 | 0 | 0 | met |
-| setup_slack, slow and fast corners with 5 % derate | at least 0 | 3.156 ns | 3.156 ns | met |
-| hold_slack, slow and fast corners with 5 % derate | at least 0 | 0.132 ns | 0.132 ns | met |
+| Row | Limit | CI 2026-12-26 | Status |
+|---|---|---|---|
+| function_typical: sweep bit errors | 0 | 0 at tt | met |
+| bit_errors: sweep bit errors | 0 | 0, every corner | met |
+| bit_errors_test: test_sweep bit errors | 0 | 0, every corner | met |
+| access_time: clock to dout, on the core extracted whole | at most 5 ns | 3.85 ns, ss (2.43 ns at tt) | met |
+| bitline_split at sae, on the core extracted whole | at least 100 mV | 842 mV, fs | met |
+| sa_offset, sigma of 30 samples, extracted column | at most 12 mV | 6.88 mV, ff | met |
+| read_snm, mean minus 3 sigma of 100 samples (schematic bitcell) | at least 80 mV | 284 mV, sf | met |
+| supply_current at 50 MHz | at most 0.5 mA | 0.294 mA, tt | met |
+| hold_leakage per bit (stretch, schematic cells) | none | 15.8 nA, ff | measured |
+| model_agreement, model against transistors on access time | at most 15 % | 4.72 %, fs | met |
+| logic_bench, failures of the controller's testbench | 0 | 0 | met |
+| logic_reset, unknown outputs after reset | 0 | 0 | met |
+| flow_violations | 0 | 0 | met |
+| setup_slack, slow and fast corners with 5 % derate | at least 0 | 3.156 ns | met |
+| hold_slack, slow and fast corners with 5 % derate | at least 0 | 0.132 ns | met |
 
-The locked rows access_time and bitline_split name sram_column as the block that the read must
-hold. signoff counts only the cells that a deck instantiates, and the read now instantiates the
-core, whose extraction holds all 16 extracted columns, so both rows read as "not measured". They
-stand in `signoff/pending` as tool rows, and the project rows access_time_core and
-bitline_split_core hold the same figures of the same runs to the same limits (design notes,
-Netlists with the core extracted whole). This macro is not signed off while they stand there.
+The locked rows access_time and bitline_split name sram16x16_core, whose extraction holds the 16
+extracted columns, and signoff measures them on the read of the core.
 
 The assembled core and every block have a configuration of kind analog, which runs DRC (the kit's
-KLayout deck and Magic's full rules), LVS, the extraction and one row on the block alone at
-tt_27C_1v80, ss_n40C_1v62 and ff_125C_1v98; the core's also checks its LEF. All six ended SIGNOFF
-PASS in CI 2026-12-25b, with the same block figures as CI 2026-12-25:
+KLayout deck and Magic's full rules), LVS, the extraction and its own rows on the block alone at
+tt_27C_1v80, ss_n40C_1v62 and ff_125C_1v98; the core's also checks its LEF. All six ended SIGNOFF PASS in CI 2026-12-26:
 
-| Block | Size | Area | Own row | Limit | Worst, CI 2026-12-25b |
+| Block | Size | Area | Own row | Limit | Worst, CI 2026-12-26 |
 |---|---|---|---|---|---|
-| sram16x16_core | 129.7 x 154.6 um | 20,052 um2, 78.3 um2 a bit | core_standby_current, after power-up with every input low (tt and ss) | at most 2 uA | 0.247 uA, tt |
-| | | | core_standby_current_hot, the same at ff_125C_1v98 | at most 100 uA | 70.1 uA |
+| sram16x16_core | 140.4 x 143.3 um | 20,119 um2, 78.6 um2 a bit | core_standby_current, after power-up with every input low (tt and ss) | at most 2 uA | 0.256 uA, tt |
+| | | | core_standby_current_hot, the same at ff_125C_1v98 | at most 100 uA | 78.7 uA |
+| | | | address_pin_load, charge into tick or a row pin on a 1 ns ramp (tt) | at most 4 fF | 3.77 fF |
+| | | | address_pin_spread, largest minus least of those five (tt) | at most 0.5 fF | 0.03 fF |
 | sram_column | 6.0 x 132.69 um | 796.1 um2, 16 in the core | sa_offset_extracted, sigma of 30 samples (tt only) | at most 12 mV | 5.82 mV |
 | sram_rowdec | 17.25 x 51.86 um | 894.6 um2 | wlen_to_wordline, into the 16 extracted columns | at most 0.5 ns | 0.345 ns, ss |
 | sram_replica | 12.0 x 73.115 um | 877.4 um2 | replica_wl_to_sae, into the sense enable of 16 extracted columns | at most 0.5 ns | 0.381 ns, ss |
 | sram_timing | 45.1 x 12.415 um | 559.9 um2 | tick_wlen, the worse edge | at most 0.44 ns | 0.386 ns, ss |
-| sram_ctrl_buf | 6.0 x 7.915 um | 47.5 um2, 4 in the core | ctrl_buf_delay, on the inv line of 16 columns | at most 0.3 ns | 0.270 ns, ss |
+| sram_ctrl_buf | 6.0 x 7.915 um | 47.5 um2, 12 in the core | ctrl_buf_delay, on the inv line of 16 columns | at most 0.3 ns | 0.270 ns, ss |
 
-The drawn blocks add up to 15,260 um2 (16 columns, four buffers and one of each other block),
-59.6 um2 a bit. The core's outline adds the feeds, the data bus below the array, the supply bars
-and the channel between the timing block and the array. Its planted layout fault,
+The drawn blocks add up to 15,640 um2 (16 columns, twelve buffers and one of each other block),
+61.1 um2 a bit. The core's outline adds the feeds, the supply bars, the channel between the timing
+block and the array, and the tracks beside the input stack. Its planted layout fault,
 fault_assembly (the loop over the decoder's wordline feeds stops one row short), was caught by
-LVS in CI 2026-12-25b.
+LVS in CI 2026-12-26.
 
-![Layout of the assembled core: decoder top left, timing block and control buffers below it, the 16 columns, the replica column at the right, met4 straps over everything](doc/core_layout.png)
+![Layout of the assembled core: the input buffers at the left edge, the decoder top left, the timing block and control buffers below it, the 16 columns, the replica column at the right, met4 straps over everything](doc/core_layout.png)
 
 ![The drawn blocks at one scale: decoder, timing block, control buffer, column and replica column](doc/blocks_layout.png)
 
 ![Layout of sram_column](doc/column_layout.png)
 
 The core's plot is drawn by `scripts/plot_layout.py build/gds/sram16x16_core.gds
-doc/core_layout.png --bits 256 --height 900` from the GDS that `make` writes at commit 002082d.
+doc/core_layout.png --bits 256 --height 900` from the GDS that `make` writes at commit 7cefc3f.
 The blocks' plots are drawn by `scripts/plot_blocks.py doc/blocks_layout.png` with the five GDS
 files and by `scripts/plot_layout.py build/gds/sram_column.gds doc/column_layout.png --detail
 0,-4.2,6,9.3 --zoom 6.5`, from the GDS that `make` writes at commit 0c78264. Its five layouts are
 those of commit 2e92d19, and the move of the shared drawing code into the kit module left every
 block's GDS equal (KLayout's LayoutDiff).
 
-What the drawing costs, at ss_n40C_1v62, the slowest corner: every block schematic with the
-estimated wire loads of the plan (`signoff sim signoff/sram16x16.toml read --corner ss_n40C_1v62
---schematic` on the build of CI 2026-12-25, commit 2e92d19, run after it), every block extracted
-and joined by estimated feeds (CI 2026-12-25), and the core extracted whole (CI 2026-12-25b).
+The read at ss_n40C_1v62, the slowest corner, stage by stage:
 
-| Read figure at ss_n40C_1v62 | Schematic | Blocks extracted | Core extracted |
-|---|---|---|---|
-| t_access, clk to dout | 3.39 ns | 4.26 ns | 4.37 ns |
-| clk to tick (t_ctrl 1.55 ns and a kit buffer) | 1.802 ns | 1.811 ns | 1.815 ns |
-| tick to wlen | 0.308 ns | 0.396 ns | 0.415 ns |
-| wlen to wordline | 0.156 ns | 0.353 ns | 0.339 ns |
-| wordline to sae | 0.306 ns | 0.493 ns | 0.548 ns |
-| sae to dout | 0.859 ns | 1.343 ns | 1.370 ns |
-| least bitline split at sae | 1,125 mV | 720 mV | 849 mV |
-| ctrl_wlen_margin | 0.223 ns | 0.295 ns | 0.303 ns |
-| latch_margin | 0.107 ns | 0.323 ns | 0.293 ns |
-| write_window_ratio | 9.13 | 4.83 | 4.69 |
+| Read figure at ss_n40C_1v62 | CI 2026-12-26 |
+|---|---|
+| t_access, clk to dout | 3.85 ns |
+| clk to tick (the clock tree and tick's output flop) | 0.682 ns |
+| tick to wlen (input buffer, tick delay and timing block) | 0.992 ns |
+| wlen to wordline | 0.280 ns |
+| wordline to sae | 0.540 ns |
+| sae to dout | 1.378 ns |
+| least bitline split at sae | 968 mV |
+| decode_wlen_margin | 0.234 ns |
+| ctrl_wlen_margin | 0.793 ns |
+| data_wen_margin | 1.322 ns |
+| latch_margin | 0.289 ns |
+| write_window_ratio | 7.77 |
 
 Project rows (our own, not in the specification's table):
 
-| Row | Limit | Blocks drawn, CI 2026-12-25 | Core extracted whole, CI 2026-12-25b | Status |
-|---|---|---|---|---|
-| access_time_core, clock to dout on the core extracted whole | at most 5 ns | | 4.37 ns, ss | met |
-| bitline_split_core, split at sae on the core extracted whole | at least 100 mV | | 783 mV, fs | met |
-| read_errors | 0 | 0, every corner | 0, every corner | met |
-| dout_extra_crossings | 0 | 0, every corner | 0, every corner | met |
-| latch_margin, a latch's inputs settled to its opening | at least 0 | 0.086 ns, ff | 0.074 ns, ff | met |
-| ctrl_wlen_margin, last control edge to wlen | at least 0 | 0.146 ns, ff | 0.147 ns, ff | met |
-| sa_offset_nominal, the extracted column's offset without mismatch | -3 to +3 mV | +0.60 to +1.09 mV | +0.60 to +1.09 mV | met |
-| write_window_ratio, write window over cell flip time | at least 3 | 4.83, ss | 4.69, ss | met |
-| write_margin, mean minus 3 sigma of 100 samples | at least 162 mV | 186 mV, fs | 186 mV, fs | met |
-| write_margin_fs_hot, the same at fs, 125 C, 1.62 V | at least 162 mV | 172 mV | 172 mV | met |
-| startup_settle, supply at 98 % to every wordline, wen and pre_n low | at most 20 ns | 0 ns, every corner | 0 ns, every corner | met |
-| model_split, the model's bitline split at sae | at least 100 mV | 752 mV, fs | 752 mV, fs | met |
-| periodic_duty, 16 reads and 65 idle cycles a period | at most 0.01 | 0 | 0 | met |
-| t_ctrl_margin, benches' t_ctrl over the routed slow clock-to-output | at least 0 | 0.040 ns | 0.040 ns | met |
-| tick_skew_slow, latest control minus earliest tick | at most 0.206 ns | 0.157 ns | 0.157 ns | met |
-| tick_skew_fast | at most 0.137 ns | 0.051 ns | 0.051 ns | met |
-| frame_duty_min and frame_duty_max (stretch) | 0.49 to 0.51 | 0.499981 to 0.500019 | 0.499981 to 0.500019 | met |
-| stage_clk_tick (stretch, slow-corner budget) | 1.2 ns | 1.811 ns, ss | 1.815 ns, ss | missed, gates nothing |
-| stage_tick_wlen (stretch) | 0.3 ns | 0.396 ns, ss | 0.415 ns, ss | missed, gates nothing |
-| stage_wlen_wl (stretch) | 0.5 ns | 0.353 ns, ss | 0.339 ns, ss | met |
-| stage_wl_sae (stretch) | 0.5 ns | 0.493 ns, ss | 0.548 ns, ss | missed, gates nothing |
-| stage_sae_dout (stretch) | 1.05 ns | 1.343 ns, ss | 1.370 ns, ss | missed, gates nothing |
+| Row | Limit | CI 2026-12-26 | Status |
+|---|---|---|---|
+| read_errors | 0 | 0, every corner | met |
+| dout_extra_crossings | 0 | 0, every corner | met |
+| decode_wlen_margin, last predecode line settled to wlen | at least 0 | 0.180 ns, ff | met |
+| ctrl_wlen_margin, last of the row, rd and wr pins to wlen | at least 0 | 0.437 ns, ff | met |
+| data_wen_margin, last of wdata, wb and inv to wen in a write | at least 0 | 0.713 ns, ff | met |
+| latch_margin, a latch's inputs settled to its opening | at least 0 | 0.086 ns, ff | met |
+| sa_offset_nominal, the extracted column's offset without mismatch | -3 to +3 mV | +0.60 to +1.09 mV | met |
+| write_window_ratio, write window over cell flip time | at least 3 | 7.77, ss | met |
+| write_margin, mean minus 3 sigma of 100 samples | at least 162 mV | 186 mV, fs | met |
+| write_margin_fs_hot, the same at fs, 125 C, 1.62 V | at least 162 mV | 172 mV | met |
+| startup_settle, supply at 98 % to every wordline, wen and pre_n low | at most 20 ns | 0 ns, every corner | met |
+| model_split, the model's bitline split at sae | at least 100 mV | 752 mV, fs | met |
+| periodic_duty, 16 reads and 65 idle cycles a period | at most 0.01 | 0 | met |
+| clock_tree_depth, routed clock buffers to an output flop | at most 2 | 2 | met |
+| tick_skew_slow, latest row pin after the earliest tick, slow corner | at most 0.180 ns (least decode_wlen_margin at 1.62 and 1.80 V) | 0.130 ns | met |
+| control_skew_slow, rd and wr | at most 0.567 ns (least ctrl_wlen_margin there) | 0.193 ns | met |
+| data_skew_slow, wdata, wb, inv, load_dout and load_flip | at most 0.921 ns (least data_wen_margin there) | 0.177 ns | met |
+| tick_skew_fast, at the fast corner | at most 0.143 ns (least decode_wlen_margin at 1.98 V) | 0.036 ns | met |
+| control_skew_fast | at most 0.397 ns (least ctrl_wlen_margin at 1.98 V) | 0.063 ns | met |
+| data_skew_fast | at most 0.657 ns (least data_wen_margin at 1.98 V) | 0.055 ns | met |
+| frame_duty_min and frame_duty_max (stretch) | 0.49 to 0.51 | 0.499981 to 0.500019 | met |
+| stage_clk_tick (stretch, slow-corner budget) | 1.2 ns | 0.682 ns, ss | met |
+| stage_tick_wlen (stretch) | 0.3 ns | 0.992 ns, ss | missed, gates nothing |
+| stage_wlen_wl (stretch) | 0.5 ns | 0.280 ns, ss | met |
+| stage_wl_sae (stretch) | 0.5 ns | 0.540 ns, ss | missed, gates nothing |
+| stage_sae_dout (stretch) | 1.05 ns | 1.378 ns, ss | missed, gates nothing |
 
-clk to tick includes the benches' controller delay t_ctrl = 1.55 ns, which the flow's slowest
-routed clock-to-output (1.51 ns at ss_n40C_1v60 with the 5 % derate) sets, so the plan's 1.2 ns
-budget for that stage is out of reach with the stock flow. The drawn decoder and timing block are
-slower than their schematics (design notes, Sense enable far later than the sense amplifier
-needs), so tick to wlen and sae to dout miss the plan's stage budgets at ss as well. With the core
-extracted whole, rwl and sae carry their drawn wiring (28 and 153 fF, against about 18 and 144 fF
-before), so wordline to sae now misses its 0.5 ns budget too, by 48 ps, and sae waits for a larger
-split. The access time at ss is 4.37 ns, 0.63 ns inside the limit, and 4.61 ns at ss with the
-wiring 20 % heavy, the worst of the crossings (design notes, Crossings of the assembled core).
+clk to tick is the kit's clkbuf_16 and dfrtp_1 at each corner. The stock flow times the routed
+controller's outputs about 0.8 ns later at its slow corner (1.47 ns for tick at ss_n40C_1v60 with
+the 5 % derate), because the hd Liberty there is slower than the kit's SPICE models at
+ss_n40C_1v62. With the Liberty's delay the access at ss would be about 4.6 ns (estimate).
+tick to wlen now holds the core's input buffer and three delay stages, which keep wlen back until
+the decoder's predecode lines have settled (decode_wlen_margin), so that stage misses the plan's
+0.3 ns budget by design. The access time at ss is 3.85 ns, 1.15 ns inside the
+limit, and 4.09 ns at ss with the wiring 20 % heavy, the worst of the crossings (design notes,
+Crossings with the controller's own flops).
+
+The flow's skew rows hold each group of the routed controller's outputs, from the earliest tick
+edge, below the least margin that the read measures for that group at the flow's supply, over
+the corners and the nine crossings: tick_skew takes the row pins against decode_wlen_margin,
+which runs from the decoder's predecode lines settling to wlen and so includes the decoder's own
+delay, control_skew takes rd and wr against ctrl_wlen_margin, and data_skew takes wdata, wb, inv,
+load_dout and load_flip against data_wen_margin. The slow rows use the margins at 1.62 V and 1.80 V,
+the fast rows those at 1.98 V.
 
 The planted faults of the macro's configuration are inclusive_end (the controller's range test
 takes in word end, caught by the logic bench) and wordline_driver_narrow (every wordline driver
 drawn and entered as one minimum inverter, caught by the model's split). The column's own are
 missing_bitline_contact (caught by LVS) and sense_latch_minimum_width (caught by the offset row),
-and the core's is fault_assembly (caught by LVS). All five were caught in CI 2026-12-25b.
+and the core's is fault_assembly (caught by LVS). All five were caught in CI 2026-12-26.
 
 ## Sign-off
 
@@ -278,73 +276,61 @@ GB for the others; the script names the runs that measured them). The column's, 
 and control buffer's configurations run one after another beside everything else, the core's, the
 decoder's and the replica's side by side, each job going to the one with the most CPU time left a
 job, and the macro's after those three. On this machine (8 cores, 23.5 GB free) that is two jobs
-for the small ones, one for the core, three for the decoder, two for the replica, and six for the
+for the small ones, two for the core, three for the decoder, one for the replica, and six for the
 macro. On a machine with 2 cores every configuration runs with two jobs, so the sign-off's wall
 time there is about half its CPU time. The script prints the sign-off's wall time and the CPU time
 of everything that it ran (user and system, summed over every run).
 
-CI 2026-12-25b took 3,902 s of wall time (65 minutes), of which the sign-off took 3,837 s, the
-build and the Python tests the rest. The sign-off spent 21,984 s of CPU (6.11 CPU-hours): user
-21,700 s, system 284 s. The core's, the decoder's and the replica's configurations ran side by side
-for the first 3 minutes, the small ones beside them, and the macro's from then on, with six jobs.
-The run of the same kind on commit 319408f took 3,297 s (55 minutes) with its decoder fault ending
-in 20 s instead of 441 s, and CI 2026-12-25b's runs were longer than its own on the same benches
-and netlists (each read by 16 to 23 %, each test_sweep by 4 to 20 %, each sweep by 1 to 4 %), with
-nothing else of the project's running beside either. The cause of that spread was not found. CI 2026-12-25, with the blocks joined by estimated
-feeds, took 58 minutes, so the core extracted whole keeps CI near the 60 minutes, and CI
-2026-12-25b went 5 minutes over them.
+CI 2026-12-26 took 7,040 s of wall time (117 minutes), of which the sign-off took 6,969 s, the
+build and the Python tests the rest. The sign-off spent 37,206 s of CPU (10.3 CPU-hours): user
+36,792 s, system 414 s. That is 3 minutes inside CI's 120, far over the 60 that CI aims at, and
+nearly twice CI 2026-12-25b's 65 minutes and 6.1 CPU-hours. The benches now simulate the
+controller's 28 output flops and two clkbuf_16 at transistor level (about 700 devices beside the
+core's 3,900), the read case is 26 cycles long instead of 17, and every whole-macro run got slower
+by more than its devices would explain: the read at tt took 1,111 s against 479 s, startup 574 s
+against 150 s and power 1,120 s against 548 s. Why the clocked flops cost that much time step by
+step was not measured. A slower machine would take CI past 120 minutes, so cutting the benches'
+time, without cutting what they prove, is the next work on this project.
 
-Wall time of each run in CI 2026-12-25b, read from its run folder's file times (from its command
+Wall time of each run in CI 2026-12-26, read from its run folder's file times (from its command
 file to its last file), and so about its CPU time on a machine whose every core is busy. A fault's
 time is that of the whole fault, whose runs went side by side:
 
 | Bench | Runs | Time of all runs | Runs at tt_27C_1v80 |
 |---|---|---|---|
-| test_sweep | 5 | 5,824 s | 1,123 s |
-| sweep | 5 | 4,843 s | 978 s |
-| sa_offset | 155 (31 a corner: 30 samples and the mismatch-free column) | 2,604 s | 443 s |
-| read | 5 | 2,297 s | 479 s |
-| model | 5 | 1,102 s | 222 s |
-| write_margin | 600 (100 samples at each of the five corners and at fs, 125 C) | 842 s | 140 s |
-| startup | 5 | 760 s | 150 s |
-| power | 1 | 548 s | 548 s |
-| snm | 500 | 191 s | 38 s |
-| flow | 1, no corner | 92 s | 92 s |
+| test_sweep | 5 | 9,548 s | 1,765 s |
+| sweep | 5 | 7,520 s | 1,550 s |
+| read | 5 | 5,904 s | 1,111 s |
+| model | 5 | 2,824 s | 575 s |
+| startup | 5 | 2,789 s | 574 s |
+| sa_offset | 155 (31 a corner: 30 samples and the mismatch-free column) | 2,030 s | 14 s a run |
+| power | 1 | 1,120 s | 1,120 s |
+| write_margin | 600 (100 samples at each of the five corners and at fs, 125 C) | 766 s | - |
+| snm | 500 | 203 s | - |
+| flow | 1, no corner | 111 s | 111 s |
 | logic | 1, no corner | 18 s | 18 s |
 | leakage | 1, at ff_125C_1v98 | 1 s | - |
 | reset | 1, no corner | 0.1 s | 0.1 s |
-| fault wordline_driver_narrow (the core's and the decoder's extraction, then the model bench at five corners) | 1 | 441 s | - |
-| fault inclusive_end (the logic bench) | 1 | 19 s | - |
+| fault wordline_driver_narrow (the core's and the decoder's extraction, then the model bench at five corners) | 1 | 938 s | - |
+| fault inclusive_end (the logic bench) | 1 | 16 s | - |
 
 The sweeps cost the most. A profile of one sweep (design notes, Profile of a sweep) found three
 quarters of its transient in loading the devices, four Newton iterations a time point, and 28
 forced steps in the quiet part of every cycle, which the print step of 500 ps capped. With a
 2 ns print step the sweep took 12 % fewer accepted points for the same stored levels, so both
-sweeps now print at 2 ns. A 5 ns step saved only 1 % more. With ngspice's device bypass a sweep
-took 746 s of CPU at tt against 900 s, with the same bit errors and stored levels within 1 uV, so
-both sweeps carry it; the read does not, because bypass moved its latch margin at ss by 34 ps, and
-neither does the power bench, which it did not speed up. A 2 ns print step in the read moved clk to
-tick by 50 ps and was dropped. Earlier attempts, recorded in the design notes, were KLU (which took
+sweeps now print at 2 ns. With ngspice's device bypass a sweep took 746 s of CPU at tt against
+900 s, with the same bit errors and stored levels within 1 uV, so both sweeps carry it; the read
+does not, because bypass moved its latch margin at ss by 34 ps, and neither does the power bench,
+which it did not speed up. Earlier attempts, recorded in the design notes, were KLU (which took
 the whole-macro runs to about 60 % of the Sparse solver's time and stays), reltol=3e-3 in the
 sweeps (about two thirds of the default's time, stays), reltol=1e-2 (written cells flipped back,
-dropped), and a larger trtol and gear integration (slower, dropped). The block configurations no
-longer run one at a time before the macro's, which had held the machine for 13 minutes at about
-two busy cores, and a whole-macro run is budgeted at its measured 3.3 GB and a tenth more instead
-of 4.2 GB, which gives the macro six jobs instead of five (design notes, Sign-off time with every
-block drawn). Nothing that a bench proves was shortened.
+dropped), and a larger trtol and gear integration (slower, dropped). Nothing that a bench proves
+was shortened.
 
-CI 2026-12-25b needed 6.11 CPU-hours, against the 3.3 CPU-hours that would let it land on a
-2-core machine inside CI's 120 minutes. Those CPU-hours were counted with six to eight runs sharing
-the machine's memory, where a run is slower than alone (the sweep at tt took 978 s in CI and 746 s
-of CPU alone). On 2 cores the sign-off would therefore take between about 2.4 hours (every run a
-fifth faster than in CI) and 3.1 hours, so CI would not land there. On this machine the memory,
-not the cores, bounds it: a whole-macro run holds 3.3 GB because every kit MOS instance carries
-its own copy of its model, so six of them fill the 23.5 GB.
-
-signoff starts the runs in the order of the rows. In CI 2026-12-25b the five startup runs started
-last, after the write margin's 600 short samples, and ended 51 s after the power bench. The
-startup row now stands first among the project rows, so that those samples fill the jobs beside
-it; that change came after CI 2026-12-25b, and its effect on CI's time is not in the figures above.
+CI 2026-12-26 needed 10.3 CPU-hours, against the 3.3 CPU-hours that would let it land on a
+2-core machine inside CI's 120 minutes, so CI would not land there. On this machine the memory,
+not the cores, bounds it: a whole-macro run now holds 3.6 GB because every kit MOS instance
+carries its own copy of its model, so six of them fill the 23.5 GB.
 
 The whole-macro benches use ngspice's KLU solver, each pair below side by side on 2026-12-24 with
 the schematic column, at commit 0637569 with and without `.options klu`:
