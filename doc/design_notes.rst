@@ -1663,7 +1663,9 @@ The read was run at the four corners other than fs_n40C_1v62 and at the nine cro
 section Crossings of the assembled core, on the build of the fix with
 ``signoff sim signoff/sram16x16.toml read --corner CORNER [--at ...] [-D wiring=...]`` on
 2026-12-26, each run taking 16 to 19 minutes, five at a time. The fix's first read at
-fs_n40C_1v62 ran before the wdata pins moved to the bottom edge, so that corner's figures are CI's.
+fs_n40C_1v62 ran before the wdata pins moved to the bottom edge, so that corner's row is CI
+2026-12-26's read (README), on the same build; its other four corners gave the same figures as
+the runs here.
 
 =========================  ======  =====  ======  =======  ======  ======
 Run                        Access  Split  Decode  Control  Data    Latch
@@ -1674,6 +1676,7 @@ tt_27C_1v80                2.43    906    0.207   0.567    0.921   0.152
 ss_n40C_1v62               3.86    968    0.234   0.793    1.322   0.289
 ff_125C_1v98               1.87    901    0.180   0.437    0.713   0.086
 sf_125C_1v62               2.92    850    0.240   0.678    1.103   0.179
+fs_n40C_1v62 (CI)          2.99    842    0.257   0.688    1.109   0.198
 ss, 125 C, 1.62 V          3.59    674    0.292   0.807    1.306   0.231
 ss_n40C_1v62, wiring +20%  4.09    972    0.213   0.813    1.368   0.325
 sf, -40 C, 1.62 V          3.38    1,188  0.181   0.653    1.110   0.272
