@@ -1,7 +1,7 @@
 * sram16x16_core: typed out by scripts/gen_core.py, do not edit by hand
 .subckt sram16x16_core tick row0 row1 row2 row3 rd wr wb inv load_dout load_flip wdata0 wdata1 wdata2 wdata3 wdata4 wdata5 wdata6 wdata7 wdata8 wdata9 wdata10 wdata11 wdata12 wdata13 wdata14 wdata15 dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 vdd vss
 
-* input buffers, and the tick delay that covers the decoder's buffer and predecode
+* input buffers, and three tick delay stages that cover the decoder's buffer and predecode
 xin_tick tick tick_b vdd vss sram_ctrl_buf
 xin_row0 row0 row0_b vdd vss sram_ctrl_buf
 xin_row1 row1 row1_b vdd vss sram_ctrl_buf

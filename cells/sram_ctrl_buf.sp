@@ -2,7 +2,9 @@
 * contacted diffusion ad=as=W*0.29, pd=ps=2*(W+0.29)
 * Drawn by scripts/draw_ctrl_buf.py, the last stage in two fingers.
 .subckt sram_ctrl_buf in out vdd vss
-* 1.5/0.75 is about 2.5 fF on the controller's buf_2 and drives the last stage at an effort near 4
+* 1.5/0.75 is about 2.5 fF on the controller's output flop and drives the last stage at an effort
+* near 4. In the core's input stack the same buffer drives a row's address line (about 25 fF) or
+* the next tick delay stage.
 Xmid_p mid in vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 Xmid_n mid in vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
 * 6/3 drives up to about 120 fF (inv: 16 columns at 4 fF of gates and 3.4 fF of drawn wiring,

@@ -6,8 +6,9 @@
 
 * tick delay line
 * The edge detector takes tick through two fast inverters (tick_delay2) and its complement through
-* one slow one (tick_n), so both edges start an access equally late. That delay is the decode
-* set-up, because the row address reaches the decoder with tick and needs three gates to settle.
+* one slow one (tick_n), so both edges start an access equally late. That delay, after the core's
+* three tick delay buffers, is the decode set-up: the buffered row address reaches the decoder
+* with buffered tick and needs three gates to settle.
 * 1.68/0.84, fanout near 3 into the detector
 Xtick_delay1_p tick_delay1 tick vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 Xtick_delay1_n tick_delay1 tick vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26

@@ -1616,7 +1616,9 @@ address_pin_load and address_pin_spread hold this). The buffered rows drive the 
 sharp edges. Tick then passes three more sram_ctrl_buf before the timing block, which gives the
 decoder's predecode time to settle before wlen and tracks it over the corners, because both are
 chains of ordinary gates. We chose the number of stages on the core's extraction with the buffers
-typed into its netlist, at ss_n40C_1v62:
+typed into its netlist (and into the structural netlist that the extraction is compared with), on
+copies of the tree outside the project, with ``signoff sim signoff/sram16x16.toml read --corner
+ss_n40C_1v62`` on 2026-12-26:
 
 =====================  ==================  ===========
 Tick delay stages      decode_wlen_margin  Access (ns)
@@ -1632,18 +1634,22 @@ tracks, and widens the core by 10.7 um. The delay stages alternate sides, so eac
 met2 run beside the stack, and the last one sends tick under the stack to its track.
 
 Correcting the constraint file's loads showed one more problem. The wdata pins sat on the left
-edge too, each on a met3 track of a bus under the array, up to 31 fF for bit 15, and the flow's
-data skew at its slow corner came to 0.50 ns. In the read bench at ss, writing 0xa5a5 after
-0x5a5a, wdata13 rose 1.03 ns after tick, slowed by both its neighbours falling along the bus,
-and settled 0.40 ns before wen. The wdata pins now leave each column straight down on met2 to the
+edge too, each on a met3 track of a bus under the array, up to 31 fF for bit 15 (core_pins at
+tt), and with those loads in the constraint file ``python3 -m sram.flow`` gave a data skew of
+0.50 ns at its slow corner. In the read at ss on the build with the input stack and the bus
+(``signoff sim signoff/sram16x16.toml read --corner ss_n40C_1v62``, 2026-12-26), writing 0xa5a5
+after 0x5a5a, wdata13 rose 1.03 ns after tick, slowed by both its neighbours falling along the
+bus, and settled 0.40 ns before wen. The wdata pins now leave each column straight down on met2 to the
 bottom edge, beside dout, at 2.9 fF, and the bus is gone, which also took 11.3 um off the core's
 height. The flow's data skew at the slow corner is now 0.177 ns.
 
 The benches' clock-to-output is now the kit's transistors at each corner, not the flow's Liberty
-figure. The two disagree. At ss_n40C_1v62 the bench gives 0.68 ns from clk to tick (0.28 ns in
-the two clkbuf_16, the rest in the flop), where the flow times the routed tick at 1.47 ns at
-ss_n40C_1v60 with its 5 % derate, and the hd Liberty at that corner gives 0.75 ns from CLK to Q of
-a dfrtp_1 into 12 fF alone. So the simulated access times are about 0.8 ns shorter than they
+figure. The two disagree. At ss_n40C_1v62 the bench gives 0.68 ns from clk to tick (the read of
+CI 2026-12-26; 0.28 ns of it in the two clkbuf_16, at flop_clk in the waveforms of the first read
+with the new harness), where the flow times the routed tick at 1.47 ns at
+ss_n40C_1v60 with its 5 % derate (the flow bench of CI 2026-12-26), and the table of
+sky130_fd_sc_hd__ss_n40C_1v60.lib gives 0.75 ns from CLK to Q of a dfrtp_1 rising into 12 fF at
+10 ps of input slew, read from the file. So the simulated access times are about 0.8 ns shorter than they
 would be with the Liberty's delays; 3.86 ns at ss would be about 4.6 ns (estimate). We did not
 find which of the two views is nearer the silicon. The clock_tree_depth row holds the routed tree
 to the benches' two levels, in place of the t_ctrl_margin row, which compared the old fixed delay

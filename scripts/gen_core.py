@@ -24,7 +24,7 @@ def netlist():
         "* sram16x16_core: typed out by scripts/gen_core.py, do not edit by hand",
         f".subckt sram16x16_core {' '.join(ports)}",
         "",
-        "* input buffers, and the tick delay that covers the decoder's buffer and predecode",
+        "* input buffers, and three tick delay stages that cover the decoder's buffer and predecode",
     ]
     lines += [f"xin_{name} {name} {name}_b vdd vss sram_ctrl_buf" for name in INPUTS]
     chain = ["tick_b"] + tick

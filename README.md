@@ -160,7 +160,7 @@ Project rows (our own, not in the specification's table):
 
 clk to tick is the kit's clkbuf_16 and dfrtp_1 at each corner. The stock flow times the routed
 controller's outputs about 0.8 ns later at its slow corner (1.47 ns for tick at ss_n40C_1v60 with
-the 5 % derate), because the hd Liberty there is slower than the kit's SPICE models at
+the 5 % derate, the flow bench of CI 2026-12-26), because the hd Liberty there is slower than the kit's SPICE models at
 ss_n40C_1v62. With the Liberty's delay the access at ss would be about 4.6 ns (estimate).
 tick to wlen now holds the core's input buffer and three delay stages, which keep wlen back until
 the decoder's predecode lines have settled (decode_wlen_margin), so that stage misses the plan's
