@@ -876,7 +876,8 @@ Sweep tolerance
 The two sweeps take two thirds of the sign-off's CPU time, so their tolerance was revisited. The
 sweep at tt_27C_1v80 was run three times side by side on 2026-12-24 from commit bf502e3: as it was,
 with ``option trtol=14`` and with ``option reltol=3e-3``. trtol gained nothing (1,451 s against
-1,447 s of CPU), so the truncation error does not set the time step. reltol=3e-3 took 995 s. All
+1,447 s of CPU), which was read then as the truncation error not setting the time step; ngspice had
+kept trtol at 1 (section Time step of the whole-macro benches). reltol=3e-3 took 995 s. All
 three gave 0 bit errors, the 256 stored cell levels at the end agreed with the default run within
 14 uV, and the 19 dout access times within 29 ps (2.913 against 2.917 ns worst). Both sweeps were
 then run at fs_n40C_1v62, the write corner, at commit de1424f with the reltol=3e-3 line added to
@@ -1082,7 +1083,8 @@ analysis time is higher because the machine was busier during that run, which al
 times of the first two less exact than their counts. Both sweep decks now print at 2 ns. The
 read bench keeps 500 ps, because it measures edges. The solver's rejected steps (21 %) and its
 device loading, three quarters of the time, were not attacked: earlier tries with a larger trtol
-and with gear integration were slower (section Written cells flipping back in the sweeps).
+and with gear integration were slower (section Written cells flipping back in the sweeps); the
+trtol tries never took effect (section Time step of the whole-macro benches).
 
 Crossings of the drawn core
 ---------------------------
@@ -1700,3 +1702,78 @@ tt_27C_1v80), and 0.143, 0.397 and 0.657 ns at 1.98 V (all three at ff, -40 C, 1
 routed controller's skews are 0.130, 0.193 and 0.177 ns at its slow corner and 0.036, 0.063 and
 0.055 ns at its fast one (``python3 -m sram.flow`` on the same build). The access time is longest
 at ss with the wiring 20 % heavy, 4.09 ns, and the least split is 628 mV (fs, 125 C).
+
+Time step of the whole-macro benches
+------------------------------------
+
+CI 2026-12-26 took 117 minutes on this machine, and the project's CI did not finish it inside its
+120. Its sign-off spent 37,206 s of CPU against 20,759 s in the last run before the benches drove
+the core from the controller's own flops (section Sign-off time with the core assembled).
+
+The first 300 ns of the sweep at tt_27C_1v80 were run three ways side by side on 2026-12-26, from
+the run folder of CI 2026-12-26 with the ``.spiceinit`` that signoff writes, with ``rusage all``
+after the transient:
+
+============================  ========  ========  ===========  ==========
+Deck                          Accepted  Rejected  Newton       Analysis
+                              points    points    iterations   time
+============================  ========  ========  ===========  ==========
+as in CI (28 flops, 2 clock   2,650     817       15,380       361 s
+buffers)
+each flop a 1 ohm resistor    2,523     727       13,495       294 s
+from D to its pin
+flops clocked by an ideal     2,678     678       14,307       344 s
+source
+as in CI, ``set xtrtol=7``    1,338     128       8,672        190 s
+============================  ========  ========  ===========  ==========
+
+The flops and their clock tree cost about a fifth of the time, mostly in loading their devices at
+every step. The larger cost was in every whole-macro run from the start: each log says "Reducing
+trtol to 1 for xspice 'A' devices". With any XSPICE device in the circuit, here the co-simulated
+controller and its bridges, ngspice sets the truncation error tolerance trtol to 1 in place of its
+default 7, whatever ``.option`` says, unless the control variable xtrtol is set. So the earlier
+tries with a larger trtol (sections Written cells flipping back in the sweeps and Sweep tolerance)
+never changed the tolerance: their runs took the same time as the default ones because they were
+the same runs, and the conclusion drawn there, that the truncation error does not set the time
+step, was wrong. That log line had not been read.
+
+Whole runs with ``set xtrtol=7`` (``signoff sim signoff/sram16x16.toml BENCH --corner CORNER -j
+1`` on a copy of the tree whose configuration set it for every run, 2026-12-26, five to eight runs
+at a time), against the same runs in CI 2026-12-26 (wall time of its run folders, six runs at a
+time):
+
+===============  ========  =========  ===================================================
+Bench, corner    trtol=1   xtrtol=7   Figures, trtol=1 against 7
+===============  ========  =========  ===================================================
+sweep, ss        1,585 s   897 s      0 and 0 bit errors, the 256 stored levels within
+                                      3.4 uV
+test_sweep, ss   2,067 s   1,021 s    0 and 0 bit and done errors, the 256 stored levels
+                                      within 3.3 uV
+startup, tt      573 s     425 s      settle 0 and 0 ns; every saved level after the
+                                      ramp within 1.2 uV, pre_n up to 13 mV apart during
+                                      it
+startup, ss      529 s     378 s      settle 0 and 0 ns; after the ramp within 1.2 uV,
+                                      pre_n up to 0.22 V apart at 678 ns, mid-ramp
+read, tt         1,111 s   624 s      t_access 2.430 against 2.553 ns, clk to tick 0.427
+                                      against 0.440, tick to wlen 0.656 against 0.737,
+                                      split 906 against 867 mV
+read, ss         1,242 s   629 s      t_access 3.855 against 4.012 ns, tick to wlen 0.992
+                                      against 1.074, write ratio 7.77 against 8.46
+power, tt        1,121 s   528 s      0.29378 against 0.29596 mA
+===============  ========  =========  ===================================================
+
+The sweeps and the start-up count bits and judge levels, which trtol=7 left alone, so those three
+decks now set ``xtrtol=7``. The read's edges moved by up to 0.16 ns and the supply current by
+0.7 %, so the read and power benches keep trtol=1, and so does the model bench's transistor read,
+whose edges the model is compared with. Which of the two read figures is nearer a converged
+answer was not measured; the front deck below shows delays growing with the step, which points to
+trtol=1. The sweep at trtol=7 still catches the design review's first broken controller: with
+tests/review/range_ignored.patch applied to a copy of the tree, ``signoff sim
+signoff/sram16x16.toml sweep --corner tt_27C_1v80`` gave 336 bit errors (320 read, 16 stored) on
+2026-12-26, as many as on 2026-12-24, in 792 s. The second, stale_flip.patch, was not run again.
+
+The model bench's front deck has no XSPICE device and so ran at trtol=7 already, but its print
+step of 5 ps capped every step at 5 ps: 8,041 points in 224 s of analysis at tt_27C_1v80. Run with
+a largest step of 10, 20 and 50 ps on 2026-12-26 (from CI 2026-12-26's run folder, the deck's own
+``ngspice -b``), its eleven figures moved against 5 ps by at most 1.1, 6 and 34 ps, in 130, 65 and
+29 s. The deck now takes steps of at most 10 ps.

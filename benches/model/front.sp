@@ -109,7 +109,10 @@ cdouble double0 0 {2*c_wordline}
 set num_threads=1
 option klu
 
-tran 5p 40n
+* Steps of at most 10 ps: at tt_27C_1v80 every figure of this deck came within 1.2 ps (0.2 %) of
+* those with 5 ps steps, in 130 s of analysis against 224 s; 20 ps moved tick to wlen by 6 ps and
+* 50 ps by 34 ps (design notes, Time step of the whole-macro benches).
+tran 5p 40n 0 10p
 let half = v(vdd)[0]/2
 let low = v(vdd)[0]*0.2
 let high = v(vdd)[0]*0.8

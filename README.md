@@ -324,8 +324,13 @@ does not, because bypass moved its latch margin at ss by 34 ps, and neither does
 which it did not speed up. Earlier attempts, recorded in the design notes, were KLU (which took
 the whole-macro runs to about 60 % of the Sparse solver's time and stays), reltol=3e-3 in the
 sweeps (about two thirds of the default's time, stays), reltol=1e-2 (written cells flipped back,
-dropped), and a larger trtol and gear integration (slower, dropped). Nothing that a bench proves
-was shortened.
+dropped), and gear integration (slower, dropped). The earlier tries with a larger trtol changed
+nothing, because ngspice sets trtol to 1 whenever the circuit holds an XSPICE device, as the
+co-simulated controller is, unless the control variable xtrtol is set (design notes, Time step of
+the whole-macro benches). The sweeps and the start-up now set xtrtol=7, ngspice's own default,
+which halved a sweep's time with the same bit errors and stored levels within 3.4 uV; the read,
+the power bench and the model bench's transistor read keep trtol=1, because their edges and
+current moved with it. Nothing that a bench proves was shortened.
 
 CI 2026-12-26 needed 10.3 CPU-hours, against the 3.3 CPU-hours that would let it land on a
 2-core machine inside CI's 120 minutes, so CI would not land there. On this machine the memory,
