@@ -19,9 +19,11 @@ save vdd xcore.wen xcore.pre_n
 save xcore.wl0 xcore.wl1 xcore.wl2 xcore.wl3 xcore.wl4 xcore.wl5 xcore.wl6 xcore.wl7
 save xcore.wl8 xcore.wl9 xcore.wl10 xcore.wl11 xcore.wl12 xcore.wl13 xcore.wl14 xcore.wl15
 
-* trtol=7 in place of the 1 that ngspice takes with the co-simulated controller, as in
-* benches/sweep.sp: at tt_27C_1v80 and ss_n40C_1v62 this bench took 425 and 378 s against 573 and
-* 529 s, settle 0 ns in all four, and every saved level after the ramp within 1.2 uV.
+* With the co-simulated controller, an XSPICE device, in the circuit ngspice lowers the truncation
+* error tolerance trtol from 7 to 1 unless xtrtol is set. Here it stays at 7: at tt_27C_1v80 and
+* ss_n40C_1v62 this bench took 425 and 378 s against 573 and 529 s, settle 0 ns in all four, and
+* every saved level after the ramp within 1.2 uV; in CI all five corners settled in 0 ns (design
+* notes, Time step of the whole-macro benches).
 set xtrtol=7
 
 * 1 ns steps are enough for a settling time judged against a 20 ns cycle

@@ -27,11 +27,8 @@ option reltol=3e-3
 * only). The read and power benches run without it: it moved the read's latch margin at ss by 34 ps.
 option bypass=1
 * The co-simulated controller is an XSPICE device, and with one in the circuit ngspice lowers the
-* truncation error tolerance trtol from 7 to 1 unless xtrtol is set. This bench counts bits and
-* stored levels, which trtol=7 leaves alone: at ss_n40C_1v62 the run took 897 s against 1,585 s,
-* with 0 and 0 bit errors and the 256 stored levels within 3.4 uV (design notes, Time step of the
-* whole-macro benches). The read and the model's transistor read, which time edges, keep trtol=1.
-set xtrtol=7
+* truncation error tolerance trtol from 7 to 1 unless xtrtol is set. This deck keeps trtol=1: at 3
+* and 7 both sweeps lost cells at some corners (design notes, Time step of the whole-macro benches).
 * The 2 ns print step lets the solver take 2 ns steps in the quiet part of each cycle, where
 * 500 ps held it to a quarter of that: 12 % fewer accepted points, the same stored levels.
 tran 2n 1460n

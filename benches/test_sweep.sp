@@ -24,10 +24,6 @@ option reltol=3e-3
 * Device bypass, as in benches/sweep.sp, whose comment gives what it saved and what it changed.
 * This bench took 863 s of CPU with it at tt_27C_1v80 and 0 bit errors; on the same build it was
 * not run without it.
-* trtol=7 in place of the 1 that ngspice takes with the co-simulated controller, as in
-* benches/sweep.sp: at ss_n40C_1v62 this bench took 1,021 s against 2,067 s, with 0 and 0 bit and
-* done errors and the 256 stored levels within 3.3 uV.
-set xtrtol=7
 option bypass=1
 * The 2 ns print step lets the solver take 2 ns steps in the quiet part of each cycle, where
 * 500 ps held it to a quarter of that: 12 % fewer accepted points, the same stored levels.

@@ -1770,7 +1770,8 @@ answer was not measured; the front deck below shows delays growing with the step
 trtol=1. The sweep at trtol=7 still catches the design review's first broken controller: with
 tests/review/range_ignored.patch applied to a copy of the tree, ``signoff sim
 signoff/sram16x16.toml sweep --corner tt_27C_1v80`` gave 336 bit errors (320 read, 16 stored) on
-2026-12-26, as many as on 2026-12-24, in 792 s. The second, stale_flip.patch, was not run again.
+2026-12-26, as many as on 2026-12-24, in 792 s, and the second, stale_flip.patch, gave 168 (168
+read, 0 stored), as before, in 778 s.
 
 The model bench's front deck has no XSPICE device and so ran at trtol=7 already, but its print
 step of 5 ps capped every step at 5 ps: 8,041 points in 224 s of analysis at tt_27C_1v80. Run with

@@ -512,9 +512,12 @@ first full run of that day, so the errors below come from the patches.
 Both patches were run once more the same way at commit a2058d6, whose sweep deck keeps ngspice's
 default tolerances: range_ignored again gave 336 bit errors and stale_flip 168, in 32 minutes of
 CPU each. Neither is a miss, so none stays listed. They were run a third time on 2026-12-25, on
-copies of commit ce64ad2 with every block drawn and the sweep deck that carries device bypass,
-with the same command: range_ignored gave 336 bit errors (320 read, 16 stored) and stale_flip 168
-(168 read, 0 stored), as before.
+copies of commit ce64ad2 with every block drawn and the sweep deck that carries device bypass, with
+the same command: range_ignored gave 336 bit errors (320 read, 16 stored) and stale_flip 168 (168
+read, 0 stored), as before. A fourth time, on 2026-12-26, on copies of the working tree with the
+sweep deck of commit 9c81f45, which sets ngspice's trtol to 7 (design notes, Time step of the
+whole-macro benches), with the same command: range_ignored gave 336 bit errors (320 read, 16
+stored) and stale_flip 168 (168 read, 0 stored), in 13 minutes each.
 
 The logic bench was also run once outside CI on copies with each patch applied. Both failed its
 directed cases, and its first random seed alone counted 8,019 failures with range_ignored and
