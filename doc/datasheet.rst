@@ -191,7 +191,11 @@ Electrical characteristics
 --------------------------
 
 The figures come from CI 2026-12-26, the CI run of commit 7cefc3f on 2026-12-26 (``signoff run
-signoff/sram16x16.toml`` in ``.ci/run`` on a clean clone). Every configuration ended SIGNOFF PASS, with no row pending. In its whole-macro runs
+signoff/sram16x16.toml`` in ``.ci/run`` on a clean clone). Every configuration ended SIGNOFF
+PASS, with no row pending. The model bench's front deck now steps at up to 10 ps in place of 5
+ps; with that deck the CI run of commit 9c81f45 gave a model agreement of 3.98 to 4.65 %, which
+the table below does not yet carry (that run failed on its sweeps, design notes, Time step of
+the whole-macro benches). In its whole-macro runs
 the core is the netlist that Magic extracts from the assembled core's layout (capacitance only),
 with the wiring between its blocks. The testbenches drive every core input as the controller
 does: from its own kit dfrtp_1 at transistor level, clocked from clk through two clkbuf_16 (the

@@ -1762,16 +1762,53 @@ read, ss         1,242 s   629 s      t_access 3.855 against 4.012 ns, tick to w
 power, tt        1,121 s   528 s      0.29378 against 0.29596 mA
 ===============  ========  =========  ===================================================
 
-The sweeps and the start-up count bits and judge levels, which trtol=7 left alone, so those three
-decks now set ``xtrtol=7``. The read's edges moved by up to 0.16 ns and the supply current by
-0.7 %, so the read and power benches keep trtol=1, and so does the model bench's transistor read,
-whose edges the model is compared with. Which of the two read figures is nearer a converged
-answer was not measured; the front deck below shows delays growing with the step, which points to
-trtol=1. The sweep at trtol=7 still catches the design review's first broken controller: with
-tests/review/range_ignored.patch applied to a copy of the tree, ``signoff sim
-signoff/sram16x16.toml sweep --corner tt_27C_1v80`` gave 336 bit errors (320 read, 16 stored) on
-2026-12-26, as many as on 2026-12-24, in 792 s, and the second, stale_flip.patch, gave 168 (168
+The sweeps and the start-up count bits and judge levels, which trtol=7 had left alone in these
+runs, so commit 9c81f45 set ``xtrtol=7`` in those three decks. The read's edges moved by up to
+0.16 ns and the supply current by 0.7 %, so the read and power benches kept trtol=1, and so did the
+model bench's transistor read, whose edges the model is compared with. Which of the two read
+figures is nearer a converged answer was not measured; the front deck below shows delays growing
+with the step, which points to trtol=1. The sweep at trtol=7 still caught the design review's
+broken controllers: with tests/review/range_ignored.patch applied to a copy of the tree,
+``signoff sim signoff/sram16x16.toml sweep --corner tt_27C_1v80`` gave 336 bit errors (320 read,
+16 stored) on 2026-12-26, as many as on 2026-12-24, in 792 s, and stale_flip.patch gave 168 (168
 read, 0 stored), as before, in 778 s.
+
+That choice was wrong, because the sweeps had been compared at one corner only. ``.ci/run`` on a
+clean clone of commit 9c81f45 (CI 2026-12-26b, 2026-12-26, machine PATH, empty HOME, CI=true)
+ended SIGNOFF FAIL on the macro in 4,925 s: the sweep gave 16 bit errors at tt_27C_1v80 and 2 at
+fs_n40C_1v62, and test_sweep 14 at ff_125C_1v98; the other seven sweep runs, the five start-up
+runs and every other row passed, and both planted faults were caught. The sign-off took 4,863 s
+of wall time and 26,164 s of CPU (user 25,753 s, system 411 s). The runs have no mismatch. In the
+tt sweep all eight cells that hold a 1 in word 11 ended at 0. Run again with the cells of word 11
+and the column controls saved (``signoff sim ... sweep --corner tt_27C_1v80``, same 16 errors),
+the cell of word 11 in column 0 rose from 0 V to 1.88 V, above the supply, in about 1 ns at 756
+ns, while wl11 stayed at 0 V and the column's write driver held blb0 low for a write of word 7. A
+cell whose wordline is off cannot take that charge from its bitlines, so that flip is the
+integration's, not the circuit's. The flip of word 11 at 930 and 950 ns then read that 1 and
+wrote back a 0 where a 1 was due. The cells of the other columns were not saved. In test_sweep at ff the 14 errors are word 5, left at 0xfffe where
+0xaaaa was due; that run was not looked at in the waveforms.
+
+Two other settings were each run side by side on 2026-12-26 (``signoff sim`` on copies of the
+tree, six runs at a time, wall times):
+
+==========================================  ==================  ==================  =======================
+Deck settings                               sweep, tt           sweep, fs           test_sweep, ff
+==========================================  ==================  ==================  =======================
+xtrtol=3, reltol=3e-3, bypass               0 errors, 1,177 s   0 errors, 1,273 s   336 errors, 1,251 s
+xtrtol=7, reltol=1e-3 (default), bypass     0 errors, 1,340 s   not run             296 errors, 1,462 s
+==========================================  ==================  ==================  =======================
+
+test_sweep at ff_125C_1v98 lost cells at every setting tried with trtol above 1, as it lost 264 at
+reltol=1e-2 (section Written cells flipping back in the sweeps), while at trtol=1 it has read
+back right in every CI run. Whether those losses are the integration's alone, like the cell of
+word 11 at tt, or whether some edge of the core comes close enough at ff for the step to decide it,
+was not found. The read bench's least margins are all at ff_125C_1v98 (latch 0.086 ns, decode
+0.180 ns, control 0.437 ns in CI 2026-12-26), and trtol=7 moved its edges at tt and ss by up to
+0.16 ns, so the flip latch at ff is one suspect; this is an open question for the next work on the
+core, not a finding. Both sweep decks are back at trtol=1 (commit c86269c). The start-up deck
+keeps xtrtol=7: its five runs in CI 2026-12-26b each settled in 0 ns, as at trtol=1, in 406 to
+459 s against 524 to 605 s in CI 2026-12-26. Without the sweeps' saving CI stays near its limit:
+the sweeps at trtol=1 took 17,068 s of the 37,206 s of CPU in CI 2026-12-26.
 
 The model bench's front deck has no XSPICE device and so ran at trtol=7 already, but its print
 step of 5 ps capped every step at 5 ps: 8,041 points in 224 s of analysis at tt_27C_1v80. Run with

@@ -40,7 +40,10 @@ from the GDS. The figures come from one run, called **CI 2026-12-26** here: `.ci
 clone of commit 7cefc3f on 2026-12-26, with the machine's own PATH, an empty HOME and `CI=true`,
 which exited 0 in 7,040 s (117 minutes) on this 8-core machine. Every one of the seven
 configurations ended SIGNOFF PASS, the macro's included, and every planted fault was caught.
-signoff/pending holds no row.
+signoff/pending holds no row. The model bench's front deck has since stepped at up to 10 ps in
+place of 5 ps; with it, CI 2026-12-26b (commit 9c81f45, section Run times) gave model_agreement
+3.98 to 4.65 % (fs the worst) and model_split 752.7 mV at fs, against 4.09 to 4.72 % and 752 mV
+here. That run failed on its sweeps, which it ran at trtol=7; they are back at trtol=1.
 
 Every whole-macro bench (read, sweep, test_sweep, power, startup, leakage and the model bench's
 transistor read) simulates the core from make's copy of its extraction (Magic, capacitance only)
@@ -288,9 +291,16 @@ nearly twice CI 2026-12-25b's 65 minutes and 6.1 CPU-hours. The benches now simu
 controller's 28 output flops and two clkbuf_16 at transistor level (about 700 devices beside the
 core's 3,900), the read case is 26 cycles long instead of 17, and every whole-macro run got slower
 by more than its devices would explain: the read at tt took 1,111 s against 479 s, startup 574 s
-against 150 s and power 1,120 s against 548 s. Why the clocked flops cost that much time step by
-step was not measured. A slower machine would take CI past 120 minutes, so cutting the benches'
-time, without cutting what they prove, is the next work on this project.
+against 150 s and power 1,120 s against 548 s. The project's own CI did not finish that commit
+inside its 120 minutes. Profiled on the first 300 ns of the sweep at tt, the flops and their clock
+buffers cost about a fifth of the time; the rest of the slowdown against CI 2026-12-25b was not
+traced (design notes, Time step of the whole-macro benches). Since then the start-up deck runs at
+ngspice's default trtol of 7 and the model's front deck at steps of up to 10 ps. In CI 2026-12-26b,
+`.ci/run` on a clean clone of commit 9c81f45, which ended SIGNOFF FAIL because its sweeps also ran
+at trtol=7 and lost cells, the start-up runs took 406 to 459 s against 524 to 605 s and the model
+runs 359 to 414 s against 516 to 598 s, 1,503 s of the runs' wall time saved in all. The sweeps,
+which saved about 8,300 s there, stay at trtol=1, so CI stays close to its 120 minutes, and cutting
+the benches' time without cutting what they prove is still the next work on this project.
 
 Wall time of each run in CI 2026-12-26, read from its run folder's file times (from its command
 file to its last file), and so about its CPU time on a machine whose every core is busy. A fault's
@@ -327,10 +337,12 @@ sweeps (about two thirds of the default's time, stays), reltol=1e-2 (written cel
 dropped), and gear integration (slower, dropped). The earlier tries with a larger trtol changed
 nothing, because ngspice sets trtol to 1 whenever the circuit holds an XSPICE device, as the
 co-simulated controller is, unless the control variable xtrtol is set (design notes, Time step of
-the whole-macro benches). The sweeps and the start-up now set xtrtol=7, ngspice's own default,
-which halved a sweep's time with the same bit errors and stored levels within 3.4 uV; the read,
-the power bench and the model bench's transistor read keep trtol=1, because their edges and
-current moved with it. Nothing that a bench proves was shortened.
+the whole-macro benches). xtrtol=7, ngspice's own default, halved a sweep's time, but in CI
+2026-12-26b (commit 9c81f45) the sweeps lost cells with it at tt, fs and ff, and at xtrtol=3
+test_sweep lost 336 at ff, so both sweeps are back at trtol=1. Only the start-up deck, whose five
+runs settled in 0 ns with it, sets xtrtol=7. The read, the power bench and the model bench's
+transistor read keep trtol=1, because their edges and current moved with it. Nothing that a
+bench proves was shortened.
 
 CI 2026-12-26 needed 10.3 CPU-hours, against the 3.3 CPU-hours that would let it land on a
 2-core machine inside CI's 120 minutes, so CI would not land there. On this machine the memory,
