@@ -479,6 +479,19 @@ Seventh round
      - Tick and rows enter through matched buffers; three more delay tick.
      - read's decode_wlen_margin at every corner.
      - yes
+   * - 37
+     - test_sweep at ff_125C_1v98 reads back wrong words whenever ngspice's
+       truncation tolerance is looser than trtol=1 (14 and 296 bits at
+       trtol=7 with reltol 3e-3 and 1e-3, 336 at trtol=3), and the sweep at
+       tt lost a word to a cell that rose above the supply with its wordline
+       off. Either the solver alone, or an edge at ff close enough for the
+       step to decide it.
+     - serious
+     - None yet: both sweeps run at trtol=1, under which every CI run has
+       read back right (design notes, Time step of the whole-macro benches).
+     - None decides it yet. The sweeps run at every corner at trtol=1; the
+       read's latch_margin at ff_125C_1v98 (0.086 ns) is its least margin.
+     - no
 
 Broken controllers
 ------------------
