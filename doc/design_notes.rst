@@ -1786,7 +1786,8 @@ ns, while wl11 stayed at 0 V and the column's write driver held blb0 low for a w
 cell whose wordline is off cannot take that charge from its bitlines, so that flip is the
 integration's, not the circuit's. The flip of word 11 at 930 and 950 ns then read that 1 and
 wrote back a 0 where a 1 was due. The cells of the other columns were not saved. In test_sweep at ff the 14 errors are word 5, left at 0xfffe where
-0xaaaa was due; that run was not looked at in the waveforms.
+0xaaaa was due (read right after the forced sweep, cycle 73), and that run was not looked at in
+the waveforms, which hold only clk, done and dout.
 
 Two other settings were each run side by side on 2026-12-26 (``signoff sim`` on copies of the
 tree, six runs at a time, wall times):
@@ -1798,17 +1799,23 @@ xtrtol=3, reltol=3e-3, bypass               0 errors, 1,177 s   0 errors, 1,273 
 xtrtol=7, reltol=1e-3 (default), bypass     0 errors, 1,340 s   not run             296 errors, 1,462 s
 ==========================================  ==================  ==================  =======================
 
-test_sweep at ff_125C_1v98 lost cells at every setting tried with trtol above 1, as it lost 264 at
-reltol=1e-2 (section Written cells flipping back in the sweeps), while at trtol=1 it has read
-back right in every CI run. Whether those losses are the integration's alone, like the cell of
-word 11 at tt, or whether some edge of the core comes close enough at ff for the step to decide it,
-was not found. The read bench's least margins are all at ff_125C_1v98 (latch 0.086 ns, decode
-0.180 ns, control 0.437 ns in CI 2026-12-26), and trtol=7 moved its edges at tt and ss by up to
-0.16 ns, so the flip latch at ff is one suspect; this is an open question for the next work on the
-core, not a finding. Both sweep decks are back at trtol=1 (commit c86269c). The start-up deck
-keeps xtrtol=7: its five runs in CI 2026-12-26b each settled in 0 ns, as at trtol=1, in 406 to
-459 s against 524 to 605 s in CI 2026-12-26. Without the sweeps' saving CI stays near its limit:
-the sweeps at trtol=1 took 17,068 s of the 37,206 s of CPU in CI 2026-12-26.
+At xtrtol=3 test_sweep at ff read words 0, 1 and 2 inverted already in the raw reads right after
+the test-mode writes (cycles 18 to 20: 0x5555 where 0xaaaa was written, and so on), while words 3
+to 15 read right there; so the first three writes after reset stored the inverse of their data,
+which points at some state that the first cycles after reset leave to the solver. Its later errors,
+in the reads after the forced sweep (words 0 to 2 again, then every odd word from 5 on), were not
+traced. test_sweep at ff_125C_1v98 lost cells at every setting tried with trtol above 1, as it lost
+264 at reltol=1e-2 (section Written cells flipping back in the sweeps), while at trtol=1 it has
+read back right in every CI run. Whether those losses are the integration's alone, like the cell of
+word 11 at tt, or whether a state left unset after reset or an edge of the core comes close enough
+at ff for the step to decide it, was not found. The read bench's least margins are all at
+ff_125C_1v98 (latch 0.086 ns, decode 0.180 ns, control 0.437 ns in CI 2026-12-26), and trtol=7
+moved its edges at tt and ss by up to 0.16 ns. This is an open question for the next work on the
+core (design review, finding 37), not a finding about the circuit. Both sweep decks are back at
+trtol=1 (commit c86269c). The start-up deck keeps xtrtol=7: its five runs in CI 2026-12-26b each
+settled in 0 ns, as at trtol=1, in 406 to 459 s against 524 to 605 s in CI 2026-12-26. Without the
+sweeps' saving CI stays near its limit: the sweeps at trtol=1 took 17,068 s of the 37,206 s of CPU
+in CI 2026-12-26.
 
 The model bench's front deck has no XSPICE device and so ran at trtol=7 already, but its print
 step of 5 ps capped every step at 5 ps: 8,041 points in 224 s of analysis at tt_27C_1v80. Run with

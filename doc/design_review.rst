@@ -484,8 +484,9 @@ Seventh round
        truncation tolerance is looser than trtol=1 (14 and 296 bits at
        trtol=7 with reltol 3e-3 and 1e-3, 336 at trtol=3), and the sweep at
        tt lost a word to a cell that rose above the supply with its wordline
-       off. Either the solver alone, or an edge at ff close enough for the
-       step to decide it.
+       off. At trtol=3 the first three test-mode writes after reset stored
+       their data inverted. Either the solver alone, or a state left unset
+       after reset or an edge at ff close enough for the step to decide it.
      - serious
      - None yet: both sweeps run at trtol=1, under which every CI run has
        read back right (design notes, Time step of the whole-macro benches).
