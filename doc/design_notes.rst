@@ -1801,21 +1801,22 @@ xtrtol=7, reltol=1e-3 (default), bypass     0 errors, 1,340 s   not run         
 
 At xtrtol=3 test_sweep at ff read words 0, 1 and 2 inverted already in the raw reads right after
 the test-mode writes (cycles 18 to 20: 0x5555 where 0xaaaa was written, and so on), while words 3
-to 15 read right there; so the first three writes after reset stored the inverse of their data,
-which points at some state that the first cycles after reset leave to the solver. Its later errors,
-in the reads after the forced sweep (words 0 to 2 again, then every odd word from 5 on), were not
-traced. test_sweep at ff_125C_1v98 lost cells at every setting tried with trtol above 1, as it lost
-264 at reltol=1e-2 (section Written cells flipping back in the sweeps), while at trtol=1 it has
-read back right in every CI run. Whether those losses are the integration's alone, like the cell of
-word 11 at tt, or whether a state left unset after reset or an edge of the core comes close enough
-at ff for the step to decide it, was not found. The read bench's least margins are all at
-ff_125C_1v98 (latch 0.086 ns, decode 0.180 ns, control 0.437 ns in CI 2026-12-26), and trtol=7
-moved its edges at tt and ss by up to 0.16 ns. This is an open question for the next work on the
-core (design review, finding 37), not a finding about the circuit. Both sweep decks are back at
-trtol=1 (commit c86269c). The start-up deck keeps xtrtol=7: its five runs in CI 2026-12-26b each
-settled in 0 ns, as at trtol=1, in 406 to 459 s against 524 to 605 s in CI 2026-12-26. Without the
-sweeps' saving CI stays near its limit: the sweeps at trtol=1 took 17,068 s of the 37,206 s of CPU
-in CI 2026-12-26.
+to 15 read right there. Its first 130 ns were run again at xtrtol=3 and at trtol=1 with the
+column-0 cells, wordlines, bitlines and write driver saved (``signoff sim signoff/sram16x16.toml
+test_sweep --corner ff_125C_1v98`` on copies of the tree, 2026-12-27). At trtol=1 the first four
+words held their data. At xtrtol=3 all three wrote right, and then, in the write of word 3, as wlen
+and wl3 fell from 1.98 V to 0.19 V at 115 ns, the solver stepped from 114.84 to 115.49 and 115.98
+ns, and in those two steps the column-0 cells of words 0, 1 and 2, whose wordlines stayed at 0 V,
+moved to their opposite rails, overshooting to 2.14 V on a 1.98 V supply, and the cell of word 0 in
+column 1 with them. So at ff too the lost cells are the integration's: a step of half a nanosecond
+across the falling wordline kicks the storage nodes that the wiring couples to it, and the cross-
+coupled pair keeps the kick. Steps that size are what trtol above 1 allows there; at trtol=1 the
+same edge took steps of tens of picoseconds. The sweep at tt lost its word the same way, at the
+fall of a write's wordline. The sweeps therefore stay at trtol=1 (commit c86269c); a shorter
+largest step or gear integration at trtol=7 was not tried. The start-up deck keeps xtrtol=7: its
+five runs in CI 2026-12-26b each settled in 0 ns, as at trtol=1, in 406 to 459 s against 524 to 605
+s in CI 2026-12-26. Without the sweeps' saving CI stays near its limit: the sweeps at trtol=1 took
+17,068 s of the 37,206 s of CPU in CI 2026-12-26.
 
 The model bench's front deck has no XSPICE device and so ran at trtol=7 already, but its print
 step of 5 ps capped every step at 5 ps: 8,041 points in 224 s of analysis at tt_27C_1v80. Run with

@@ -480,19 +480,16 @@ Seventh round
      - read's decode_wlen_margin at every corner.
      - yes
    * - 37
-     - test_sweep at ff_125C_1v98 reads back wrong words whenever ngspice's
-       truncation tolerance is looser than trtol=1 (14 and 296 bits at
-       trtol=7 with reltol 3e-3 and 1e-3, 336 at trtol=3), and the sweep at
-       tt lost a word to a cell that rose above the supply with its wordline
-       off. At trtol=3 the first three test-mode writes after reset stored
-       their data inverted. Either the solver alone, or a state left unset
-       after reset or an edge at ff close enough for the step to decide it.
+     - At ngspice's trtol above 1 (xtrtol 3 or 7) the sweeps lose cells at
+       tt, fs and ff: the solver steps half a nanosecond across a falling
+       wordline, and unselected cells that the wiring couples to it jump to
+       the opposite rail, above the supply. The circuit is not at fault.
      - serious
-     - None yet: both sweeps run at trtol=1, under which every CI run has
-       read back right (design notes, Time step of the whole-macro benches).
-     - None decides it yet. The sweeps run at every corner at trtol=1; the
-       read's latch_margin at ff_125C_1v98 (0.086 ns) is its least margin.
-     - no
+     - Both sweeps run at trtol=1, where the same edge takes steps of tens of
+       picoseconds (design notes, Time step of the whole-macro benches).
+     - sweep and test_sweep at every corner in CI; the traced runs at tt and
+       ff are in the design notes.
+     - yes
 
 Broken controllers
 ------------------
