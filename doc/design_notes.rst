@@ -1818,6 +1818,16 @@ five runs in CI 2026-12-26b each settled in 0 ns, as at trtol=1, in 406 to 459 s
 s in CI 2026-12-26. Without the sweeps' saving CI stays near its limit: the sweeps at trtol=1 took
 17,068 s of the 37,206 s of CPU in CI 2026-12-26.
 
+``.ci/run`` on a clean clone of commit c86269c, with both sweeps back at trtol=1, was started on
+2026-12-27 at 00:37 and stopped by hand at 01:20, because it could not end inside the working
+session. By then every block configuration had ended SIGNOFF PASS, and the five sweep runs and
+test_sweep at tt_27C_1v80 had read back right (0 bit errors each), the sweeps in 1,544 to 1,831 s
+and that test_sweep in 2,011 s, each 13 to 16 % longer than in CI 2026-12-26, with six runs at a
+time in both. Its remaining runs, and so its wall time, were not measured. CI 2026-12-26's 117
+minutes less the start-up's and the model's 1,503 s of run time, shared by six jobs, give about 113
+minutes at that run's speed, and about 125 at this one's: CI at trtol=1 does not fit its 120
+minutes with a margin.
+
 The model bench's front deck has no XSPICE device and so ran at trtol=7 already, but its print
 step of 5 ps capped every step at 5 ps: 8,041 points in 224 s of analysis at tt_27C_1v80. Run with
 a largest step of 10, 20 and 50 ps on 2026-12-26 (from CI 2026-12-26's run folder, the deck's own
