@@ -27,8 +27,9 @@ option reltol=3e-3
 * only). The read and power benches run without it: it moved the read's latch margin at ss by 34 ps.
 option bypass=1
 * The co-simulated controller is an XSPICE device, and with one in the circuit ngspice lowers the
-* truncation error tolerance trtol from 7 to 1 unless xtrtol is set. This deck keeps trtol=1: at 3
-* and 7 both sweeps lost cells at some corners (design notes, Time step of the whole-macro benches).
+* truncation error tolerance trtol from 7 to 1 unless xtrtol is set. This deck keeps trtol=1: at 7
+* both sweeps, and at 3 test_sweep, lost cells where the solver stepped half a nanosecond across a
+* falling wordline (design notes, Time step of the whole-macro benches).
 * The 2 ns print step lets the solver take 2 ns steps in the quiet part of each cycle, where
 * 500 ps held it to a quarter of that: 12 % fewer accepted points, the same stored levels.
 tran 2n 1460n
