@@ -1789,14 +1789,16 @@ wrote back a 0 where a 1 was due. The cells of the other columns were not saved.
 0xaaaa was due (read right after the forced sweep, cycle 73), and that run was not looked at in
 the waveforms, which hold only clk, done and dout.
 
-Two other settings were each run side by side on 2026-12-26 (``signoff sim`` on copies of the
-tree, six runs at a time, wall times):
+Four other settings were run on 2026-12-26 and 2026-12-27 (``signoff sim`` on copies of the
+tree, five or six runs at a time, wall times):
 
 ==========================================  ==================  ==================  =======================
 Deck settings                               sweep, tt           sweep, fs           test_sweep, ff
 ==========================================  ==================  ==================  =======================
 xtrtol=3, reltol=3e-3, bypass               0 errors, 1,177 s   0 errors, 1,273 s   336 errors, 1,251 s
 xtrtol=7, reltol=1e-3 (default), bypass     0 errors, 1,340 s   not run             296 errors, 1,462 s
+xtrtol=7, reltol=3e-3, no bypass            0 errors, 1,087 s   8 errors, 1,252 s   2 errors, 1,216 s
+xtrtol=7, reltol=3e-3, bypass, gear         16 errors, 1,109 s  not run             274 errors, 1,239 s
 ==========================================  ==================  ==================  =======================
 
 At xtrtol=3 test_sweep at ff read words 0, 1 and 2 inverted already in the raw reads right after
@@ -1812,11 +1814,12 @@ column 1 with them. So at ff too the lost cells are the integration's: a step of
 across the falling wordline kicks the storage nodes that the wiring couples to it, and the cross-
 coupled pair keeps the kick. Steps that size are what trtol above 1 allows there; at trtol=1 the
 same edge took steps of tens of picoseconds. The sweep at tt lost its word the same way, at the
-fall of a write's wordline. The sweeps therefore stay at trtol=1 (commit c86269c); a shorter
-largest step or gear integration at trtol=7 was not tried. The start-up deck keeps xtrtol=7: its
-five runs in CI 2026-12-26b each settled in 0 ns, as at trtol=1, in 406 to 459 s against 524 to 605
-s in CI 2026-12-26. Without the sweeps' saving CI stays near its limit: the sweeps at trtol=1 took
-17,068 s of the 37,206 s of CPU in CI 2026-12-26.
+fall of a write's wordline. The sweeps therefore stay at trtol=1 (commit c86269c); at trtol=7
+neither dropping device bypass nor gear integration kept every cell (table above), and a bounded
+largest step was not tried. The start-up deck keeps xtrtol=7: its five runs in CI 2026-12-26b each
+settled in 0 ns, as at trtol=1, in 406 to 459 s against 524 to 605 s in CI 2026-12-26. Without the
+sweeps' saving CI stays near its limit: the sweeps at trtol=1 took 17,068 s of the 37,206 s of CPU
+in CI 2026-12-26.
 
 ``.ci/run`` on a clean clone of commit c86269c, with both sweeps back at trtol=1, was started on
 2026-12-27 at 00:37 and stopped by hand at 01:20, because it could not end inside the working
