@@ -1710,9 +1710,9 @@ CI 2026-12-26 took 117 minutes on this machine, and the project's CI did not fin
 120. Its sign-off spent 37,206 s of CPU against 20,759 s in the last run before the benches drove
 the core from the controller's own flops (section Sign-off time with the core assembled).
 
-The first 300 ns of the sweep at tt_27C_1v80 were run three ways side by side on 2026-12-26, from
-the run folder of CI 2026-12-26 with the ``.spiceinit`` that signoff writes, with ``rusage all``
-after the transient:
+The first 300 ns of the sweep at tt_27C_1v80 were run four ways on 2026-12-26, the first three side
+by side and the fourth beside two model decks, from the run folder of CI 2026-12-26 with the
+``.spiceinit`` that signoff writes, with ``rusage all`` after the transient:
 
 ============================  ========  ========  ===========  ==========
 Deck                          Accepted  Rejected  Newton       Analysis
