@@ -22,8 +22,8 @@ save xcore.wl8 xcore.wl9 xcore.wl10 xcore.wl11 xcore.wl12 xcore.wl13 xcore.wl14 
 * With the co-simulated controller, an XSPICE device, in the circuit ngspice lowers the truncation
 * error tolerance trtol from 7 to 1 unless xtrtol is set. Here it stays at 7: at tt_27C_1v80 and
 * ss_n40C_1v62 this bench took 425 and 378 s against 573 and 529 s, settle 0 ns in all four, and
-* every saved level after the ramp within 1.2 uV; in CI all five corners settled in 0 ns (design
-* notes, Time step of the whole-macro benches). The sweeps lost cells at trtol=7 in the steps
+* every saved level after the ramp within 1.2 uV; in CI 2026-12-26b all five corners settled in
+* 0 ns (design notes, Time step of the whole-macro benches). The sweeps lost cells at trtol=7 in the steps
 * across a falling wordline; here the controller is held in reset, no wordline rises, and only
 * settling is judged.
 set xtrtol=7

@@ -23,7 +23,7 @@ end
 option reltol=3e-3
 * Device bypass, as in benches/sweep.sp, whose comment gives what it saved and what it changed.
 * This bench took 863 s of CPU with it at tt_27C_1v80 and 0 bit errors; on the same build it was
-* not run without it.
+* not run without it. It keeps ngspice's trtol=1 for the reason given there.
 option bypass=1
 * The 2 ns print step lets the solver take 2 ns steps in the quiet part of each cycle, where
 * 500 ps held it to a quarter of that: 12 % fewer accepted points, the same stored levels.

@@ -1810,16 +1810,17 @@ words held their data. At xtrtol=3 all three wrote right, and then, in the write
 and wl3 fell from 1.98 V to 0.19 V at 115 ns, the solver stepped from 114.84 to 115.49 and 115.98
 ns, and in those two steps the column-0 cells of words 0, 1 and 2, whose wordlines stayed at 0 V,
 moved to their opposite rails, overshooting to 2.14 V on a 1.98 V supply, and the cell of word 0 in
-column 1 with them. So at ff too the lost cells are the integration's: a step of half a nanosecond
-across the falling wordline kicks the storage nodes that the wiring couples to it, and the
-cross-coupled pair keeps the kick. Steps that size are what trtol above 1 allows there; at trtol=1
-the same edge took steps of tens of picoseconds. The sweep at tt lost its word the same way, at the
-fall of a write's wordline. The sweeps therefore stay at trtol=1 (commit c86269c); at trtol=7
-neither dropping device bypass nor gear integration kept every cell (table above), and a bounded
-largest step was not tried. The start-up deck keeps xtrtol=7: its five runs in CI 2026-12-26b each
-settled in 0 ns, as at trtol=1, in 406 to 459 s against 524 to 605 s in CI 2026-12-26. Without the
-sweeps' saving CI stays near its limit: the sweeps at trtol=1 took 17,068 s of the 37,206 s of CPU
-in CI 2026-12-26.
+column 1 with them. So the cells lost in those 130 ns at ff are the integration's too: a step of
+half a nanosecond across the falling wordline kicks the storage nodes that the wiring couples to
+it, and the cross-coupled pair keeps the kick. Steps that size are what trtol above 1 allows there;
+at trtol=1 the same edge took steps of tens of picoseconds. The sweep at tt lost its word the same
+way, at the fall of a write's wordline. The losses of test_sweep at ff after 130 ns, at its other
+settings, and of the sweep at fs were not traced. The sweeps therefore stay at trtol=1 (commit
+c86269c); at trtol=7 neither dropping device bypass nor gear integration kept every cell (table
+above), and a bounded largest step was not tried. The start-up deck keeps xtrtol=7: its five runs
+in CI 2026-12-26b each settled in 0 ns, as at trtol=1, in 406 to 459 s against 524 to 605 s in CI
+2026-12-26. Without the sweeps' saving CI stays near its limit: the sweeps at trtol=1 took 17,068 s
+of the 37,206 s of CPU in CI 2026-12-26.
 
 ``.ci/run`` on a clean clone of commit c86269c, with both sweeps back at trtol=1, was started on
 2026-12-27 at 00:37 and stopped by hand at 01:20, because it could not end inside the working

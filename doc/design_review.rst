@@ -483,7 +483,9 @@ Seventh round
      - At ngspice's trtol above 1 (xtrtol 3 or 7) the sweeps lose cells at
        tt, fs and ff: the solver steps half a nanosecond across a falling
        wordline, and unselected cells that the wiring couples to it jump to
-       the opposite rail, above the supply. The circuit is not at fault.
+       the opposite rail, above the supply. Traced in the sweep at tt and in
+       the first 130 ns of test_sweep at ff (xtrtol=3); the other losses
+       were not traced.
      - serious
      - Both sweeps run at trtol=1, where the same edge takes steps of tens of
        picoseconds (design notes, Time step of the whole-macro benches).
